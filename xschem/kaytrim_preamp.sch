@@ -1,0 +1,101 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pair, W L = (A_VT / 3 mV)^2 a side, two halves for the cross quad} -420 -420 0 0 0.25 0.25 {}
+T {loads near 17 kohm, 0.47 V drop at tt with the trim current} -420 -390 0 0 0.25 0.25 {}
+T {tail, eight separate mirrors of the bias unit, 40 uA} -420 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -200 0 0 {name=RLP W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+T {1.41 x 74, wide for matching} -180 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -200 -170 0 0 {name=l2 lab=outp}
+C {lab_pin.sym} -220 -200 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=RLN W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+T {matched to RLP} 220 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -230 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} 200 -170 0 0 {name=l5 lab=outn}
+C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=MINN1 L=0.3 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half of 14 x 0.3, gm/I near 20} -280 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} -280 -30 0 0 {name=l7 lab=outp}
+C {lab_pin.sym} -320 0 0 0 {name=l8 lab=inn}
+C {lab_pin.sym} -280 30 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} -280 0 0 0 {name=l10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -150 0 0 0 {name=MINN2 L=0.3 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {other half} -130 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} -130 -30 0 0 {name=l11 lab=outp}
+C {lab_pin.sym} -170 0 0 0 {name=l12 lab=inn}
+C {lab_pin.sym} -130 30 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} -130 0 0 0 {name=l14 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 0 0 0 {name=MINP1 L=0.3 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half of 14 x 0.3} 170 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 170 -30 0 0 {name=l15 lab=outn}
+C {lab_pin.sym} 130 0 0 0 {name=l16 lab=inp}
+C {lab_pin.sym} 170 30 0 0 {name=l17 lab=tail}
+C {lab_pin.sym} 170 0 0 0 {name=l18 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MINP2 L=0.3 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {other half} 320 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -30 0 0 {name=l19 lab=outn}
+C {lab_pin.sym} 280 0 0 0 {name=l20 lab=inp}
+C {lab_pin.sym} 320 30 0 0 {name=l21 lab=tail}
+C {lab_pin.sym} 320 0 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -310 200 0 0 {name=MTAIL1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -290 170 0 0 {name=l104 lab=tail}
+C {lab_pin.sym} -330 200 0 0 {name=l105 lab=nbias}
+C {lab_pin.sym} -290 230 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} -290 200 0 0 {name=l107 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -220 200 0 0 {name=MTAIL2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -200 170 0 0 {name=l108 lab=tail}
+C {lab_pin.sym} -240 200 0 0 {name=l109 lab=nbias}
+C {lab_pin.sym} -200 230 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} -200 200 0 0 {name=l111 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -130 200 0 0 {name=MTAIL3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -110 170 0 0 {name=l112 lab=tail}
+C {lab_pin.sym} -150 200 0 0 {name=l113 lab=nbias}
+C {lab_pin.sym} -110 230 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} -110 200 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -40 200 0 0 {name=MTAIL4 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 170 0 0 {name=l116 lab=tail}
+C {lab_pin.sym} -60 200 0 0 {name=l117 lab=nbias}
+C {lab_pin.sym} -20 230 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l119 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 50 200 0 0 {name=MTAIL5 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 70 170 0 0 {name=l120 lab=tail}
+C {lab_pin.sym} 30 200 0 0 {name=l121 lab=nbias}
+C {lab_pin.sym} 70 230 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 70 200 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 140 200 0 0 {name=MTAIL6 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 170 0 0 {name=l124 lab=tail}
+C {lab_pin.sym} 120 200 0 0 {name=l125 lab=nbias}
+C {lab_pin.sym} 160 230 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 160 200 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 230 200 0 0 {name=MTAIL7 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 250 170 0 0 {name=l128 lab=tail}
+C {lab_pin.sym} 210 200 0 0 {name=l129 lab=nbias}
+C {lab_pin.sym} 250 230 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 250 200 0 0 {name=l131 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MTAIL8 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 170 0 0 {name=l132 lab=tail}
+C {lab_pin.sym} 300 200 0 0 {name=l133 lab=nbias}
+C {lab_pin.sym} 340 230 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 340 200 0 0 {name=l135 lab=vss}
+T {4 x 1 as the bias unit, 5 uA each} -300 250 0 0 0.2 0.2 {}
+C {capa.sym} 500 -200 0 0 {name=CWP value=5f}
+C {lab_pin.sym} 500 -230 0 0 {name=l200 lab=outp}
+C {lab_pin.sym} 500 -170 0 0 {name=l201 lab=vss}
+C {capa.sym} 600 -200 0 0 {name=CWN value=5f}
+C {lab_pin.sym} 600 -230 0 0 {name=l202 lab=outn}
+C {lab_pin.sym} 600 -170 0 0 {name=l203 lab=vss}
+C {capa.sym} 700 -200 0 0 {name=CWT value=3f}
+C {lab_pin.sym} 700 -230 0 0 {name=l204 lab=tail}
+C {lab_pin.sym} 700 -170 0 0 {name=l205 lab=vss}
+T {estimated wire loads} 500 -260 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -280 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -260 0 0 {name=p3 lab=inp}
+C {ipin.sym} -600 -240 0 0 {name=p4 lab=inn}
+C {opin.sym} -600 -220 0 0 {name=p5 lab=outp}
+C {opin.sym} -600 -200 0 0 {name=p6 lab=outn}
+C {ipin.sym} -600 -180 0 0 {name=p7 lab=nbias}
