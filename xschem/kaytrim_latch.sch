@@ -69,7 +69,7 @@ T {sr nand, outp side, drives 10 fF plus logic} 940 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1020 30 0 0 {name=l46 lab=outp}
-C {lab_pin.sym} 980 0 0 0 {name=l47 lab=la}
+C {lab_pin.sym} 980 0 0 0 {name=l47 lab=ta}
 C {lab_pin.sym} 1020 0 0 0 {name=l48 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l49 lab=vdd}
@@ -80,18 +80,18 @@ T {late input on top of the stack} 1060 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 980 200 0 0 {name=l54 lab=outn}
-C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=sa}
+C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=na}
 C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 0 {name=l57 lab=sa}
-C {lab_pin.sym} 980 400 0 0 {name=l58 lab=la}
+C {lab_pin.sym} 1020 370 0 0 {name=l57 lab=na}
+C {lab_pin.sym} 980 400 0 0 {name=l58 lab=ta}
 C {lab_pin.sym} 1020 430 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1020 400 0 0 {name=l60 lab=vss}
 T {sr nand, outn side, mirror of the outp side} 1340 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1420 30 0 0 {name=l62 lab=outn}
-C {lab_pin.sym} 1380 0 0 0 {name=l63 lab=lb}
+C {lab_pin.sym} 1380 0 0 0 {name=l63 lab=tb}
 C {lab_pin.sym} 1420 0 0 0 {name=l64 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=vdd}
@@ -101,13 +101,54 @@ C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l69 lab=outn}
 C {lab_pin.sym} 1380 200 0 0 {name=l70 lab=outp}
-C {lab_pin.sym} 1420 230 0 0 {name=l71 lab=sb}
+C {lab_pin.sym} 1420 230 0 0 {name=l71 lab=nb}
 C {lab_pin.sym} 1420 200 0 0 {name=l72 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 0 {name=l73 lab=sb}
-C {lab_pin.sym} 1380 400 0 0 {name=l74 lab=lb}
+C {lab_pin.sym} 1420 370 0 0 {name=l73 lab=nb}
+C {lab_pin.sym} 1380 400 0 0 {name=l74 lab=tb}
 C {lab_pin.sym} 1420 430 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l76 lab=vss}
+T {buffers keep the sr state off la and lb, to avoid hysteresis} 640 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 570 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 720 630 0 0 {name=l88 lab=ra}
+C {lab_pin.sym} 680 600 0 0 {name=l89 lab=la}
+C {lab_pin.sym} 720 600 0 0 {name=l90 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=M21 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 770 0 0 {name=l91 lab=ra}
+C {lab_pin.sym} 680 800 0 0 {name=l92 lab=la}
+C {lab_pin.sym} 720 830 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 720 800 0 0 {name=l94 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 920 630 0 0 {name=l96 lab=ta}
+C {lab_pin.sym} 880 600 0 0 {name=l97 lab=ra}
+C {lab_pin.sym} 920 600 0 0 {name=l98 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 770 0 0 {name=l99 lab=ta}
+C {lab_pin.sym} 880 800 0 0 {name=l100 lab=ra}
+C {lab_pin.sym} 920 830 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} 920 800 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 570 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 1120 630 0 0 {name=l104 lab=rb}
+C {lab_pin.sym} 1080 600 0 0 {name=l105 lab=lb}
+C {lab_pin.sym} 1120 600 0 0 {name=l106 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=M25 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 770 0 0 {name=l107 lab=rb}
+C {lab_pin.sym} 1080 800 0 0 {name=l108 lab=lb}
+C {lab_pin.sym} 1120 830 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 1120 800 0 0 {name=l110 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 0 {name=l111 lab=vdd}
+C {lab_pin.sym} 1320 630 0 0 {name=l112 lab=tb}
+C {lab_pin.sym} 1280 600 0 0 {name=l113 lab=rb}
+C {lab_pin.sym} 1320 600 0 0 {name=l114 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 0 {name=l115 lab=tb}
+C {lab_pin.sym} 1280 800 0 0 {name=l116 lab=rb}
+C {lab_pin.sym} 1320 830 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 1320 800 0 0 {name=l118 lab=vss}
 T {estimated wire load} -500 520 0 0 0.2 0.2 {}
 C {capa.sym} -500 600 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} -500 570 0 0 {name=l77 lab=la}

@@ -20,6 +20,7 @@ xlatch vdd_latch vss inp inn clk outp outn kaytrim_latch
 cloadp outp 0 10f
 cloadn outn 0 10f
 
+.options reltol=1e-5 vntol=1e-7
 .save v(srcp) v(srcn) v(outp) i(vlatch) i(vclock)
 .tran 0.1n {60n+2*tramp}
 
