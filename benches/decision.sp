@@ -38,6 +38,7 @@ cloadn outn 0 10f
 .tran 0.1n 120n
 
 .meas tran latch_input_cm_v avg par('(v(prep)+v(pren))/2') from=75n to=79n
+.meas tran latch_input_mv find par('1000*(v(prep)-v(pren))') at=89.5n
 .meas tran trise trig v(clk) val={vdd/2} rise=1 td=85n targ v(outp) val={vdd/2} rise=1 td=85n
 .meas tran tfall trig v(clk) val={vdd/2} rise=1 td=105n targ v(outp) val={vdd/2} fall=1 td=105n
 .meas tran decision_rise_ns param='1e9*trise'
