@@ -16,6 +16,12 @@ $(BUILD)/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $<
 	@test -s $@
 
+rtl: $(BUILD)/rtl/kaytrim_cal.vvp
+
+$(BUILD)/rtl/kaytrim_cal.vvp: rtl/kaytrim_cal.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
 check: all
 	signoff run signoff/kaytrim.toml
 

@@ -1,0 +1,73 @@
+`timescale 1ns / 1ps
+
+module kaytrim_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic [5:0] trim,
+    output logic       round,
+    output logic       cal,
+    output logic       done
+);
+
+    logic       gated_clk;
+    logic       stop_latched;
+    logic [1:0] sync;
+    logic       settled;
+    logic [4:0] count;
+    logic [2:0] votes;
+    logic [5:0] probe;
+    logic       keep;
+
+    // clock gate
+    // The latch is open while clk is low, so done, which changes just after a
+    // falling edge, reaches the AND gate only while its other input is low.
+    always_latch begin
+        if (!clk)
+            stop_latched <= done;
+    end
+
+    assign gated_clk = clk & ~stop_latched;
+
+    // five or more of eight decisions high, the eighth being cmp itself
+    assign keep = ({1'b0, votes} + {3'b000, cmp}) >= 4'd5;
+
+    always_ff @(negedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync    <= 2'b00;
+            settled <= 1'b0;
+            count   <= 5'd0;
+            votes   <= 3'd0;
+            probe   <= 6'b100000;
+            trim    <= 6'b100000;
+            done    <= 1'b0;
+        end else begin
+            sync <= {sync[0], 1'b1};
+
+            if (sync[1]) begin
+                if (!settled) begin
+                    count <= count + 5'd1;
+                    if (&count)
+                        settled <= 1'b1;
+                end else if (probe != 6'd0) begin
+                    if (count == 5'd8) begin
+                        trim  <= (keep ? trim : trim & ~probe) | (probe >> 1);
+                        probe <= probe >> 1;
+                        count <= 5'd0;
+                        votes <= 3'd0;
+                    end else begin
+                        count <= count + 5'd1;
+                        if (count != 5'd0)
+                            votes <= votes + {2'b00, cmp};
+                    end
+                end else begin
+                    done <= 1'b1;
+                end
+            end
+        end
+    end
+
+    assign round = ~done;
+    assign cal   = ~done;
+
+endmodule
