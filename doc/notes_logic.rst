@@ -17,7 +17,7 @@ because the solver stepped over the band.
 
 Both thresholds are now vdd/2, so the bridge has no unknown band. The smoke deck logic_cosim
 counts any search that does not take 88 to 89 clock cycles as an error, and the old thresholds
-with 1 ns clock edges give 4 errors there.
+with 1 ns clock edges and the clock buffer bypassed give 4 errors there.
 
 Limits of the co-simulation
 ---------------------------
