@@ -95,9 +95,9 @@ xu63 dtrim ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 p
 xu64 dtrim ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save i(vtail) i(vtrim) i(vsupply) v(xdut.su)
+save i(vtail) i(vtrim) i(vsupply) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
 tran 1n 3u
-linearize i(vtail) i(vtrim) i(vsupply) v(xdut.su)
+linearize i(vtail) i(vtrim) i(vsupply) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
 let itail = i(vtail)
 let itrim = i(vtrim)
 let last = length(itail) - 1
@@ -136,7 +136,9 @@ let tail_ua = tail_final * 1e6
 let trim_ua = trim_final * 1e6
 let trim_unit_na = trim_final / 64 * 1e9
 let supply_ua = -i(vsupply)[last] * 1e6
+let precharge_na = @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id][last] * 1e9
+let precharge_ppm = precharge_na * 1e-3 / trim_ua * 1e6
 let startup_gate_v = v(xdut.su)[last]
-print settle_ns tail_settle_ns trim_settle_ns tail_ua trim_ua trim_unit_na supply_ua startup_gate_v
+print settle_ns tail_settle_ns trim_settle_ns tail_ua trim_ua trim_unit_na supply_ua precharge_na precharge_ppm startup_gate_v
 .endc
 .end
