@@ -4,11 +4,15 @@ kaytrim_bias design notes
 Circuit
 -------
 
-The bias is a beta multiplier with K = 4. MN1 (nfet_01v8 W=4 L=1) is the diode of the loop and the reference of the preamplifier tail, and MN2a to MN2d are four copies of it with RS in their common source. MP1 and MP2 (pfet_01v8 W=8 L=2) mirror the loop 1:1. RV (res_high_po W=0.35, about 1 Mohm) is placed across MN1, so the PMOS mirror carries the PTAT current of MN1 plus V_GS/RV. MP3a and MP3b copy that sum into the trim reference, a diode of 64 separate nfet_01v8 W=1 L=16 instances at ntrim. The unit current is i(MP3) divided by the number of MR instances.
+The bias is a beta multiplier with K = 4. MN1 (nfet_01v8 W=4 L=1) is the diode of the loop and the reference of the preamplifier tail, and MN2a to MN2d are four copies of it with RS (9 kohm) in their common source. MP1 and MP2 (pfet_01v8 W=8 L=2) mirror the loop 1:1. RV (880 kohm) is placed across MN1, so the PMOS mirror carries the PTAT current of MN1 plus V_GS/RV. RS and RV were scaled together from 10 kohm and 1 Mohm, which keeps the ratio of the two shares. MP3a and MP3b copy that sum into the trim reference, a diode of 64 separate nfet_01v8 W=1 L=16 instances at ntrim. The unit current is i(MP3a) + i(MP3b) divided by 64.
 
-nbias is taken from the loop diode through RF (res_high_po, about 100 kohm) with MC1 (nfet_01v8 W=5 L=5) as the filter capacitor. ntrim has no separate filter, because the 9 pF of unit gates and the reference diode already set a pole near 100 ns.
+nbias is taken from the loop diode through RF (100 kohm) with MC1 (nfet_01v8 W=5 L=5) as the filter capacitor.
 
-The start-up branch is MS1 (a weak pfet_01v8 W=0.42 L=20 with its gate at vss), MS2 and MS3. While nb is low, MS1 holds su high and MS3 pulls pg to vss. Once the loop conducts, MS2 pulls su to within 30 mV of vss and MS3 is off. An earlier version of MS3 pulled pg to nb, which cannot start the loop at ss_cold and 1.62 V (see below).
+The start-up branch is MS1, RS2 and MS3. MS1 is a quarter-size copy of MP1, so it holds su near vdd once the loop conducts, against the 0.5 uA of RS2 (4 Mohm). While the loop is off, pg sits at vdd, MS1 is off, RS2 pulls su low and MS3 injects current into nb.
+
+ntrim is precharged by the follower MQC. MQS is a trim unit whose drain qa is loaded by MQL, a pfet copy of the loop carrying about 0.6 of a unit. While ntrim is below the level at which MQS sinks that current, qa is high and MQC charges ntrim. As ntrim passes that level, qa falls to about 0.1 to 0.25 V and MQC is cut off with V_GS near -0.5 V, so the final trim current is set by the reference diode alone. qa can't rise before the loop conducts, because MQL is mirrored from pg.
+
+The schematic is written by xschem/gen_bias.py.
 
 Ports
 -----
@@ -27,37 +31,47 @@ Results
 
 All figures are from the schematic.
 
+At tt, 27 C and 1.8 V (``signoff sim signoff/kaytrim.toml startup --corner tt --at vdd=1.8 --at temp=27``) the tail is 39.65 uA, the trim reference 12.07 uA (188.6 nA a unit) and the supply 63.91 uA, so the bias with its branches takes 24.3 uA. settle_ns is 427.
+
 Trim step, ``signoff sim signoff/kaytrim.toml bias_step --corner C -j 2``:
 
-=========  ========  ===========  ========  ========
-Corner     step mV   unit nA      side uA   gm uS
-=========  ========  ===========  ========  ========
-tt         0.925     167          17.6      361
-ss_cold    0.859     119          11.7      276
-ff_hot     1.041     238          26.4      458
-=========  ========  ===========  ========  ========
+=========  ========  ========  ========
+Corner     step mV   unit nA   gm uS
+=========  ========  ========  ========
+tt         0.942     188.6     400.6
+ss_cold    0.873     133.2     305.3
+ff_hot     1.063     270.3     508.6
+=========  ========  ========  ========
 
-The spread from ss_cold to ff_hot is 1.21. The step needs a unit near 0.17 uA at tt, because a unit of 0.22 uA would give 1.2 mV against this pair's gm.
+Start-up, ``signoff sim signoff/kaytrim.toml startup --corner C --at vdd=1.62,1.98 --at temp=-20,85 -j 2``, settling of the tail and of the trim current in ns after the end of the supply ramp:
 
-Start-up, ``signoff sim signoff/kaytrim.toml startup --corner tt --at vdd=1.8 --at temp=27 -j 2``: tail 35.2 uA, trim 10.7 uA (167 nA a unit), supply 56.2 uA for the bias and its loads, su at 14 mV. settle_ns is 684 (tail 344, trim 684), which misses the limit of 500 ns.
+=========  =======  =====  ==========  =======  =======
+Corner     Temp     vdd    settle_ns   tail     trim
+=========  =======  =====  ==========  =======  =======
+tt         -20      1.62   420         321      420
+tt         -20      1.98   436         173      436
+tt         85       1.62   383         312      383
+tt         85       1.98   423         236      423
+ss_cold    -20      1.62   526         351      526
+ss_cold    -20      1.98   495         207      495
+ss_cold    85       1.62   487         337      487
+ss_cold    85       1.98   484         239      484
+ff_hot     -20      1.62   332         298      332
+ff_hot     -20      1.98   376         201      376
+ff_hot     85       1.62   320         285      320
+ff_hot     85       1.98   362         221      362
+=========  =======  =====  ==========  =======  =======
 
-Start-up at the row's tt points, ``signoff sim signoff/kaytrim.toml startup --corner tt -j 2``:
+The precharge current into ntrim at the end of the same tt runs is below 15 fA (precharge_na in the bench).
 
-=======  =====  ==========  =========  =========
-Temp     vdd    settle_ns   tail ns    trim ns
-=======  =====  ==========  =========  =========
--20      1.62   776         391        776
--20      1.98   687         337        687
-85       1.62   685         356        685
-85       1.98   623         317        623
-=======  =====  ==========  =========  =========
-
-The ss_cold and ff_hot points of the row were not run.
+DC sweep, ``signoff sim signoff/kaytrim.toml bias_dc --corner tt`` at code 0 with the rounding unit off: no dynamic gmin stepping in the 81 points. At code 32 with the rounding unit on, 79 of 81 points still fall back to gmin stepping, and this does not come from the bias (see below).
 
 Open items
 ----------
 
-The ntrim settling misses 500 ns at every point run. A plain diode reference cannot meet it, because the W=1 L=16 units of the diode add their own gate capacitance as fast as they add gm, so the time constant cannot fall below about 50 ns however many units are used, and the large-signal charge of 9 pF is slow as well. A start-up precharge of ntrim is needed. The tail is also below its 40 uA target at tt (35.2 uA), and RS must be reduced to about 8.8 kohm, after which the trim step must be checked again.
+ss_cold at -20 C and 1.62 V misses the 500 ns row (526 ns), and the tt points leave less margin than the 400 ns aimed at. The trim current overshoots by 15 to 25 mV on ntrim at high supply, because qa is lifted above vdd through the gate of MQC while ntrim rises and must be discharged by MQS before the follower stops. At low supply and cold the loop conducts late (ntrim is still near 0 V 100 ns after the ramp), so the start-up kick of MS3 and the size of MQC still need work.
+
+The DAC holds the other DC convergence fault. With nbias and ntrim from ideal sources and no bias at all, code 32 falls back to gmin stepping at 58 of 61 points. Bit 5 alone with its drivers does so at every point, and it converges when trim5 is low or when sel5 is driven by an ideal source in place of MDBN5 and MDBP5, so the second driver stage on the vsw rail is the cause.
 
 Failures
 --------
@@ -73,4 +87,13 @@ MS3 from pg to nb                           V_SG is then vdd - V_GS, below the p
 MS2 W=1 L=1 against MS1 L=20                su at 0.56 V at -20 C and 1.98 V, MS3          MS2 W=2 L=0.5, MS3 W=1 L=1
                                             partly on
 32 MR units, one MP3                        trim settles in 1000 ns                        64 units and two MP3 (still 684 ns at tt)
+plain diode reference, 64 units             ntrim charged by about 10 uA into 18 pF,       precharge follower MQC with sense unit MQS
+                                            776 ns at tt, -20 C, 1.62 V
+start-up with MS1 pfet W=0.42 L=20 gate     bias_dc at code 0 fell back to gmin stepping   MS1 mirrored from pg against RS2, MS3
+at vss, MS2 and MS3 pulling pg              at 61 of 61 points (none without the branch)   kicks nb
+sink nfet W=0.42 L=20 gate at vdd for su    sinks 3 uA or more, su at 0.44 V, MS3 on       RS2 of 4 Mohm
+inverter and pfet precharge, MQL L=5        trip at the final level, ntrim oscillated      follower MQC, MQL L=12
+                                            and trim read 40 uA at tt, 85 C, 1.98 V
+RS 9 kohm with 72 reference units           pair gm rose with the 40 uA tail, step         64 reference units, 188.6 nA a unit
+                                            0.838 and 0.777 mV at tt and ss_cold
 ==========================================  =============================================  =============================================
