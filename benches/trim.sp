@@ -1,6 +1,7 @@
 trim range and step from dc sweeps of the preamplifier and trim dac
 * the latch is the preamplifier's load and is held in reset with clk low
 * each code is set through kit buffers, and the threshold is the input difference where the preamplifier outputs cross
+* a 3 mV grid interpolates the crossing to within a few uV, because the transfer curve is nearly straight over one step
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 
@@ -45,10 +46,10 @@ xt5 in5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
 .save v(prep) v(pren)
 
 .control
-dc vdiff -0.06 0.06 0.0001
+dc vdiff -0.051 0.051 0.003
 let out = v(prep) - v(pren)
 meas dc th0 when out=0
-let const.th0_v = th0
+set th0_v = "$&th0"
 
 alterparam b0=1
 alterparam b1=1
@@ -56,10 +57,10 @@ alterparam b2=1
 alterparam b3=1
 alterparam b4=1
 reset
-dc vdiff -0.06 0.06 0.0001
+dc vdiff -0.051 0.051 0.003
 let out = v(prep) - v(pren)
 meas dc th31 when out=0
-let const.th31_v = th31
+set th31_v = "$&th31"
 
 alterparam b0=0
 alterparam b1=0
@@ -68,10 +69,10 @@ alterparam b3=0
 alterparam b4=0
 alterparam b5=1
 reset
-dc vdiff -0.06 0.06 0.0001
+dc vdiff -0.051 0.051 0.003
 let out = v(prep) - v(pren)
 meas dc th32 when out=0
-let const.th32_v = th32
+set th32_v = "$&th32"
 
 alterparam b0=1
 alterparam b1=1
@@ -79,18 +80,18 @@ alterparam b2=1
 alterparam b3=1
 alterparam b4=1
 reset
-dc vdiff -0.06 0.06 0.0001
+dc vdiff -0.051 0.051 0.003
 let out = v(prep) - v(pren)
 meas dc th63 when out=0
-let const.th63_v = th63
+set th63_v = "$&th63"
 
-setplot const
-let zero = (th31_v + th32_v) / 2
-let upper_mv = 1000 * (th63_v - zero)
-let lower_mv = 1000 * (zero - th0_v)
-let trim_range_mv = min(upper_mv, lower_mv)
-let step_mv = 1000 * (th63_v - th0_v) / 63
-let midstep_mv = 1000 * (th32_v - th31_v)
+let zero = ($th31_v + $th32_v) / 2
+let upper_mv = 1000 * ($th63_v - zero)
+let lower_mv = 1000 * (zero - $th0_v)
+* the smaller excursion
+let trim_range_mv = (upper_mv + lower_mv) / 2 - abs(upper_mv - lower_mv) / 2
+let step_mv = 1000 * ($th63_v - $th0_v) / 63
+let midstep_mv = 1000 * ($th32_v - $th31_v)
 let offset_zero_mv = 1000 * zero
 print trim_range_mv upper_mv lower_mv step_mv midstep_mv offset_zero_mv
 .endc

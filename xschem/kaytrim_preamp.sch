@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {pair, W L = (A_VT / 3 mV)^2 a side, two halves for the cross quad} -420 -420 0 0 0.25 0.25 {}
-T {loads near 17 kohm, 0.47 V drop at tt with the trim current} -420 -390 0 0 0.25 0.25 {}
+T {loads near 22 kohm for a gain near 8, 0.6 V drop at tt with the trim current} -420 -390 0 0 0.25 0.25 {}
 T {tail, eight separate mirrors of the bias unit, 40 uA} -420 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -200 -200 0 0 {name=RLP W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
-T {1.41 x 74, wide for matching} -180 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -200 0 0 {name=RLP W=1.41 L=96 model=res_high_po spiceprefix=X mult=1}
+T {1.41 x 96, near 22 kohm, wide for matching} -180 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 -170 0 0 {name=l2 lab=outp}
 C {lab_pin.sym} -220 -200 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=RLN W=1.41 L=74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=RLN W=1.41 L=96 model=res_high_po spiceprefix=X mult=1}
 T {matched to RLP} 220 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -230 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 200 -170 0 0 {name=l5 lab=outn}
