@@ -4,11 +4,16 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl check signoff clean
+.PHONY: all schematics netlists rtl test calibrate clean
 
 all: netlists rtl
 
-netlists: $(NETLISTS)
+# regular schematics are typed out by their generators
+schematics:
+	@for generator in xschem/gen_*.py; do python3 $$generator || exit 1; done
+
+netlists: schematics
+	$(MAKE) $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem
 $(BUILD)/netlists/%.spice: xschem/%.sch
@@ -22,8 +27,16 @@ $(BUILD)/rtl/kaytrim_cal.vvp: rtl/kaytrim_cal.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-check: all
-	signoff run signoff/kaytrim.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+# every configuration, whole
+test: all
+	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+# one sample of the whole circuit calibrating itself at typical
+calibrate: all
+	signoff sim signoff/kaytrim.toml loop --corner tt --samples 1
 
 clean:
 	rm -rf $(BUILD)
