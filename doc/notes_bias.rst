@@ -66,12 +66,42 @@ The precharge current into ntrim at the end of the same tt runs is below 15 fA (
 
 DC sweep, ``signoff sim signoff/kaytrim.toml bias_dc --corner tt`` at code 0 with the rounding unit off: no dynamic gmin stepping in the 81 points. At code 32 with the rounding unit on, 79 of 81 points still fall back to gmin stepping, and this does not come from the bias (see below).
 
+Start-up with the real loads
+----------------------------
+
+benches/startup.sp now loads the bias with kaytrim_preamp (inputs at vcm through 1 kohm), the latch in reset and kaytrim_trimdac at code 32 with the rounding unit on, its lines driven by kit buffers. The tail current is taken in the preamplifier's vss and the trim current in the DAC's vss, so the trim current includes the vsw rail. bias_ua is the current into the bias alone.
+
+All figures are from the schematic, ``signoff sim signoff/kaytrim.toml startup --corner C -j 2`` (the row's four crossings):
+
+=========  =======  =====  ==========  =======  =======  =======  =======
+Corner     Temp     vdd    settle_ns   tail     trim     tail uA  bias uA
+=========  =======  =====  ==========  =======  =======  =======  =======
+tt         -20      1.62   1267        337      1267     31.64
+tt         -20      1.98   1004        177      1004     34.71
+tt         85       1.62   1138        312      1138     45.54    26.93
+tt         85       1.98   2799        234      2799     48.31    28.48
+ss_cold    -20      1.62   1566        1314     1566     26.12    17.27
+ss_cold    -20      1.98   1201        974      1201     28.76    18.80
+ss_cold    85       1.62   1276        337      1276     38.23    23.05
+ss_cold    85       1.98   924         239      924      40.59    24.40
+ff_hot     -20      1.62   1037        313      1037     39.72    24.79
+ff_hot     -20      1.98   2799        195      2799     43.36    26.85
+ff_hot     85       1.62   901         284      901      56.34    32.75
+ff_hot     85       1.98   2799        217      2799     59.74    34.62
+=========  =======  =====  ==========  =======  =======  =======  =======
+
+Every point misses the 500 ns row. A trim figure of 2799 ns means the DAC current was still moving by more than 1 % at the end of the 3 us run. The stand-in units of the previous bench held their drains at a fixed voltage, so they hid the DAC's own start-up, which is not yet separated from that of ntrim.
+
 Open items
 ----------
 
 ss_cold at -20 C and 1.62 V misses the 500 ns row (526 ns), and the tt points leave less margin than the 400 ns aimed at. The trim current overshoots by 15 to 25 mV on ntrim at high supply, because qa is lifted above vdd through the gate of MQC while ntrim rises and must be discharged by MQS before the follower stops. At low supply and cold the loop conducts late (ntrim is still near 0 V 100 ns after the ramp), so the start-up kick of MS3 and the size of MQC still need work.
 
-The DAC holds the other DC convergence fault. With nbias and ntrim from ideal sources and no bias at all, code 32 falls back to gmin stepping at 58 of 61 points. Bit 5 alone with its drivers does so at every point, and it converges when trim5 is low or when sel5 is driven by an ideal source in place of MDBN5 and MDBP5, so the second driver stage on the vsw rail is the cause.
+The DAC holds the other DC convergence fault. With nbias and ntrim from ideal sources and no bias at all, code 32 falls back to gmin stepping at 58 of 61 points. Bit 5 alone with its drivers does so at every point, and it converges when trim5 is low or when sel5 is driven by an ideal source in place of MDBN5 and MDBP5, so the second driver stage on the vsw rail was taken as the cause.
+
+With ideal ntrim (0.7045 V) and nbias, and the switch gates set in turn by ideal sources in place of the drivers (``signoff sim`` on a scratch copy of the bias_dc deck, tt), every point converges with all gates ideal, whether the high level is 1.19 V or 1.4157 V, the unloaded vsw. Real drivers on an ideal vsw of 1.15 V still fall back to gmin stepping at 66 of 81 points, while bits 0 to 4 with their drivers alone (trim low) converge. Bit 5 with both driver stages fails at 44 points and the rounding unit with both stages at 55 points, so the fault comes with a driver whose input is high, not from the level or the impedance of the rail. The second stage of bit 5 alone, fed by an ideal selb5, converges on an ideal vsw but fails on the real rail, and a single diode in place of the two (W=0.42, L=8 or 16) does not help. The cause is not yet found.
+
+With the real bias and code 32 the DC solution sits at ntrim 0.570 V and vsw 1.19 V instead of 0.7045 V and 1.4157 V. The decision bench with kaytrim_bias in place of its stand-in, started from the operating point, showed the same state at tt (ntrim 0.570 V, nbias 0.482 V), and the latch made no decision, so the bias has a low-current state that the start-up branch does not leave when it starts from .op.
 
 Failures
 --------
