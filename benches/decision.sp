@@ -1,4 +1,6 @@
-decision time of the latch at 1 mV overdrive, previous decision opposite
+decision time of the comparator at 1 mV overdrive, previous decision opposite
+
+.include ../spice/kaytrim_core.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -15,17 +17,21 @@ rcm vcmin vcm 1k
 vcal calin 0 pwl(0 {vdd} 61n {vdd} 61.2n 0)
 xcalbuf calin vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
 xcalinv calin vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_2
-xswitch inp inn vcm cal cal_b vdd vss kaytrim_inswitch
 
-* stands in for kaytrim_bias until it lands
-ibias vdd nbias 5u
-xmbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-xpreamp vdd vss inp inn prep pren nbias kaytrim_preamp
+* code 32 with the rounding unit on, no net trim current
+vhigh high 0 {vdd}
+xtrim5 high vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xtrim4 vss vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xtrim3 vss vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xtrim2 vss vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xtrim1 vss vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xtrim0 vss vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xround high vss vss vdd vdd round sky130_fd_sc_hd__buf_2
 
 vclk clkin 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 xclkbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
-xlatch vdd vss prep pren clk outp outn kaytrim_latch
+
+xcore vdd vss inp inn vcm clk cal cal_b trim0 trim1 trim2 trim3 trim4 trim5 round outp outn kaytrim_core
 
 * logic input and its dummy on the other side
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__buf_1
@@ -34,14 +40,17 @@ cloadp outp 0 10f
 cloadn outn 0 10f
 
 .options reltol=1e-5 vntol=1e-7
-.save v(clk) v(outp) v(prep) v(pren)
+.save v(clk) v(outp) v(xcore.prep) v(xcore.pren) v(xcore.ntrim) v(xcore.nbias)
 .tran 0.1n 120n
 
-.meas tran latch_input_cm_v avg par('(v(prep)+v(pren))/2') from=75n to=79n
-.meas tran latch_input_mv find par('1000*(v(prep)-v(pren))') at=89.5n
+.meas tran latch_input_cm_v avg par('(v(xcore.prep)+v(xcore.pren))/2') from=75n to=79n
+.meas tran latch_input_mv find par('1000*(v(xcore.prep)-v(xcore.pren))') at=89.5n
 .meas tran trise trig v(clk) val={vdd/2} rise=1 td=85n targ v(outp) val={vdd/2} rise=1 td=85n
 .meas tran tfall trig v(clk) val={vdd/2} rise=1 td=105n targ v(outp) val={vdd/2} fall=1 td=105n
 .meas tran decision_rise_ns param='1e9*trise'
 .meas tran decision_fall_ns param='1e9*tfall'
+* bias lines, to catch a false operating point
+.meas tran nbias_v find v(xcore.nbias) at=60n
+.meas tran ntrim_v find v(xcore.ntrim) at=60n
 .meas tran decision_ns param='1e9*max(trise,tfall)'
 .end
