@@ -1,0 +1,24 @@
+Whole-circuit notes
+===================
+
+These are the design failures met while composing the blocks into kaytrim_core and the macro top, each with its cause and fix. Figures are from the schematic and name the run that made them.
+
+Trim reference too slow for the first trial
+-------------------------------------------
+
+The first loop run at tt (``signoff sim signoff/kaytrim.toml loop --corner tt``, first bias) ended one of its samples on code 7, with all sixteen test decisions high. The bias then charged ntrim through a plain diode reference in 0.6 to 0.8 us, so the trials of bits 5 and 4 ran with the trim current nearly off and cleared bits that should have been kept. The bias now precharges ntrim through a follower that cuts itself off below the final level, and the loop bench releases reset 10 ns after the supply ramp, so that it keeps this case in view.
+
+Switch rail of the trim DAC
+---------------------------
+
+With the real DAC on the bias, the start-up bench showed the DAC current still moving 3 us after the ramp at several points, and both ss_cold samples of the loop calibrated to wrong codes (60 and 11). The rail vsw that drives the steering switches was charged by 0.75 uA into a 0.9 pF MOS capacitor, near 1.7 us to reach 1.4 V, and no switch conducts before it is up. The rail is now fed through a 1 to 4 mirror (about 3 uA) and holds a 9 um2 capacitor.
+
+DC sweeps falling back to gmin stepping
+---------------------------------------
+
+The first trim bench, a 1200-point DC sweep a code, took 8 minutes at tt, because every sweep point fell back to dynamic gmin stepping. With nbias and ntrim from ideal sources the sweep converged at once, and the bias start-up branch was found to cause it and was redrawn. A second cause remains in the DAC: with a driver whose input is high (bit 5 at code 32, or the rounding unit), most points still fall back to gmin stepping, also on an ideal switch rail. The trim bench therefore sweeps a 3 mV grid and interpolates, which is exact to a few uV because the transfer curve is nearly straight over one grid step.
+
+False operating point of the bias
+---------------------------------
+
+With the DAC at code 32, a DC operating point at full supply lands the bias in a stable low-current state (nbias 0.48 V, ntrim 0.57 V at tt), in which the tail carries about 2 uA and the latch makes no decision. The decision bench showed it first (``signoff sim signoff/kaytrim.toml decision --corner tt``). The offset and noise benches take their operating point from a supply ramp or a transient, so they stay clear of it.
