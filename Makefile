@@ -34,9 +34,9 @@ JOBS ?= $(shell nproc)
 test: all
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-# one sample of the whole circuit calibrating itself at typical
+# two mismatch samples of the whole circuit calibrating itself at typical
 calibrate: all
-	signoff sim signoff/kaytrim.toml loop --corner tt --samples 1
+	signoff sim signoff/kaytrim.toml loop --corner tt --samples 2 -j 2
 
 clean:
 	rm -rf $(BUILD)

@@ -15,7 +15,7 @@ xdac vdd vss outp outn ntrim vss vss vss vss vss t5 rnd kaytrim_trimdac
 .control
 dc vdiff -0.01 0.01 0.001
 print v(xdac.vsw) v(xdac.sel5) v(outp) v(outn) v(xdac.cell5)
-* a plain figure, so the run is judged readable; the log counts the gmin stepping notes
+* one plain figure; the log holds the gmin stepping notes
 let points = length(v(outp))
 print points
 .endc
