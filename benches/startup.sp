@@ -31,6 +31,10 @@ xlatch vdd vss prep pren clk outp outn kaytrim_latch
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__buf_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__buf_1
 
+* the trapezoidal rule leaves the dac current alternating by 30 % between time points,
+* which made the last sample, taken as the final value, read anywhere in that band
+.option method=gear
+
 .control
 save i(vtail) i(vtrim) i(vsupply) i(vbias) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
 tran 1n 3u
