@@ -71,21 +71,23 @@ resistor(1200, 0, "RS", "rs", "vss", RS_OHM, 1.41, "sets the loop current, wide 
 resistor(1400, 0, "RV", "nb", "vss", RV_OHM, 0.35, "vgs/r share of the trim current")
 
 # start-up
-note(0, 200, "start-up, off once pg carries the loop current")
-pfet(0, 300, "MS1", "su", "pg", "vdd", 2, 2, "quarter of MP1, holds su at vdd")
-resistor(200, 300, "RS2", "su", "vss", 4e6, 0.35, "weak sink, 0.5 uA at most, well below MS1")
-pfet(400, 300, "MS3", "nb", "su", "vdd", 0.42, 2, "kicks nb while su is low")
+note(0, 200, "start-up, pulls pg down while mn1 carries less than a quarter of the loop")
+pfet(0, 300, "MS1", "su", "pg", "vdd", 2, 2, "quarter of MP1, lifts su while RV takes most of nb")
+nfet(200, 300, "MS2", "su", "nb", "vss", 4, 1, "copy of MN1, holds su low once MN1 carries the loop")
+resistor(400, 300, "RS2", "vdd", "su", 4e6, 0.35, "lifts su with the loop off, 0.5 uA at most")
+nfet(600, 300, "MS3", "pg", "su", "vss", 4, 0.5, "kicks the loop through all of its mirrors")
+nfet(600, 420, "MCS", "su", "vdd", "su", 12, 12, "couples su up with the supply ramp, 1.2 pF")
 
 # nbias filter
-note(600, 200, "nbias filter, about 50 ns")
-resistor(600, 300, "RF", "nb", "nbias", RF_OHM, 0.35, "filter resistor")
-nfet(800, 300, "MC1", "vss", "nbias", "vss", 5, 5, "gate capacitor near 0.5 pF")
+note(800, 200, "nbias filter, about 50 ns")
+resistor(800, 300, "RF", "nb", "nbias", RF_OHM, 0.35, "filter resistor")
+nfet(1000, 300, "MC1", "vss", "nbias", "vss", 5, 5, "gate capacitor near 0.5 pF")
 
 # ntrim precharge
-note(1000, 200, "ntrim precharge, off once ntrim passes the sense unit")
-nfet(1000, 300, "MQS", "qa", "ntrim", "vss", 1, 16, "a trim unit, so the trip tracks ntrim")
-pfet(1200, 300, "MQL", "qa", "pg", "vdd", 0.42, 12, "about 0.6 of a unit, trip below the final value")
-nfet(1400, 300, "MQC", "vdd", "qa", "ntrim", 1, 0.5, "follower, fades out as qa falls")
+note(1200, 200, "ntrim precharge, off once ntrim passes the sense unit")
+nfet(1200, 300, "MQS", "qa", "ntrim", "vss", 1, 16, "a trim unit, so the trip tracks ntrim")
+pfet(1400, 300, "MQL", "qa", "pg", "vdd", 0.42, 12, "about 0.6 of a unit, trip below the final value")
+nfet(1600, 300, "MQC", "vdd", "qa", "ntrim", 1, 0.5, "follower, fades out as qa falls")
 
 # trim reference
 note(0, 500, "trim reference, unit current is i(MP3a) + i(MP3b) over the MR count")
