@@ -8,7 +8,7 @@ The bias is a beta multiplier with K = 4. MN1 (nfet_01v8 W=4 L=1) is the diode o
 
 nbias is taken from the loop diode through RF (100 kohm) with MC1 (nfet_01v8 W=5 L=5) as the filter capacitor.
 
-The start-up branch is MS1, RS2 and MS3. MS1 is a quarter-size copy of MP1, so it holds su near vdd once the loop conducts, against the 0.5 uA of RS2 (4 Mohm). While the loop is off, pg sits at vdd, MS1 is off, RS2 pulls su low and MS3 injects current into nb.
+The start-up branch is MS1, MS2, RS2, MCS and MS3. MS1, a quarter-size copy of MP1, lifts su and MS2, a copy of MN1, pulls it down, so su is low only while MN1 carries more than about a quarter of the loop current. In the wanted state RV takes at most about a fifth of the current of MP2, so su sits near 35 mV and MS3 is off. In any state where RV takes most of that current, su is high and MS3 pulls pg down, which turns on every mirror of the loop at once. RS2 (4 Mohm to vdd) lifts su while the loop carries no current, so the operating point can't rest at zero. MCS, a MOS capacitor with its gate at vdd, couples su up with the supply ramp, because RS2 alone took about 500 ns to charge the 0.24 pF at su.
 
 ntrim is precharged by the follower MQC. MQS is a trim unit whose drain qa is loaded by MQL, a pfet copy of the loop carrying about 0.6 of a unit. While ntrim is below the level at which MQS sinks that current, qa is high and MQC charges ntrim. As ntrim passes that level, qa falls to about 0.1 to 0.25 V and MQC is cut off with V_GS near -0.5 V, so the final trim current is set by the reference diode alone. qa can't rise before the loop conducts, because MQL is mirrored from pg.
 
@@ -31,9 +31,9 @@ Results
 
 All figures are from the schematic.
 
-At tt, 27 C and 1.8 V (``signoff sim signoff/kaytrim.toml startup --corner tt --at vdd=1.8 --at temp=27``) the tail is 39.65 uA, the trim reference 12.07 uA (188.6 nA a unit) and the supply 63.91 uA, so the bias with its branches takes 24.3 uA. settle_ns is 427.
+At tt, 27 C and 1.8 V (``signoff sim signoff/kaytrim.toml startup --corner tt --at vdd=1.8 --at temp=27``) the tail is 39.69 uA, the trim DAC at code 32 with the rounding unit takes 14.24 uA and the bias with its branches 26.26 uA. settle_ns is 371. One such run takes 8.4 s of CPU time (3.5 s of transient analysis).
 
-Trim step, ``signoff sim signoff/kaytrim.toml bias_step --corner C -j 2``:
+Trim step, ``signoff sim signoff/kaytrim.toml bias_step --corner C``:
 
 =========  ========  ========  ========
 Corner     step mV   unit nA   gm uS
@@ -43,65 +43,62 @@ ss_cold    0.873     133.2     305.3
 ff_hot     1.063     270.3     508.6
 =========  ========  ========  ========
 
-Start-up, ``signoff sim signoff/kaytrim.toml startup --corner C --at vdd=1.62,1.98 --at temp=-20,85 -j 2``, settling of the tail and of the trim current in ns after the end of the supply ramp:
+Operating point on the real loads (preamplifier, latch in reset, trim DAC at code 32 with the rounding unit on), ``signoff sim signoff/kaytrim.toml bias_op --corner C --at vdd=1.62,1.8,1.98``. Every point is in the full-current state, and su is between 34 and 41 mV:
 
-=========  =======  =====  ==========  =======  =======
-Corner     Temp     vdd    settle_ns   tail     trim
-=========  =======  =====  ==========  =======  =======
-tt         -20      1.62   420         321      420
-tt         -20      1.98   436         173      436
-tt         85       1.62   383         312      383
-tt         85       1.98   423         236      423
-ss_cold    -20      1.62   526         351      526
-ss_cold    -20      1.98   495         207      495
-ss_cold    85       1.62   487         337      487
-ss_cold    85       1.98   484         239      484
-ff_hot     -20      1.62   332         298      332
-ff_hot     -20      1.98   376         201      376
-ff_hot     85       1.62   320         285      320
-ff_hot     85       1.98   362         221      362
-=========  =======  =====  ==========  =======  =======
+=========  =====  ========  ========  =======  =======  =======
+Corner     vdd    nbias V   ntrim V   tail uA  trim uA  bias uA
+=========  =====  ========  ========  =======  =======  =======
+tt         1.62   0.6700    0.7014    38.12    13.53    25.33
+tt         1.8    0.6726    0.7045    39.70    14.24    26.26
+tt         1.98   0.6747    0.7072    41.04    14.73    27.06
+ss_cold    1.62   0.6925    0.7196    26.12    9.70     18.76
+ss_cold    1.8    0.6953    0.7229    27.55    10.39    19.63
+ss_cold    1.98   0.6976    0.7257    28.77    10.82    20.37
+ff_hot     1.62   0.6526    0.6913    56.34    19.29    35.35
+ff_hot     1.8    0.6551    0.6946    58.20    20.15    36.43
+ff_hot     1.98   0.6572    0.6974    59.78    20.72    37.35
+=========  =====  ========  ========  =======  =======  =======
 
-The precharge current into ntrim at the end of the same tt runs is below 15 fA (precharge_na in the bench).
+The same deck with a nodeset at the former low state (nb 0.47 V, pg 0.62 V, ntrim 0.56 V) or at zero current still lands in the full-current state at ss_cold, 1.62 and 1.98 V (run by hand on the deck written by signoff).
 
-DC sweep, ``signoff sim signoff/kaytrim.toml bias_dc --corner tt`` at code 0 with the rounding unit off: no dynamic gmin stepping in the 81 points. At code 32 with the rounding unit on, 79 of 81 points still fall back to gmin stepping, and this does not come from the bias (see below).
-
-Start-up with the real loads
-----------------------------
-
-benches/startup.sp now loads the bias with kaytrim_preamp (inputs at vcm through 1 kohm), the latch in reset and kaytrim_trimdac at code 32 with the rounding unit on, its lines driven by kit buffers. The tail current is taken in the preamplifier's vss and the trim current in the DAC's vss, so the trim current includes the vsw rail. bias_ua is the current into the bias alone.
-
-All figures are from the schematic, ``signoff sim signoff/kaytrim.toml startup --corner C -j 2`` (the row's four crossings):
+Start-up, ``signoff sim signoff/kaytrim.toml startup --corner C --at vdd=1.62,1.98 --at temp=-20,85 -j 2``, in ns after the end of the supply ramp:
 
 =========  =======  =====  ==========  =======  =======  =======  =======
 Corner     Temp     vdd    settle_ns   tail     trim     tail uA  bias uA
 =========  =======  =====  ==========  =======  =======  =======  =======
-tt         -20      1.62   1267        337      1267     31.64
-tt         -20      1.98   1004        177      1004     34.71
-tt         85       1.62   1138        312      1138     45.54    26.93
-tt         85       1.98   2799        234      2799     48.31    28.48
-ss_cold    -20      1.62   1566        1314     1566     26.12    17.27
-ss_cold    -20      1.98   1201        974      1201     28.76    18.80
-ss_cold    85       1.62   1276        337      1276     38.23    23.05
-ss_cold    85       1.98   924         239      924      40.59    24.40
-ff_hot     -20      1.62   1037        313      1037     39.72    24.79
-ff_hot     -20      1.98   2799        195      2799     43.36    26.85
-ff_hot     85       1.62   901         284      901      56.34    32.75
-ff_hot     85       1.98   2799        217      2799     59.74    34.62
+tt         -20      1.62   465         248      465      31.64    22.04
+tt         -20      1.98   366         264      366      34.71    23.89
+tt         85       1.62   370         224      370      45.54    29.07
+tt         85       1.98   353         248      353      48.33    30.72
+ss_cold    -20      1.62   574         325      574      26.12    18.76
+ss_cold    -20      1.98   421         288      421      28.77    20.37
+ss_cold    85       1.62   431         236      431      38.23    24.88
+ss_cold    85       1.98   398         272      398      40.59    26.30
+ff_hot     -20      1.62   378         226      378      39.72    26.91
+ff_hot     -20      1.98   312         232      312      43.43    29.11
+ff_hot     85       1.62   316         210      316      56.34    35.35
+ff_hot     85       1.98   305         219      305      59.78    37.35
 =========  =======  =====  ==========  =======  =======  =======  =======
 
-Every point misses the 500 ns row. A trim figure of 2799 ns means the DAC current was still moving by more than 1 % at the end of the 3 us run. The stand-in units of the previous bench held their drains at a fixed voltage, so they hid the DAC's own start-up, which is not yet separated from that of ntrim.
+The tail settles within 325 ns at every point. Three trim points miss the 500 ns row. The precharge current into ntrim at the end of every run is below 40 fA.
+
+Start-up with the real loads
+----------------------------
+
+benches/startup.sp loads the bias with kaytrim_preamp (inputs at vcm through 1 kohm), the latch in reset and kaytrim_trimdac at code 32 with the rounding unit on, its lines driven by kit buffers. The tail current is taken in the preamplifier's vss and the trim current in the DAC's vss, so the trim current includes the vsw rail. bias_ua is the current into the bias alone. The deck integrates with gear, because with the trapezoidal rule the DAC current alternated between 9.10 and 12.64 uA from one time point to the next, and the final value was read from the last point. All earlier start-up tables that show 2799 ns came from that.
+
+After the loop starts, the trim current is held back by the DAC. At tt, -20 C and 1.62 V ntrim is within 2 % of its final value 100 ns after the ramp. The rise of ntrim lifts vref above vdd (1.96 V), and its four units take until 400 ns to pull it down to 0.45 V. vsw then rises from 0.5 to 1.5 V by 500 ns, and the 33 switched cells charge up and lift ntrim from 0.693 to 0.724 V. The reference diode alone brings it back, and the trim current is within 1 % at 465 ns. ss_cold at -20 C and 1.62 V follows the same course about 100 ns later. With the precharge disabled there, the kick is about as large (37 mV against 34 mV) and vsw rises 200 ns later, so the follower is kept.
 
 Open items
 ----------
 
-ss_cold at -20 C and 1.62 V misses the 500 ns row (526 ns), and the tt points leave less margin than the 400 ns aimed at. The trim current overshoots by 15 to 25 mV on ntrim at high supply, because qa is lifted above vdd through the gate of MQC while ntrim rises and must be discharged by MQS before the follower stops. At low supply and cold the loop conducts late (ntrim is still near 0 V 100 ns after the ramp), so the start-up kick of MS3 and the size of MQC still need work.
+The trim current misses the 500 ns row at ss_cold, -20 C and 1.62 V (574 ns), and misses 400 ns at four more points. The remaining time is the DAC's vref and vsw rail and the charge of its cells coupled into ntrim, so the fix belongs in the trim DAC.
+
+bias_dc at tt now finds the threshold (-29.9 mV at code 0, 32 steps), but 74 of 81 points fall back to dynamic gmin stepping. The same deck without the trim DAC steps once, so the fault stays with the DAC drivers described below. On main the bias was in the low state in this deck and the threshold measure found nothing.
 
 The DAC holds the other DC convergence fault. With nbias and ntrim from ideal sources and no bias at all, code 32 falls back to gmin stepping at 58 of 61 points. Bit 5 alone with its drivers does so at every point, and it converges when trim5 is low or when sel5 is driven by an ideal source in place of MDBN5 and MDBP5, so the second driver stage on the vsw rail was taken as the cause.
 
 With ideal ntrim (0.7045 V) and nbias, and the switch gates set in turn by ideal sources in place of the drivers (``signoff sim`` on a scratch copy of the bias_dc deck, tt), every point converges with all gates ideal, whether the high level is 1.19 V or 1.4157 V, the unloaded vsw. Real drivers on an ideal vsw of 1.15 V still fall back to gmin stepping at 66 of 81 points, while bits 0 to 4 with their drivers alone (trim low) converge. Bit 5 with both driver stages fails at 44 points and the rounding unit with both stages at 55 points, so the fault comes with a driver whose input is high, not from the level or the impedance of the rail. The second stage of bit 5 alone, fed by an ideal selb5, converges on an ideal vsw but fails on the real rail, and a single diode in place of the two (W=0.42, L=8 or 16) does not help. The cause is not yet found.
-
-With the real bias and code 32 the DC solution sits at ntrim 0.570 V and vsw 1.19 V instead of 0.7045 V and 1.4157 V. The decision bench with kaytrim_bias in place of its stand-in, started from the operating point, showed the same state at tt (ntrim 0.570 V, nbias 0.482 V), and the latch made no decision, so the bias has a low-current state that the start-up branch does not leave when it starts from .op.
 
 Failures
 --------
@@ -126,4 +123,14 @@ inverter and pfet precharge, MQL L=5        trip at the final level, ntrim oscil
                                             and trim read 40 uA at tt, 85 C, 1.98 V
 RS 9 kohm with 72 reference units           pair gm rose with the 40 uA tail, step         64 reference units, 188.6 nA a unit
                                             0.838 and 0.777 mV at tt and ss_cold
+startup bench read 2799 ns at 5 points      trapezoidal ringing of the DAC current,        gear integration in the deck
+                                            9.10 and 12.64 uA on alternate points
+.op at ntrim 0.570 V, nbias 0.482 V         RV gives the loop a gain below one under       MS2 senses the share of MN1, MS3 pulls pg
+                                            about 1 uA, and su rose with the loop, so MS3
+                                            fed 0.30 uA against 0.53 uA in RV
+su charged through RS2 alone                0.24 pF at su, loop started 500 ns after       MCS couples su to the ramp
+                                            the ramp at ss_cold, -20 C, 1.62 V
+MS3 nfet W=1 L=1 pulling pg                 pg slewed for 150 ns at ss_cold                W=4 L=0.5
+four MQS and MQL pairs                      trim 583 ns against 574 ns at ss_cold,         one pair kept
+                                            the kick from vsw dominates
 ==========================================  =============================================  =============================================
