@@ -87,7 +87,7 @@ nfet(1000, 300, "MC1", "vss", "nbias", "vss", 5, 5, "gate capacitor near 0.5 pF"
 note(1200, 200, "ntrim precharge, off once ntrim passes the sense unit")
 nfet(1200, 300, "MQS", "qa", "ntrim", "vss", 1, 16, "a trim unit, so the trip tracks ntrim")
 pfet(1400, 300, "MQL", "qa", "pg", "vdd", 0.42, 12, "about 0.6 of a unit, trip below the final value")
-nfet(1600, 300, "MQC", "vdd", "qa", "ntrim", 1, 0.5, "follower, fades out as qa falls")
+nfet(1600, 300, "MQC", "vdd", "qa", "ntrim", 4, 0.5, "follower, fades out as qa falls, fastest at 4 um")
 
 # trim reference
 note(0, 500, "trim reference, unit current is i(MP3a) + i(MP3b) over the MR count")
