@@ -31,7 +31,7 @@ Results
 
 All figures are from the schematic.
 
-At tt, 27 C and 1.8 V (``signoff sim signoff/kaytrim.toml startup --corner tt --at vdd=1.8 --at temp=27``) the tail is 39.69 uA, the trim DAC at code 32 with the rounding unit takes 14.24 uA and the bias with its branches 26.26 uA. settle_ns is 371. One such run takes 8.4 s of CPU time (3.5 s of transient analysis).
+At tt, 27 C and 1.8 V (``signoff sim signoff/kaytrim.toml startup --corner tt --at vdd=1.8 --at temp=27``) the tail is 39.69 uA, the trim DAC at code 32 with the rounding unit takes 14.24 uA and the bias with its branches 26.26 uA. settle_ns is 370. One such run takes 7.9 s of CPU time (ngspice run by hand on the deck written by signoff).
 
 Trim step, ``signoff sim signoff/kaytrim.toml bias_step --corner C``:
 
@@ -66,35 +66,35 @@ Start-up, ``signoff sim signoff/kaytrim.toml startup --corner C --at vdd=1.62,1.
 =========  =======  =====  ==========  =======  =======  =======  =======
 Corner     Temp     vdd    settle_ns   tail     trim     tail uA  bias uA
 =========  =======  =====  ==========  =======  =======  =======  =======
-tt         -20      1.62   465         248      465      31.64    22.04
-tt         -20      1.98   366         264      366      34.71    23.89
-tt         85       1.62   370         224      370      45.54    29.07
-tt         85       1.98   353         248      353      48.33    30.72
-ss_cold    -20      1.62   574         325      574      26.12    18.76
-ss_cold    -20      1.98   421         288      421      28.77    20.37
-ss_cold    85       1.62   431         236      431      38.23    24.88
-ss_cold    85       1.98   398         272      398      40.59    26.30
-ff_hot     -20      1.62   378         226      378      39.72    26.91
-ff_hot     -20      1.98   312         232      312      43.43    29.11
-ff_hot     85       1.62   316         210      316      56.34    35.35
-ff_hot     85       1.98   305         219      305      59.78    37.35
+tt         -20      1.62   410         199      410      31.64    22.04
+tt         -20      1.98   367         263      367      34.71    23.89
+tt         85       1.62   366         221      366      45.54    29.07
+tt         85       1.98   363         248      363      48.33    30.72
+ss_cold    -20      1.62   496         240      496      26.12    18.76
+ss_cold    -20      1.98   421         287      421      28.77    20.37
+ss_cold    85       1.62   413         224      413      38.23    24.88
+ss_cold    85       1.98   408         271      408      40.59    26.30
+ff_hot     -20      1.62   343         212      343      39.72    26.91
+ff_hot     -20      1.98   314         231      314      43.43    29.11
+ff_hot     85       1.62   318         208      318      56.34    35.35
+ff_hot     85       1.98   314         220      314      59.78    37.35
 =========  =======  =====  ==========  =======  =======  =======  =======
 
-The tail settles within 325 ns at every point. Three trim points miss the 500 ns row. The precharge current into ntrim at the end of every run is below 40 fA.
+Every point is within the 500 ns row, the tail within 290 ns. The trim current takes more than 400 ns at ss_cold (all four points, 496 ns at -20 C and 1.62 V) and at tt, -20 C and 1.62 V. The precharge current into ntrim at the end of every run is below 70 fA.
 
 Start-up with the real loads
 ----------------------------
 
 benches/startup.sp loads the bias with kaytrim_preamp (inputs at vcm through 1 kohm), the latch in reset and kaytrim_trimdac at code 32 with the rounding unit on, its lines driven by kit buffers. The tail current is taken in the preamplifier's vss and the trim current in the DAC's vss, so the trim current includes the vsw rail. bias_ua is the current into the bias alone. The deck integrates with gear, because with the trapezoidal rule the DAC current alternated between 9.10 and 12.64 uA from one time point to the next, and the final value was read from the last point. All earlier start-up tables that show 2799 ns came from that.
 
-After the loop starts, the trim current is held back by the DAC. At tt, -20 C and 1.62 V ntrim is within 2 % of its final value 100 ns after the ramp. The rise of ntrim lifts vref above vdd (1.96 V), and its four units take until 400 ns to pull it down to 0.45 V. vsw then rises from 0.5 to 1.5 V by 500 ns, and the 33 switched cells charge up and lift ntrim from 0.693 to 0.724 V. The reference diode alone brings it back, and the trim current is within 1 % at 465 ns. ss_cold at -20 C and 1.62 V follows the same course about 100 ns later. With the precharge disabled there, the kick is about as large (37 mV against 34 mV) and vsw rises 200 ns later, so the follower is kept.
+After the loop starts, the trim current is held back by the DAC. At tt, -20 C and 1.62 V the precharge carries ntrim to 0.760 V 50 ns after the ramp. Its rise lifts vref above vdd (1.98 V), and its four units pull vref down to 0.55 V 100 ns after the ramp. The brief overshoot of ntrim shortens this, which is why MQC is 4 um wide. vsw then rises from 0.46 to 1.54 V by 250 ns, and the 33 switched cells charge up and lift ntrim from 0.711 to 0.736 V. The reference diode alone brings it back, and the trim current is within 1 % at 410 ns. ss_cold at -20 C and 1.62 V follows the same course about 50 ns later, with the kick reaching 0.749 V. In an earlier run at that point with MQC at W=1, disabling the precharge (gate at vss) left the kick about as large (37 mV against 34 mV) and made vsw rise 200 ns later.
 
 Open items
 ----------
 
-The trim current misses the 500 ns row at ss_cold, -20 C and 1.62 V (574 ns), and misses 400 ns at four more points. The remaining time is the DAC's vref and vsw rail and the charge of its cells coupled into ntrim, so the fix belongs in the trim DAC.
+The trim current leaves less than 5 ns of margin on the 500 ns row at ss_cold, -20 C and 1.62 V, and takes more than 400 ns at five points. The remaining time is the DAC's vref and vsw rail and the charge of its cells coupled into ntrim, so a larger margin must come from the trim DAC.
 
-bias_dc at tt now finds the threshold (-29.9 mV at code 0, 32 steps), but 74 of 81 points fall back to dynamic gmin stepping. The same deck without the trim DAC steps once, so the fault stays with the DAC drivers described below. On main the bias was in the low state in this deck and the threshold measure found nothing.
+bias_dc at tt now finds the threshold (-29.9 mV at code 0, 32 steps), but dynamic gmin stepping starts 65 times in the 81 points. The same deck without the trim DAC (run by hand) starts it once, so the fault stays with the DAC drivers described below. On main the bias was in the low state in this deck and the threshold measure found nothing.
 
 The DAC holds the other DC convergence fault. With nbias and ntrim from ideal sources and no bias at all, code 32 falls back to gmin stepping at 58 of 61 points. Bit 5 alone with its drivers does so at every point, and it converges when trim5 is low or when sel5 is driven by an ideal source in place of MDBN5 and MDBP5, so the second driver stage on the vsw rail was taken as the cause.
 
@@ -133,4 +133,9 @@ su charged through RS2 alone                0.24 pF at su, loop started 500 ns a
 MS3 nfet W=1 L=1 pulling pg                 pg slewed for 150 ns at ss_cold                W=4 L=0.5
 four MQS and MQL pairs                      trim 583 ns against 574 ns at ss_cold,         one pair kept
                                             the kick from vsw dominates
+MQC W=1 and W=8 (W=4 kept)                  trim 496 ns at ss_cold, -20 C, 1.62 V with     MQC W=4
+                                            W=4, 574 ns with W=1 and 520 ns with W=8
+MQL L=8                                     trip above the final level, trim 1544 ns at    MQL L=12 kept
+                                            ss_cold, -20 C, 1.98 V, and L=16 554 ns
+MS3 W=8 L=0.5                               9 ns gained at ss_cold, -20 C, 1.62 V          W=4 L=0.5 kept
 ==========================================  =============================================  =============================================
