@@ -31,7 +31,7 @@ xlatch vdd vss prep pren clk outp outn kaytrim_latch
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__buf_1
 xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__buf_1
 
-* the trapezoidal rule leaves the dac current alternating by 30 % between time points,
+* the trapezoidal rule leaves the dac current alternating by a third between time points,
 * which made the last sample, taken as the final value, read anywhere in that band
 .option method=gear
 

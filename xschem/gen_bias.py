@@ -72,7 +72,7 @@ resistor(1400, 0, "RV", "nb", "vss", RV_OHM, 0.35, "vgs/r share of the trim curr
 
 # start-up
 note(0, 200, "start-up, pulls pg down while mn1 carries less than a quarter of the loop")
-pfet(0, 300, "MS1", "su", "pg", "vdd", 2, 2, "quarter of MP1, lifts su while RV takes most of nb")
+pfet(0, 300, "MS1", "su", "pg", "vdd", 2, 2, "quarter of MP1, lifts su while RV takes most of the loop")
 nfet(200, 300, "MS2", "su", "nb", "vss", 4, 1, "copy of MN1, holds su low once MN1 carries the loop")
 resistor(400, 300, "RS2", "vdd", "su", 4e6, 0.35, "lifts su with the loop off, 0.5 uA at most")
 nfet(600, 300, "MS3", "pg", "su", "vss", 4, 0.5, "kicks the loop through all of its mirrors")
