@@ -68,11 +68,11 @@ pfet(1500, y - 100, "MDRBP", "rsel", "rselb", "vsw", W=0.42, L=0.15)
 
 # switch gate rail, two diodes above vss
 y = 3000
-note(-800, y - 80, "vsw reference, four units into a 1 to 4 pmos mirror, so vsw charges within 100 ns")
+note(-800, y - 80, "vsw reference, four units into a 1 to 4 pmos mirror, short and small so vref and vsw come up within 100 ns")
 for index in range(4):
     nfet(-800 + index * 60, y, f"MUV{index}", "vref", "ntrim", "vss", **UNIT)
-pfet(-400, y - 200, "MPREF", "vref", "vref", "vdd", W=1, L=2)
-pfet(-300, y - 200, "MPMIR", "vsw", "vref", "vdd", W=4, L=2)
+pfet(-400, y - 200, "MPREF", "vref", "vref", "vdd", W=0.5, L=1)
+pfet(-300, y - 200, "MPMIR", "vsw", "vref", "vdd", W=2, L=1)
 note(-200, y - 80, "two diodes put vsw near 1.15 V, so the on switch stays saturated")
 nfet(-200, y - 100, "MDV1", "vsw", "vsw", "vmid", W=1, L=1)
 nfet(-200, y, "MDV2", "vmid", "vmid", "vss", W=1, L=1)
