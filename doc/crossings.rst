@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Before the corners are closed, the shortest bench of each block is run once at the crossings that the specification's ranges allow. The sign-off command moves vdd and temperature at a corner (``--at``), so each process corner was run at both ends of supply and temperature. These runs are outside CI. All figures are from the schematic, with the trim DAC's switch-rail mirror as of the commit that shrank it (the trim runs started just before that change, which moves no DC threshold).
+Before the corners are closed, the shortest bench of each block is run once at the crossings that the specification's ranges allow. The sign-off command moves vdd and temperature at a corner (``--at``), so each process corner was run at both ends of supply and temperature. These runs are outside CI. All figures are from the schematic. The trim runs started just before the trim DAC's switch-rail mirror was made smaller (commit 5d78d2b), a change that moves no DC threshold, and the decision and noise runs may have used either mirror.
 
 The crossing of the preamplifier headroom case (ff, 85 C, 1.62 V, vcm 1.05 V) is among them: ff_hot sets vcm to 1.05 V.
 

@@ -13,6 +13,8 @@ Switch rail of the trim DAC
 
 With the real DAC on the bias, the start-up bench showed the DAC current still moving 3 us after the ramp at several points, and both ss_cold samples of the loop calibrated to wrong codes (60 and 11). The rail vsw that drives the steering switches was charged by 0.75 uA into a 0.9 pF MOS capacitor, near 1.7 us to reach 1.4 V, and no switch conducts before it is up. The rail is now fed through a 1 to 4 mirror (about 3 uA) and holds a 9 um2 capacitor.
 
+That left the trim current settling in 496 ns at ss_cold, -20 C and 1.62 V, 4 ns inside the start-up row. When the precharge lifts ntrim, the rail's four reference units couple vref above the supply, and they must pull it back through the mirror's gates before vsw can rise. The mirror was shrunk from W=1 L=2 and W=4 L=2 to W=0.5 L=1 and W=2 L=1, which brought that point to 419 ns and the 12 points to 301 to 419 ns (``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,85``).
+
 DC sweeps falling back to gmin stepping
 ---------------------------------------
 
@@ -21,4 +23,4 @@ The first trim bench, a 1200-point DC sweep a code, took 8 minutes at tt, becaus
 False operating point of the bias
 ---------------------------------
 
-With the DAC at code 32, a DC operating point at full supply lands the bias in a stable low-current state (nbias 0.48 V, ntrim 0.57 V at tt), in which the tail carries about 2 uA and the latch makes no decision. The decision bench showed it first (``signoff sim signoff/kaytrim.toml decision --corner tt``). The offset and noise benches take their operating point from a supply ramp or a transient, so they stay clear of it.
+With the DAC at code 32, a DC operating point at full supply lands the bias in a stable low-current state (nbias 0.48 V, ntrim 0.57 V at tt), in which the tail carries about 2 uA and the latch makes no decision. The decision bench showed it first (``signoff sim signoff/kaytrim.toml decision --corner tt``). A resistor across the loop diode drops the loop gain below one at currents under about 1 uA, and the first start-up branch released as soon as the loop carried a few hundred nA. The start-up now senses the loop diode's share of the loop current and holds the mirrors on until it is the designed share, and the operating point lands in the full-current state at every corner and supply (tests/cases/bias_op.sp). The offset, noise and ripple benches still take their operating point from a supply ramp or a transient, which does not depend on it.

@@ -29,7 +29,41 @@ The input pair and the trim DAC are sized by Pelgrom area budgeting, as doc/sizi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, simulated by ngspice with the kit's models through `signoff sim` at the commit that added this table. The core is not drawn yet, so no figure is from an extracted layout, and none is from a model. The runs named here use fewer mismatch samples than the sign-off, which CI runs in full (10 samples at each corner for the loop rows, 4 for ripple, 30 for offset).
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| residual offset after calibration | at most 1.2 mV | 0.22 mV at tt, 0.43 mV at ss_cold, 0.36 mV at ff_hot (worst of 2 samples) | `signoff sim signoff/kaytrim.toml loop --corner tt,ss_cold,ff_hot --samples 2` |
+| wrong decisions on the test sequence | 0 | 0 at every corner | the same loop run |
+| calibration time | at most 2000 ns | 1770.6 ns at every corner | the same loop run |
+| supply current at tt | at most 120 uA | 84.4 and 71.5 uA | the same loop run |
+| trim range | at least 25 mV | 29.8 mV at tt, 27.8 mV at ss_cold, 33.6 mV at ff_hot | `signoff sim signoff/kaytrim.toml trim --corner tt,ss_cold,ff_hot` |
+| trim step | (0.85 to 1.1 mV planned) | 0.947, 0.883 and 1.065 mV | the same trim run |
+| offset sigma before trim | at most 6 mV | 2.74 mV over 30 samples at tt | `signoff sim signoff/kaytrim.toml offset --corner tt --samples 30` |
+| decision time at 1 mV | at most 3 ns (stretch 2 ns) | 0.44 ns at tt, 0.68 ns at ss_cold, 0.35 ns at ff_hot | `signoff sim signoff/kaytrim.toml decision --corner tt,ss_cold,ff_hot` |
+| threshold shift under supply ripple | at most 1 mV | 0.30 mV at tt, 0.40 mV at ss_cold, 0.20 mV at ff_hot (worst of 2 samples) | `signoff sim signoff/kaytrim.toml ripple --corner tt,ss_cold,ff_hot --samples 2` |
+| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.27 mV at tt, 0.25 mV at ss_cold, 0.30 mV at ff_hot | `signoff sim signoff/kaytrim.toml noise --corner tt,ss_cold,ff_hot` |
+| bias start-up, 1 % settling after the ramp | at most 500 ns | 419 ns worst, at ss_cold, -20 C, 1.62 V (12 points) | `signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,85` |
+| model against transistors | at most 0.3 mV | not built | listed in signoff/pending |
+| logic bench, reset test, flow and slack | | not built | listed in signoff/pending |
+
+The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. doc/crossings.rst holds the shortest benches at both ends of supply and temperature at each process corner.
+
+### CPU time of one run at tt
+
+Measured with `/usr/bin/time` on `signoff sim` at tt (user time of one ngspice run), against the plan's budget.
+
+| Bench | CPU time | Budget |
+|---|---|---|
+| loop | LOOP_CPU | 120 s |
+| ripple | RIPPLE_CPU | 180 s |
+| trim | 57 s | 10 s |
+| offset | 11 s | 30 s |
+| decision | 7.8 s | 20 s |
+| noise | 2.8 s | 5 s |
+| startup | 6.7 s | 10 s |
+
+The loop bench holds the whole macro with its co-simulated logic for 4.86 us of transient at tight tolerances, which costs more than its budget. The trim bench's DC sweeps fall back to gmin stepping at most points, a convergence fault of the preamplifier and trim DAC together that doc/notes_integration.rst describes, so it runs over its budget too.
 
 ## Sign-off
 
