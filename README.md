@@ -29,7 +29,7 @@ The input pair and the trim DAC are sized by Pelgrom area budgeting, as doc/sizi
 
 ## Results
 
-Every figure below is from the schematic, simulated by ngspice with the kit's models through `signoff sim` at the commit that added this table. The core is not drawn yet, so no figure is from an extracted layout, and none is from a model. The runs named here use fewer mismatch samples than the sign-off, which CI runs in full (10 samples at each corner for the loop rows, 4 for ripple, 30 for offset).
+Every figure below is from the schematic, simulated by ngspice with the kit's models through `signoff sim` with the design files as of commit 5d78d2b. The core is not drawn yet, so no figure is from an extracted layout, and none is from a model. The runs named here use fewer mismatch samples than the sign-off, which CI runs in full (10 samples at each corner for the loop rows, 4 for ripple, 30 for offset).
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -37,8 +37,8 @@ Every figure below is from the schematic, simulated by ngspice with the kit's mo
 | wrong decisions on the test sequence | 0 | 0 at every corner | the same loop run |
 | calibration time | at most 2000 ns | 1770.6 ns at every corner | the same loop run |
 | supply current at tt | at most 120 uA | 84.4 and 71.5 uA | the same loop run |
-| trim range | at least 25 mV | 29.8 mV at tt, 27.8 mV at ss_cold, 33.6 mV at ff_hot | `signoff sim signoff/kaytrim.toml trim --corner tt,ss_cold,ff_hot` |
-| trim step | (0.85 to 1.1 mV planned) | 0.947, 0.883 and 1.065 mV | the same trim run |
+| trim range | at least 25 mV | 29.8 mV at tt, 27.8 mV at ss_cold, 33.5 mV at ff_hot | `signoff sim signoff/kaytrim.toml trim --corner tt,ss_cold,ff_hot` |
+| trim step | (0.85 to 1.1 mV planned) | 0.946, 0.883 and 1.064 mV at tt, ss_cold and ff_hot | the same trim run |
 | offset sigma before trim | at most 6 mV | 2.74 mV over 30 samples at tt | `signoff sim signoff/kaytrim.toml offset --corner tt --samples 30` |
 | decision time at 1 mV | at most 3 ns (stretch 2 ns) | 0.44 ns at tt, 0.68 ns at ss_cold, 0.35 ns at ff_hot | `signoff sim signoff/kaytrim.toml decision --corner tt,ss_cold,ff_hot` |
 | threshold shift under supply ripple | at most 1 mV | 0.30 mV at tt, 0.40 mV at ss_cold, 0.20 mV at ff_hot (worst of 2 samples) | `signoff sim signoff/kaytrim.toml ripple --corner tt,ss_cold,ff_hot --samples 2` |
@@ -55,8 +55,8 @@ Measured with `/usr/bin/time` on `signoff sim` at tt (user time of one ngspice r
 
 | Bench | CPU time | Budget |
 |---|---|---|
-| loop | LOOP_CPU | 120 s |
-| ripple | RIPPLE_CPU | 180 s |
+| loop | 291 s | 120 s |
+| ripple | 152 s | 180 s |
 | trim | 57 s | 10 s |
 | offset | 11 s | 30 s |
 | decision | 7.8 s | 20 s |
