@@ -1,8 +1,7 @@
 input-referred noise estimate of the preamplifier from .noise, latch held in reset
 * this is an estimate, because ngspice has no periodic noise analysis and its devices make no noise
 * in a transient: the output noise v(prep, pren) from 1 kHz to 10 GHz is divided by the gain at 1 kHz
-* plain newton, gmin and source stepping all leave kaytrim_bias in a low-current state,
-* so the operating point is taken from a transient of 5 us (optran)
+* the operating point is taken from a transient of 5 us (optran), the state that the bias reaches from power-up
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

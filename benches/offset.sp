@@ -1,6 +1,6 @@
 input-referred offset of the comparator before trim, and the mid-code step of the trim dac
-* the operating point puts kaytrim_bias in a low-current state, so the bias is started from a supply ramp
-* and every trial of the two bisections runs in the same transient, paused with stop and resumed after alter
+* the bias is started from a supply ramp, as at power-up, and every trial of the two bisections runs
+* in the same transient, paused with stop and resumed after alter
 * the inputs are driven through 1 kohm rather than floating on 1 pF, so they settle within the reset phase
 * and the charge injection of the input switches, which calibration never sees, stays out of the offset
 
