@@ -79,6 +79,8 @@ Run the tests, which build the netlists and the logic from source and run `signo
 
 .ci/run installs what is missing, runs `make test` and prints its own wall time.
 
+The design decks (benches/avt.sp and those under tests/cases/) are registered in signoff/kaytrim.toml with no row, so `signoff run` does not run them. They are run by hand with `signoff sim signoff/kaytrim.toml DECK --corner tt`.
+
 ## Layout of the repository
 
 | Folder | Content |
