@@ -47,7 +47,7 @@ Every figure below is from the schematic, simulated by ngspice with the kit's mo
 | model against transistors | at most 0.3 mV | not built | listed in signoff/pending |
 | logic bench, reset test, flow and slack | | not built | listed in signoff/pending |
 
-The whole sign-off on a clean clone (.ci/run at commit 0283684, whose design files are those of 5d78d2b) ended in SIGNOFF OPEN, with every built row met on the schematic and only the rows listed in signoff/pending open. Over its full sample sets it gave a worst residual offset of 0.474 mV (ss_cold, sample 4 of 10 at each of three corners), a worst supply current at tt of 92.1 uA (10 samples), 0 wrong decisions and 1770.6 ns of calibration in all 30 loop runs, a ripple shift of 0.40 mV (4 samples at each corner), an offset sigma of 2.74 mV (30 samples), and a start-up of 419 ns. It took 1258 s of wall time on 8 cores.
+The whole sign-off on a clean clone (.ci/run at commit 0283684, whose design files are those of 5d78d2b) ended in SIGNOFF OPEN, with every built row met on the schematic and only the rows listed in signoff/pending open. Over its full sample sets it gave a worst residual offset of 0.474 mV (ss_cold, sample 4 of 10 at each of three corners), a worst supply current at tt of 92.1 uA (10 samples), 0 wrong decisions and at most 1770.6 ns of calibration in all 30 loop runs, a ripple shift of 0.40 mV (4 samples at each corner), an offset sigma of 2.74 mV (30 samples), and a start-up of 419 ns. It took 1258 s of wall time on 8 cores.
 
 The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. doc/crossings.rst holds the shortest benches at both ends of supply and temperature at each process corner.
 
