@@ -95,9 +95,8 @@ xdut vdd_shared vss_shared inp inn vcm clk_core cal cal_b t0 t1 t2 t3 t4 t5 roun
 cloadp outp vss_shared 10f
 cloadn outn vss_shared 10f
 
-* The operating point of the core puts the bias in a low-current state with its precharge on, and a
-* quiet supply holds it there. The first transient ramps the supply with the clock stopped, and the
-* later ones hold these nodes at its final values while their operating point is solved.
+* The first transient ramps the supply with the clock stopped, so the bias reaches its state as at
+* power-up, and the later ones hold these nodes at its final values while their operating point is solved.
 .ic v(xdut.xbias.pg)={ic_pg} v(xdut.xbias.nb)={ic_nb} v(xdut.nbias)={ic_nbias} v(xdut.ntrim)={ic_ntrim}
 + v(xdut.xbias.su)={ic_su} v(xdut.xbias.qa)={ic_qa} v(xdut.xbias.rs)={ic_rs}
 

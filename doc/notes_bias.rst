@@ -92,7 +92,7 @@ After the loop starts, the trim current is held back by the DAC. At tt, -20 C an
 Open items
 ----------
 
-The trim current leaves less than 5 ns of margin on the 500 ns row at ss_cold, -20 C and 1.62 V, and takes more than 400 ns at five points. The remaining time is the DAC's vref and vsw rail and the charge of its cells coupled into ntrim, so a larger margin must come from the trim DAC.
+The trim current left less than 5 ns of margin on the 500 ns row at ss_cold, -20 C and 1.62 V, and took more than 400 ns at five points. The remaining time was the DAC's vref and vsw rail and the charge of its cells coupled into ntrim. The rail's mirror was made smaller afterwards, and the 12 points now settle in 301 to 419 ns (doc/notes_integration.rst, section Switch rail of the trim DAC), so the table above records the state before that change.
 
 bias_dc at tt now finds the threshold (-29.9 mV at code 0, 32 steps), but dynamic gmin stepping starts 65 times in the 81 points. The same deck without the trim DAC (run by hand) starts it once, so the fault stays with the DAC drivers described below. On main the bias was in the low state in this deck and the threshold measure found nothing.
 

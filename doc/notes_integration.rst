@@ -18,7 +18,7 @@ That left the trim current settling in 496 ns at ss_cold, -20 C and 1.62 V, 4 ns
 DC sweeps falling back to gmin stepping
 ---------------------------------------
 
-The first trim bench, a 1200-point DC sweep a code, took 8 minutes at tt, because every sweep point fell back to dynamic gmin stepping. With nbias and ntrim from ideal sources the sweep converged at once, and the bias start-up branch was found to cause it and was redrawn. A second cause remains in the DAC: with a driver whose input is high (bit 5 at code 32, or the rounding unit), most points still fall back to gmin stepping, also on an ideal switch rail. The trim bench therefore sweeps a 3 mV grid and interpolates, which is exact to a few uV because the transfer curve is nearly straight over one grid step.
+The first trim bench, a 1200-point DC sweep a code, took 8 minutes at tt, because every sweep point fell back to dynamic gmin stepping. With nbias and ntrim from ideal sources the sweep converged at once, and the bias start-up branch was found to cause it and was redrawn. A second cause remains where the DAC meets the preamplifier. A sweep of the preamplifier and DAC with ideal nbias and ntrim (tests/cases/dac_dc.sp) falls back to gmin stepping at every point, at code 32 and at code 0 alike, while the preamplifier alone and the DAC alone on ideal output sources converge directly. Run by hand on copies of that deck's netlist, it converges with the steering switches of cells 0 to 2 only, and fails once the switches of cell 3 or of the rounding unit are added, so it depends on neither the current of a cell nor the level of the rail. The cause is not yet found. The trim bench therefore sweeps a 3 mV grid and interpolates, which is exact to a few uV because the transfer curve is nearly straight over one grid step.
 
 False operating point of the bias
 ---------------------------------

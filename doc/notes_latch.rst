@@ -129,9 +129,11 @@ point with 1 mV across each device, ss_cold).
 Results
 -------
 
-All figures are from the schematic, with the preamplifier from main, a 5 uA
-current into a diode-connected nfet_01v8 (W 4, L 1) standing in for
-kaytrim_bias, and no mismatch unless a sample count is given.
+All figures are from the schematic, with the preamplifier as it then was
+(17 kohm loads), a 5 uA current into a diode-connected nfet_01v8 (W 4, L 1)
+standing in for kaytrim_bias, and no mismatch unless a sample count is given.
+The decision bench now runs on the whole core with its own bias and 22 kohm
+loads, and its current figures are in the README.
 
 .. list-table::
    :header-rows: 1
