@@ -4,9 +4,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all schematics netlists rtl test calibrate clean
+.PHONY: all schematics netlists rtl layout test calibrate clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # regular schematics are typed out by their generators
 schematics:
@@ -19,6 +19,17 @@ netlists: schematics
 $(BUILD)/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $<
+	@test -s $@
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/kaytrim_*.tcl)))
+
+# each script writes its cell's .mag and .gds into the folder it runs in
+layout: $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(LAYOUTS)))
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
 	@test -s $@
 
 rtl: $(BUILD)/rtl/kaytrim_cal.vvp
