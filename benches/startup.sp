@@ -25,6 +25,9 @@ xt4 vss vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
 xt5 vdd vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
 xround vdd vss vss vdd vdd rnd sky130_fd_sc_hd__buf_2
 
+* absolute temperature, for the design currents
+bkelvin kelvin 0 v=temper+273.15
+
 * latch in reset
 xclk vss vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 xlatch vdd vss prep pren clk outp outn kaytrim_latch
@@ -36,9 +39,9 @@ xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__buf_1
 .option method=gear
 
 .control
-save i(vtail) i(vtrim) i(vsupply) i(vbias) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
+save i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
 tran 1n 3u
-linearize i(vtail) i(vtrim) i(vsupply) i(vbias) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
+linearize i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
 let itail = i(vtail)
 let itrim = i(vtrim)
 let last = length(itail) - 1
@@ -73,6 +76,21 @@ let settle_ns = tail_settle_ns
 if trim_settle_ns > tail_settle_ns
   let settle_ns = trim_settle_ns
 end
+
+* settled into the designed state only
+* Design currents at 27 C are 39.7 uA of tail and 14.24 uA of trim at code 32, and both follow absolute
+* temperature. The corner runs put process and supply within 0.78 to 1.26 of that, and mismatch adds
+* about 15 %, so the window is 0.55 to 1.6. The low-current state (tail near 2 uA) and a dead bias fall
+* outside it, and then the figure reads as the whole run after the ramp, not settled.
+let kelvin_final = v(kelvin)[last]
+let tail_design = 39.7e-6 * kelvin_final / 300.15
+let trim_design = 14.24e-6 * kelvin_final / 300.15
+let tail_ratio = tail_final / tail_design
+let trim_ratio = trim_final / trim_design
+let in_window = (tail_ratio ge 0.55) * (tail_ratio le 1.6) * (trim_ratio ge 0.55) * (trim_ratio le 1.6)
+if in_window < 0.5
+  let settle_ns = (time[last] - 200e-9) * 1e9
+end
 let tail_ua = tail_final * 1e6
 let trim_ua = trim_final * 1e6
 let supply_ua = -i(vsupply)[last] * 1e6
@@ -80,6 +98,6 @@ let bias_ua = i(vbias)[last] * 1e6
 let precharge_na = @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id][last] * 1e9
 let precharge_ppm = precharge_na * 1e-3 / trim_ua * 1e6
 let startup_gate_v = v(xdut.su)[last]
-print settle_ns tail_settle_ns trim_settle_ns tail_ua trim_ua bias_ua supply_ua precharge_na precharge_ppm startup_gate_v
+print settle_ns in_window tail_ratio trim_ratio tail_settle_ns trim_settle_ns tail_ua trim_ua bias_ua supply_ua precharge_na precharge_ppm startup_gate_v
 .endc
 .end
