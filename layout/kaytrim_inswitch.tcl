@@ -16,7 +16,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# place a generated device with its channel centre at cx cy
+# place a generated device with its own origin at cx cy
 proc device {generator name params cx cy mirror} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$params
