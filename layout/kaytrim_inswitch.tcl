@@ -57,6 +57,9 @@ device sky130_fd_pr__pfet_01v8_lvt M4 $pfet $xp $yp 1
 device sky130_fd_pr__nfet_01v8 M1 $nfet -$xn $yn 0
 device sky130_fd_pr__nfet_01v8 M3 $nfet $xn $yn 1
 
+# The wires below sit on the generators' strips and pads for exactly these sizes and
+# contact options. Changing w, l, topc or botc moves those, so redraw the wires too.
+
 # vcm plate over the inner strips, on the axis
 rect metal1 -0.685 [expr {$yn - 0.845}] 0.685 [expr {$yp + 9.82}]
 
