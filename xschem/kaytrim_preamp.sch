@@ -7,16 +7,40 @@ E {}
 T {pair, W L = (A_VT / 3 mV)^2 a side, two halves for the cross quad} -420 -420 0 0 0.25 0.25 {}
 T {loads near 22 kohm for a gain near 8, 0.6 V drop at tt with the trim current} -420 -390 0 0 0.25 0.25 {}
 T {tail, eight separate mirrors of the bias unit, 40 uA} -420 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -200 -200 0 0 {name=RLP W=1.41 L=96 model=res_high_po spiceprefix=X mult=1}
-T {1.41 x 96, near 22 kohm, wide for matching} -180 -220 0 0 0.2 0.2 {}
-C {lab_pin.sym} -200 -230 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -200 -170 0 0 {name=l2 lab=outp}
-C {lab_pin.sym} -220 -200 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=RLN W=1.41 L=96 model=res_high_po spiceprefix=X mult=1}
-T {matched to RLP} 220 -220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 -230 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} 200 -170 0 0 {name=l5 lab=outn}
-C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -560 -200 0 0 {name=RLP1 L=22.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -560 -230 0 0 {name=lrlp1a lab=vdd}
+C {lab_pin.sym} -560 -170 0 0 {name=lrlp1b lab=loadp1}
+C {lab_pin.sym} -580 -200 0 0 {name=lrlp1c lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -480 -200 0 0 {name=RLP2 L=22.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -480 -230 0 0 {name=lrlp2a lab=loadp1}
+C {lab_pin.sym} -480 -170 0 0 {name=lrlp2b lab=loadp2}
+C {lab_pin.sym} -500 -200 0 0 {name=lrlp2c lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -400 -200 0 0 {name=RLP3 L=22.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -400 -230 0 0 {name=lrlp3a lab=loadp2}
+C {lab_pin.sym} -400 -170 0 0 {name=lrlp3b lab=loadp3}
+C {lab_pin.sym} -420 -200 0 0 {name=lrlp3c lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -320 -200 0 0 {name=RLP4 L=22.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -320 -230 0 0 {name=lrlp4a lab=loadp3}
+C {lab_pin.sym} -320 -170 0 0 {name=lrlp4b lab=outp}
+C {lab_pin.sym} -340 -200 0 0 {name=lrlp4c lab=vss}
+T {four segments of 1.41 x 22.34 in series, 22.6 kohm as one 96 um bar, interdigitated with the other side} -560 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 40 -200 0 0 {name=RLN1 L=22.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 40 -230 0 0 {name=lrln1a lab=vdd}
+C {lab_pin.sym} 40 -170 0 0 {name=lrln1b lab=loadn1}
+C {lab_pin.sym} 20 -200 0 0 {name=lrln1c lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 120 -200 0 0 {name=RLN2 L=22.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 120 -230 0 0 {name=lrln2a lab=loadn1}
+C {lab_pin.sym} 120 -170 0 0 {name=lrln2b lab=loadn2}
+C {lab_pin.sym} 100 -200 0 0 {name=lrln2c lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 -200 0 0 {name=RLN3 L=22.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -230 0 0 {name=lrln3a lab=loadn2}
+C {lab_pin.sym} 200 -170 0 0 {name=lrln3b lab=loadn3}
+C {lab_pin.sym} 180 -200 0 0 {name=lrln3c lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 -200 0 0 {name=RLN4 L=22.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 280 -230 0 0 {name=lrln4a lab=loadn3}
+C {lab_pin.sym} 280 -170 0 0 {name=lrln4b lab=outn}
+C {lab_pin.sym} 260 -200 0 0 {name=lrln4c lab=vss}
+T {matched to the outp segments} 40 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=MINN1 L=0.3 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {half of 14 x 0.3, gm/I near 20} -280 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -30 0 0 {name=l7 lab=outp}
@@ -82,16 +106,6 @@ C {lab_pin.sym} 300 200 0 0 {name=l133 lab=nbias}
 C {lab_pin.sym} 340 230 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 340 200 0 0 {name=l135 lab=vss}
 T {4 x 1 as the bias unit, 5 uA each} -300 250 0 0 0.2 0.2 {}
-C {capa.sym} 500 -200 0 0 {name=CWP value=5f}
-C {lab_pin.sym} 500 -230 0 0 {name=l200 lab=outp}
-C {lab_pin.sym} 500 -170 0 0 {name=l201 lab=vss}
-C {capa.sym} 600 -200 0 0 {name=CWN value=5f}
-C {lab_pin.sym} 600 -230 0 0 {name=l202 lab=outn}
-C {lab_pin.sym} 600 -170 0 0 {name=l203 lab=vss}
-C {capa.sym} 700 -200 0 0 {name=CWT value=3f}
-C {lab_pin.sym} 700 -230 0 0 {name=l204 lab=tail}
-C {lab_pin.sym} 700 -170 0 0 {name=l205 lab=vss}
-T {estimated wire loads} 500 -260 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -260 0 0 {name=p3 lab=inp}
