@@ -1,7 +1,6 @@
 drc off
 snap internal
-file delete -force kaytrim_preamp.mag
-load kaytrim_preamp -silent
+cellname rename (UNNAMED) kaytrim_preamp
 box 0 0 0 0
 
 # places are in um, magic's internal grid is 5 nm
@@ -95,7 +94,7 @@ proc mos_row {x0 y0 w l devices tracks gates} {
 }
 
 # vertical metal3 spine that picks up every track of a net
-proc spine {net x {top ""}} {
+proc spine {net x} {
     set low 1e9
     set high -1e9
     foreach entry $::tracks($net) {
