@@ -144,6 +144,7 @@ lassign [device sky130_fd_pr__res_high_po_1p41 loads 0 $resistor_base {l 22.34 n
 foreach x {0.5 6.4} {
     rect locali [expr {$x - 0.085}] $pair_top [expr {$x + 0.085}] $resistor_base
 }
+# head centres, ring and bar pitch as the generator draws 1.41 um bars of 22.34 um
 set bottom_head [expr {$ry - 12.17}]
 set top_head [expr {$ry + 12.17}]
 proc bar {index} {
