@@ -149,22 +149,6 @@ C {lab_pin.sym} 1320 770 0 0 {name=l115 lab=tb}
 C {lab_pin.sym} 1280 800 0 0 {name=l116 lab=rb}
 C {lab_pin.sym} 1320 830 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 1320 800 0 0 {name=l118 lab=vss}
-T {estimated wire load} -500 520 0 0 0.2 0.2 {}
-C {capa.sym} -500 600 0 0 {name=C1 value=2f m=1}
-C {lab_pin.sym} -500 570 0 0 {name=l77 lab=la}
-C {lab_pin.sym} -500 630 0 0 {name=l78 lab=vss}
-C {capa.sym} -400 600 0 0 {name=C2 value=2f m=1}
-C {lab_pin.sym} -400 570 0 0 {name=l79 lab=lb}
-C {lab_pin.sym} -400 630 0 0 {name=l80 lab=vss}
-C {capa.sym} -300 600 0 0 {name=C3 value=1f m=1}
-C {lab_pin.sym} -300 570 0 0 {name=l81 lab=xa}
-C {lab_pin.sym} -300 630 0 0 {name=l82 lab=vss}
-C {capa.sym} -200 600 0 0 {name=C4 value=1f m=1}
-C {lab_pin.sym} -200 570 0 0 {name=l83 lab=xb}
-C {lab_pin.sym} -200 630 0 0 {name=l84 lab=vss}
-C {capa.sym} -100 600 0 0 {name=C5 value=1f m=1}
-C {lab_pin.sym} -100 570 0 0 {name=l85 lab=tail}
-C {lab_pin.sym} -100 630 0 0 {name=l86 lab=vss}
 C {iopin.sym} -700 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -180 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -160 0 0 {name=p3 lab=inp}
