@@ -24,14 +24,19 @@ box 0 0 0 0
 set pitch 500
 set offset 40
 set pmos_top 1562
-set track_base 150
-set track_pitch 130
 
 # tracks on metal3, bottom to top
-# la and lb both cross the axis, so clk runs between them and couples to each alike
-set track [dict create \
-    na 0 nb 0 xa 1 xb 1 tail 2 la 3 clk 4 lb 5 inp 6 inn 6 \
-    ra 7 rb 7 ta 8 tb 8 outp 9 outn 10]
+# la and lb both cross the axis, so they run side by side between two clk tracks
+set track_base 130
+set track_pitch 130
+set tracks [dict create \
+    na 0 nb 0 xa 1 xb 1 tail 2 inp 3 inn 3 clk {4 7} la 5 lb 6 \
+    ra 8 rb 8 ta 9 tb 9 outp 10 outn 11]
+
+proc track_y {index} {
+    global track_base track_pitch
+    return [expr {$track_base + $index * $track_pitch}]
+}
 
 # name, type, w, l, row slot, left terminal, gate, right terminal
 # the inn half mirrors the inp half about x 0, the tail sits on the axis
@@ -148,21 +153,25 @@ rect nwell $left_edge [expr {$pmos_top - 462 - 53}] $right_edge [expr {$pmos_top
 rect metal1 [expr {$left_edge + 53}] -23 [expr {$right_edge - 53}] 23
 rect metal1 [expr {$left_edge + 53}] [expr {$pmos_top - 23}] [expr {$right_edge - 53}] [expr {$pmos_top + 23}]
 
-# metal2 risers from each terminal to its net's track, metal3 tracks along
+# metal2 risers from each terminal to its net's tracks, metal3 tracks along
 dict for {net points} $columns {
-    set track_y [expr {$track_base + [dict get $track $net] * $track_pitch}]
-    set xs {}
+    set ys [lmap index [dict get $tracks $net] {track_y $index}]
+    set xs [lmap point $points {lindex $point 0}]
     foreach point $points {
         lassign $point x y
-        lappend xs $x
-        rect metal2 [expr {$x - 28}] [expr {min($y, $track_y) - 48}] \
-            [expr {$x + 28}] [expr {max($y, $track_y) + 48}]
-        rect via2 [expr {$x - 28}] [expr {$track_y - 28}] [expr {$x + 28}] [expr {$track_y + 28}]
+        rect metal2 [expr {$x - 28}] [expr {[tcl::mathfunc::min $y {*}$ys] - 48}] \
+            [expr {$x + 28}] [expr {[tcl::mathfunc::max $y {*}$ys] + 48}]
+        foreach track_y $ys {
+            rect via2 [expr {$x - 28}] [expr {$track_y - 28}] [expr {$x + 28}] [expr {$track_y + 28}]
+        }
     }
+
     # a lone riser still needs the minimum metal3 area
     set reach [expr {[llength $xs] > 1 ? 70 : 200}]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$track_y - 34}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$track_y + 34}]
+    foreach track_y $ys {
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$track_y - 34}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$track_y + 34}]
+    }
 }
 
 # ports in the schematic's order
@@ -172,7 +181,7 @@ pin vss 2 metal1 $rail_x -20 [expr {$rail_x + 40}] 20
 set index 3
 foreach net {inp inn clk outp outn} {
     set x [lindex [dict get $columns $net] 0 0]
-    set track_y [expr {$track_base + [dict get $track $net] * $track_pitch}]
+    set track_y [track_y [lindex [dict get $tracks $net] 0]]
     pin $net $index metal3 [expr {$x - 20}] [expr {$track_y - 20}] [expr {$x + 20}] [expr {$track_y + 20}]
     incr index
 }
