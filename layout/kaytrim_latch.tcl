@@ -18,6 +18,7 @@ proc pin {name index layer x1 y1 x2 y2} {
 # load would read the last run's cell and draw over it
 file delete -force kaytrim_latch.mag
 load kaytrim_latch
+cellname delete (UNNAMED)
 box 0 0 0 0
 
 # the nmos row sits on the vss rail at y 0 and the pmos row hangs from the vdd rail
@@ -74,6 +75,7 @@ set devices {
 set columns [dict create]
 set left_edge 0
 set right_edge 0
+set well_bottom $pmos_top
 
 foreach {name type w l slot left gate right} $devices {
     set half_l [expr {round($l * 100)}]
@@ -93,6 +95,7 @@ foreach {name type w l slot left gate right} $devices {
         set top $pmos_top
         set bottom [expr {$pmos_top - $width - 262}]
         set extra {topc 0 viagt 100}
+        set well_bottom [expr {min($well_bottom, $bottom - 53)}]
     }
 
     box [um [expr {$xc - $half_frame}]] [um $bottom] [um [expr {$xc - $half_frame}]] [um $bottom]
@@ -147,7 +150,7 @@ foreach {name type w l slot left gate right} $devices {
 }
 
 # one nwell over the whole pmos row
-rect nwell $left_edge [expr {$pmos_top - 462 - 53}] $right_edge [expr {$pmos_top + 53}]
+rect nwell $left_edge $well_bottom $right_edge [expr {$pmos_top + 53}]
 
 # rails over the guard ring bars
 rect metal1 [expr {$left_edge + 53}] -23 [expr {$right_edge - 53}] 23

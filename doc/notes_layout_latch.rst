@@ -1,0 +1,51 @@
+Latch layout
+============
+
+The latch is drawn by a Magic script that places the kit's transistor
+generators with their own guard rings. The NMOS devices stand in one row on the
+vss rail and the PMOS devices hang in a second row from the vdd rail, under one
+n-well. The inp half is on the left and the inn half mirrors it on the right,
+with the tail device M1 and the clock on the axis. Every terminal rises on
+metal2 to a horizontal metal3 track of its net, and mirrored nets (xa and xb,
+ra and rb, ta and tb, na and nb, inp and inn) share a track. la and lb both
+cross the axis, so they run on adjacent tracks between two clk tracks.
+
+The cell covers 283.43 um2 and passes DRC and LVS in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted layout
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decision_ns at 8 mV, worse polarity
+     - 0.90
+     - 1.50
+     - 0.68
+   * - offset_mv, nominal
+     - 0.20
+     -
+     -
+   * - hysteresis_mv, nominal
+     - 1.30
+     -
+     -
+
+The decision times come from ``signoff run signoff/kaytrim_latch.toml -j 2``.
+The schematic gives 0.40 ns at tt on the same bench, so the wiring adds about
+0.5 ns. The offset and hysteresis come from the latch offset ramp deck at a
+common mode of vdd minus 0.5 V, run by hand with ngspice on the netlist that
+``signoff extract`` writes, because the configuration that holds that deck
+simulates the schematic. Mismatch was not sampled.
+
+Design failures
+---------------
+
+The first track order put the tail track beside la and the inp and inn track
+beside lb. The extracted netlist then had 0.54 fF from la to tail and 0.33 fF
+from lb to inp, with nothing matching either on the other side, and the
+nominal latch offset was -25.7 mV at tt. The decision bench saw the same
+decision at -8 mV and at +8 mV and measured nothing. With la and lb moved
+between the two clk tracks, clk couples 2.09 and 2.12 fF into them, and the
+offset fell to 0.20 mV.
