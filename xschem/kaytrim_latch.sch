@@ -54,7 +54,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l34 lab=lb}
 C {lab_pin.sym} 580 0 0 0 {name=l35 lab=clk}
 C {lab_pin.sym} 620 0 0 0 {name=l36 lab=vdd}
-T {intermediate reset, clears memory at xa, xb} -260 300 0 0 0.2 0.2 {}
+T {intermediate reset, small like the output reset, clears memory at xa, xb} -260 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 250 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 220 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} -180 280 0 0 {name=l38 lab=xa}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1420 370 0 0 {name=l73 lab=nb}
 C {lab_pin.sym} 1380 400 0 0 {name=l74 lab=tb}
 C {lab_pin.sym} 1420 430 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l76 lab=vss}
-T {buffers keep the sr state off la and lb, to avoid hysteresis} 640 520 0 0 0.2 0.2 {}
+T {buffers keep the sr state off la and lb, to avoid hysteresis, first inverter small to load la and lb lightly} 640 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 720 630 0 0 {name=l88 lab=ra}
