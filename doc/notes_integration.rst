@@ -18,9 +18,9 @@ That left the trim current settling in 496 ns at ss_cold, -20 C and 1.62 V, 4 ns
 DC sweeps falling back to gmin stepping
 ---------------------------------------
 
-The first trim bench, a 1200-point DC sweep a code, took 8 minutes at tt, because every sweep point fell back to dynamic gmin stepping. With nbias and ntrim from ideal sources the sweep converged at once, and the bias start-up branch was found to cause it and was redrawn. A second cause remains where the DAC meets the preamplifier. A sweep of the preamplifier and DAC with ideal nbias and ntrim (tests/cases/dac_dc.sp) falls back to gmin stepping at every point, at code 32 and at code 0 alike, while the preamplifier alone and the DAC alone on ideal output sources converge directly. Run by hand on copies of that deck's netlist, it converges with the steering switches of cells 0 to 2 only, and fails once the switches of cell 3 or of the rounding unit are added, so it depends on neither the current of a cell nor the level of the rail. The cause is not yet found. The trim bench therefore sweeps a 3 mV grid and interpolates, which is exact to a few uV because the transfer curve is nearly straight over one grid step.
+The first trim bench, a 1200-point DC sweep a code, took 8 minutes at tt, because every sweep point fell back to dynamic gmin stepping. With nbias and ntrim from ideal sources the sweep converged at once, and the bias start-up branch was found to cause it and was redrawn. A second cause remains where the DAC meets the preamplifier. A sweep of the preamplifier and DAC with ideal nbias and ntrim (benches/design/dac_dc.sp) falls back to gmin stepping at every point, at code 32 and at code 0 alike, while the preamplifier alone and the DAC alone on ideal output sources converge directly. Run by hand on copies of that deck's netlist, it converges with the steering switches of cells 0 to 2 only, and fails once the switches of cell 3 or of the rounding unit are added, so it depends on neither the current of a cell nor the level of the rail. The cause is not yet found. The trim bench therefore sweeps a 3 mV grid and interpolates, which is exact to a few uV because the transfer curve is nearly straight over one grid step.
 
 False operating point of the bias
 ---------------------------------
 
-With the DAC at code 32, a DC operating point at full supply lands the bias in a stable low-current state (nbias 0.48 V, ntrim 0.57 V at tt), in which the tail carries about 2 uA and the latch makes no decision. The decision bench showed it first (``signoff sim signoff/kaytrim.toml decision --corner tt``). A resistor across the loop diode drops the loop gain below one at currents under about 1 uA, and the first start-up branch released as soon as the loop carried a few hundred nA. The start-up now senses the loop diode's share of the loop current and holds the mirrors on until it is the designed share, and the operating point lands in the full-current state at every corner and supply (tests/cases/bias_op.sp). The offset, noise and ripple benches still take their operating point from a supply ramp or a transient, which does not depend on it.
+With the DAC at code 32, a DC operating point at full supply lands the bias in a stable low-current state (nbias 0.48 V, ntrim 0.57 V at tt), in which the tail carries about 2 uA and the latch makes no decision. The decision bench showed it first (``signoff sim signoff/kaytrim.toml decision --corner tt``). A resistor across the loop diode drops the loop gain below one at currents under about 1 uA, and the first start-up branch released as soon as the loop carried a few hundred nA. The start-up now senses the loop diode's share of the loop current and holds the mirrors on until it is the designed share, and the operating point lands in the full-current state at every corner and supply (benches/design/bias_op.sp). The offset, noise and ripple benches still take their operating point from a supply ramp or a transient, which does not depend on it.
