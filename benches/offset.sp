@@ -11,7 +11,7 @@ vsupply vdd 0 pwl(0 0 200n {vdd})
 vground vss 0 0
 
 * inputs around the common mode, moved by alter between trials
-vcmsrc cm_src 0 {vcm}
+vcmsrc cm_src 0 pwl(0 0 200n {vcm})
 vdiffp inp_src cm_src 0
 vdiffn cm_src inn_src 0
 rinp inp_src inp 1k

@@ -8,7 +8,7 @@ vbias vdd biasvdd 0
 xdut biasvdd vss nbias ntrim kaytrim_bias
 
 * preamplifier, tail current through vtail
-vcm cmsrc 0 {vcm}
+vcm cmsrc 0 pwl(0 0 200n {vcm})
 rcmp cmsrc inp 1k
 rcmn cmsrc inn 1k
 vtail prevss vss 0
