@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Before the corners are closed, the shortest bench of each block is run once at the crossings that the specification's ranges allow. The sign-off command moves vdd and temperature at a corner (``--at``), so each process corner was run at both ends of supply and temperature. These runs are outside CI. All figures are from the schematic. The trim runs started just before the trim DAC's switch-rail mirror was made smaller (commit 5d78d2b), a change that moves no DC threshold, and the decision and noise runs may have used either mirror.
+Before the corners are closed, the shortest bench of each block is run once at the crossings that the specification's ranges allow. The sign-off command moves vdd and temperature at a corner (``--at``), so each process corner was run at both ends of supply and temperature. These runs are outside CI. The trim range, decision time and noise tables below are from the schematic, run before the core was drawn. The trim runs started just before the trim DAC's switch-rail mirror was made smaller (commit 5d78d2b), a change that moves no DC threshold, and the decision and noise runs may have used either mirror.
 
 The crossing of the preamplifier headroom case (ff, 85 C, 1.62 V, vcm 1.05 V) is among them: ff_hot sets vcm to 1.05 V.
 
@@ -68,7 +68,28 @@ Bias start-up
 
 The start-up row runs at these points itself, so it needs no separate run here.
 
-Not run
--------
+Passives against transistors
+----------------------------
 
-Resistors at one extreme with transistors at the other (slow poly with fast devices, and the reverse) were not run, because the sign-off command sets the resistor corner only with the process corner. This stands in signoff/pending.
+signoff/kaytrim.toml adds two corners of its own, so that every row that names no corners (trim range, decision time, noise estimate and bias start-up) runs there in CI as well.
+
+=========  =======  =====  =====  =========  ==========================================================
+Corner     Process  vdd V  Temp   R and C    Why
+=========  =======  =====  =====  =========  ==========================================================
+ff_rhigh   ff       1.62   85     high       largest load drop, the preamplifier's headroom case at vcm 1.05 V
+ss_rlow    ss       1.62   -20    low        least preamplifier gain and slowest latch, vcm 0.95 V
+=========  =======  =====  =====  =========  ==========================================================
+
+The first run of the decision and noise benches there (``signoff sim signoff/kaytrim.toml decision --corner tt,ss_cold,ff_hot,ff_rhigh,ss_rlow`` and the same for noise, with the input switches, preamplifier and latch extracted and the bias and trim DAC as schematic) gave:
+
+=========  ============  ===========================  ======  ==================
+Corner     decision_ns   input_noise_estimate_mv      gain    latch input cm V
+=========  ============  ===========================  ======  ==================
+ff_rhigh   1.075         0.267                        8.01    0.964
+ss_rlow    1.487         0.237                        6.92    1.173
+=========  ============  ===========================  ======  ==================
+
+Headroom case of the whole circuit
+----------------------------------
+
+The loop bench was run once at ff_hot with the supply at 1.62 V (fast devices, 85 C, vcm 1.05 V), with the input switches, preamplifier and latch extracted: ``signoff sim signoff/kaytrim.toml loop --corner ff_hot --at vdd=1.62 --samples 0``. It calibrated to code 32 in 1770.6 ns, made no wrong decision on the test sequence, and left a residual offset of 0.525 mV. The macro drew 118.6 uA there, against 84.7 uA at tt (the specification holds the supply current at typical only).
