@@ -6,13 +6,23 @@ threshold shift of the calibrated comparator under 100 mV square supply ripple a
 .param ramp=1 clock=0 search=0 ripple={0.1*search} delta=1.6m
 .param ic_pg=0 ic_nb=0 ic_nbias=0 ic_ntrim=0 ic_su=0 ic_qa=0 ic_rs=0
 
+* ripple phases in ns after a rising clock edge, segment k at first + k spacing
+.param first=0 spacing=15
+.func wrap(t) {t - 20*floor(t/20)}
+.csparam phase0={wrap(first)}
+.csparam phase1={wrap(first + spacing)}
+.csparam phase2={wrap(first + 2*spacing)}
+.csparam phase3={wrap(first + 3*spacing)}
+
 * supply with four ripple segments, shared 1 ohm feeds
+* Each segment starts at its phase after the first rising clock edge past the previous search's last
+* step window, and its last pulse ends before the next segment starts at any phase.
 vsupply vsrc 0 pwl(0 {vdd*(1-ramp)} 200n {vdd})
-vripple0 r0 vsrc pulse(0 {ripple} 770n 1n 1n 49n 100n 10)
-vripple5 r5 r0 pulse(0 {ripple} 1765n 1n 1n 49n 100n 8)
-vripple10 r10 r5 pulse(0 {ripple} 2560n 1n 1n 49n 100n 8)
-vripple15 r15 r10 pulse(0 {ripple} 3355n 1n 1n 49n 100n 8)
-vcentre r_c r15 pwl(0 0 770n 0 771n {-ripple/2})
+vripple0 r0 vsrc pulse(0 {ripple} {(770 + wrap(first))*1n} 1n 1n 49n 100n 10)
+vripple1 r1 r0 pulse(0 {ripple} {(1770 + wrap(first + spacing))*1n} 1n 1n 49n 100n 8)
+vripple2 r2 r1 pulse(0 {ripple} {(2570 + wrap(first + 2*spacing))*1n} 1n 1n 49n 100n 8)
+vripple3 r3 r2 pulse(0 {ripple} {(3370 + wrap(first + 3*spacing))*1n} 1n 1n 49n 100n 8)
+vcentre r_c r3 pwl(0 0 770n 0 771n {-ripple/2})
 rfeed r_c vdd_shared 1
 rreturn vss_shared 0 1
 
@@ -152,7 +162,7 @@ foreach bit 5 4 3 2 1 0
   end
 end
 
-* searches on a quiet supply, then at clock phases 0, 5, 10 and 15 ns after the ripple edges
+* searches on a quiet supply, then in the four ripple segments
 alterparam rnd=0
 alterparam search=1
 reset
@@ -174,16 +184,21 @@ foreach read 768n 1768n 2568n 3368n 4168n
 end
 let quiet = thresholds[0,4]
 let shift0 = thresholds[5,9] - quiet
-let shift5 = thresholds[10,14] - quiet
-let shift10 = thresholds[15,19] - quiet
-let shift15 = thresholds[20,24] - quiet
+let shift1 = thresholds[10,14] - quiet
+let shift2 = thresholds[15,19] - quiet
+let shift3 = thresholds[20,24] - quiet
 print thresholds
-let shift_phase0_mv = vecmax(abs(shift0))
-let shift_phase5_mv = vecmax(abs(shift5))
-let shift_phase10_mv = vecmax(abs(shift10))
-let shift_phase15_mv = vecmax(abs(shift15))
-let threshold_shift_mv = max(max(shift_phase0_mv, shift_phase5_mv), max(shift_phase10_mv, shift_phase15_mv))
+let phase_segment0_ns = phase0
+let phase_segment1_ns = phase1
+let phase_segment2_ns = phase2
+let phase_segment3_ns = phase3
+let shift_segment0_mv = vecmax(abs(shift0))
+let shift_segment1_mv = vecmax(abs(shift1))
+let shift_segment2_mv = vecmax(abs(shift2))
+let shift_segment3_mv = vecmax(abs(shift3))
+let threshold_shift_mv = max(max(shift_segment0_mv, shift_segment1_mv), max(shift_segment2_mv, shift_segment3_mv))
 let code = $code
-print code threshold_shift_mv shift_phase0_mv shift_phase5_mv shift_phase10_mv shift_phase15_mv
+print code phase_segment0_ns phase_segment1_ns phase_segment2_ns phase_segment3_ns
+print threshold_shift_mv shift_segment0_mv shift_segment1_mv shift_segment2_mv shift_segment3_mv
 .endc
 .end
