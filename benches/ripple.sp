@@ -94,11 +94,13 @@ bl3 0 l3 i = -0.25 * v(size) * v(g3) * v(decision) * (1 - v(hold)) - v(l3) * v(h
 bl4 0 l4 i = -0.25 * v(size) * v(g4) * v(decision) * (1 - v(hold)) - v(l4) * v(hold)
 
 * column dac top plates and common mode
+* The common mode ramps with the supply, because vcm ahead of vdd forward-biases the input switches'
+* PMOS wells and feeds the supply.
 binp inp_src 0 v = 0.5 * (v(s0)*v(l0) + v(s1)*v(l1) + v(s2)*v(l2) + v(s3)*v(l3) + v(s4)*v(l4))
 binn inn_src 0 v = -0.5 * (v(s0)*v(l0) + v(s1)*v(l1) + v(s2)*v(l2) + v(s3)*v(l3) + v(s4)*v(l4))
 cinp inp_src inp 1p
 cinn inn_src inn 1p
-vcmsrc cm_src 0 {vcm}
+vcmsrc cm_src 0 pwl(0 {vcm*(1-ramp)} 200n {vcm})
 rcm cm_src vcm 1k
 
 xdut vdd_shared vss_shared inp inn vcm clk_core cal cal_b t0 t1 t2 t3 t4 t5 round outp outn kaytrim_core
