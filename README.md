@@ -27,6 +27,22 @@ The input pair and the trim DAC are sized by Pelgrom area budgeting, as doc/sizi
 | cal_done | output | high once calibration has finished and its clock is gated |
 | trim0 to trim5 | output | the calibrated code, for test read-out |
 
+## Power sequencing
+
+vcm must never lead vdd by more than 0.3 V, so the common-mode line rises with or after the column supply and falls with or before it. The input switches' PMOS devices sit in an n-well on vdd, and a vcm above an unpowered vdd forward-biases their drain junctions into that well. With vcm driven through 1 kohm and vdd held at 0 V, the macro then draws 157 uA from vcm at tt, 64 uA at ss_cold and 277 uA at ff_hot into the supply, which a vcm line shared by a column array would spread over the whole column supply. The current falls below 1 uA once vdd is within 0.5 V of vcm at every corner (schematic of the bias and trim DAC with the drawn cells extracted, `signoff sim signoff/kaytrim.toml vcm_backfeed --corner tt,ss_cold,ff_hot`). Every bench that ramps the supply ramps vcm with it.
+
+## Layout
+
+The input switches, preamplifier and latch are drawn in Magic by the scripts under layout/, which place the kit's device generators and wire them. `make layout` writes each cell's .mag and .gds under build/layout. The bias and trim DAC stay schematic.
+
+| Cell | Area (um2) | Matching drawn |
+|---|---|---|
+| kaytrim_inswitch | 105.77 | the two transmission gates mirrored about vcm, in one n-well |
+| kaytrim_preamp | 1723.8 | pair as a common-centroid cross quad with end dummies, load resistors interdigitated in four segments each with end dummies, tail row with end dummies |
+| kaytrim_latch | 283.43 | inp and inn halves mirrored about the tail and clock |
+
+The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`. Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain, the latch's decision time at 8 mV). signoff/kaytrim.toml simulates the three cells from their extraction, with wiring capacitance only, in every bench. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
+
 ## Results
 
 Every figure below is from the schematic, simulated by ngspice with the kit's models through `signoff sim` with the design files as of commit 5d78d2b. The core is not drawn yet, so no figure is from an extracted layout, and none is from a model. The runs named here use fewer mismatch samples than the sign-off, which CI runs in full (10 samples at each corner for the loop rows, 4 for ripple, 30 for offset).
