@@ -18,7 +18,19 @@ That left the trim current settling in 496 ns at ss_cold, -20 C and 1.62 V, 4 ns
 DC sweeps falling back to gmin stepping
 ---------------------------------------
 
-The first trim bench, a 1200-point DC sweep a code, took 8 minutes at tt, because every sweep point fell back to dynamic gmin stepping. With nbias and ntrim from ideal sources the sweep converged at once, and the bias start-up branch was found to cause it and was redrawn. A second cause remains where the DAC meets the preamplifier. A sweep of the preamplifier and DAC with ideal nbias and ntrim (benches/design/dac_dc.sp) falls back to gmin stepping at every point, at code 32 and at code 0 alike, while the preamplifier alone and the DAC alone on ideal output sources converge directly. Run by hand on copies of that deck's netlist, it converges with the steering switches of cells 0 to 2 only, and fails once the switches of cell 3 or of the rounding unit are added, so it depends on neither the current of a cell nor the level of the rail. The cause is not yet found. The trim bench therefore sweeps a 3 mV grid and interpolates, which is exact to a few uV because the transfer curve is nearly straight over one grid step.
+The first trim bench, a 1200-point DC sweep a code, took 8 minutes at tt, because every sweep point fell back to dynamic gmin stepping. With nbias and ntrim from ideal sources the sweep converged at once, and the bias start-up branch was found to cause it and was redrawn. A second cause remains where the DAC meets the preamplifier. A sweep of the preamplifier and DAC with ideal nbias and ntrim (benches/design/dac_dc.sp) falls back to gmin stepping at every point, at code 32 and at code 0 alike, while the preamplifier alone and the DAC alone on ideal output sources converge directly. The 3 mV grid that replaced the long sweep still fell back at every point and took 49 s of CPU time at tt.
+
+The fault was narrowed on copies of the dac_dc deck run by hand at tt (extracted preamplifier, schematic DAC):
+
+- The preamplifier is not needed. Two 17 kohm loads with linear transconductors in its place fail at 15 of 21 points.
+- With the vsw rail ideal and every steering-switch gate (sel and selb) driven by an ideal source, the sweep converges. The rail's own devices and the first driver stage are not needed for the failure.
+- The second driver stage alone, fed by ideal selb lines, fails once five of its outputs hold a switch gate low. Each line alone, or lines 0 to 3, converge. Lines 0 to 4 fail at 9 points, 0 to 5 at 15 and all seven at 16.
+- The lines fail only while they carry a switch gate. With the gates of MSP0 to MSP4 moved to an ideal source, the on MDBN devices alone converge. A 1 Mohm resistor from each line to vss restores convergence, and 1 Gohm does not.
+- The sweep converges in 10 uV steps and fails in 50 uV steps. Raising itl2 to 1000, loosening reltol to 1e-2, abstol to 1e-6 and vntol to 1e-3, KLU, and the pivot tolerances change nothing.
+
+Newton therefore does not contract even from a neighbouring solution, although the tolerances are loose, which points to a Jacobian that does not match the device currents at the switch gate lines, whose only DC path is a driver at exactly zero V_DS. The kit's nfet_01v8 runs BSIM4 with rbodymod=1 and internal body nodes. The fault lies in the model evaluation, not in the circuit, whose operating point is sound, and its exact term was not found.
+
+The trim bench now ramps the input slowly in one transient instead of sweeping it. Each code holds for 300 ns and the input difference is ramped from -51 to +51 mV and back in 500 ns each way. The threshold is the mean of the two crossings, which cancels the lag of the output pole (0.19 mV each way at tt). Only the initial operating point falls back to gmin stepping. At tt it reads a range of 29.908 mV and a step of 0.9495 mV against 29.906 and 0.9494 mV from the sweep, and at ss_cold a settling time of 800 ns or a 2 ns time step move the range by less than 2 uV. The CPU time of one run at tt fell from 48.9 s to 5.9 s (``/usr/bin/time signoff sim signoff/kaytrim.toml trim --corner tt``). All these figures are from the extracted preamplifier and latch with the schematic bias and DAC.
 
 False operating point of the bias
 ---------------------------------
