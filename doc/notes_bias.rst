@@ -139,3 +139,20 @@ MQL L=8                                     trip above the final level, trim 154
                                             ss_cold, -20 C, 1.98 V, and L=16 554 ns
 MS3 W=8 L=0.5                               9 ns gained at ss_cold, -20 C, 1.62 V          W=4 L=0.5 kept
 ==========================================  =============================================  =============================================
+
+Trim range under mismatch
+-------------------------
+
+The trim range met the specification's 25 mV at every corner without mismatch, but 30 samples of the trim bench at ss_cold (``signoff sim signoff/kaytrim.toml trim --corner ss_cold --samples 30 -j 3``) gave 25.27 to 30.82 mV with a sigma of 1.38 mV. The figures are from the extracted preamplifier and latch with the schematic bias and DAC. The step is 2 I_u / g_m, and the same samples, rerun by hand with the tail and branch currents saved, put the spread in the ratio of the unit current to the tail current (sigma 5.95 %). Its parts were the mirror from MN1 to the eight tail devices (3.75 %), the mirror from MP2 to MP3a and MP3b (2.73 %) and the V_GS/RV share (1.88 %), which moves with the loop current, itself spread by 12.5 % (sigma). MN1 was a single W=4 L=1 device, so its threshold sigma set both the tail mirror and much of the loop current.
+
+MN1 is now four W=4 L=1 units, two in series by two in parallel, with the W/L of one unit and four times its area. That left the tail and trim currents 19 to 27 % above their design values (ff_hot, 85 C, 1.98 V left the start-up window at a tail ratio of 1.61), so RS and RV were scaled together by 1.2, to 10.8 kohm and 1.056 Mohm. The larger MN1 also lowered the step by about 6 %, and the reference diode now has 57 units instead of 64.
+
+===========================  ===========  ==========  ==========  ==========
+Run                          Range min    Range max   Sigma       Step
+===========================  ===========  ==========  ==========  ==========
+ss_cold, 30 samples, before  25.27        30.82       1.38        0.885
+ss_cold, 30 samples          27.32        33.63       1.34        0.925
+ff_hot at -20 C, 30 samples  26.78        31.15       0.91        0.919
+===========================  ===========  ==========  ==========  ==========
+
+Ranges and sigmas are in mV, and the step is that of the nominal run at the same point, in mV. The runs are ``signoff sim signoff/kaytrim.toml trim --corner ss_cold --samples 30 -j 2`` and ``signoff sim signoff/kaytrim.toml trim --corner ff_hot --at temp=-20 --samples 30 -j 2``. Without mismatch the step is 0.974, 0.925 and 1.079 mV at tt, ss_cold and ff_hot (``signoff sim signoff/kaytrim.toml trim --corner tt,ss_cold,ff_hot -j 2``). At tt, 27 C and 1.8 V the tail is 38.2 uA and the trim current at code 32 about 13.8 uA, within 4 % of the design values written beside the start-up check, which were kept. The start-up row holds at all 12 points, 319 to 445 ns, the worst at ss_cold, -20 C and 1.98 V (``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot -j 2``). The larger MN1 adds about 0.1 pF at nb and took 26 ns of the start-up margin.
