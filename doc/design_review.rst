@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. A run named here as still to come is listed in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. A run named here as still to come is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,28 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious, held for the plan's wording
      - the agreement figure will be the magnitude of the signed difference of the two residuals, with trials near a tie measured finely
      - model (not built yet; the rule stands in signoff/pending)
+   * - V1
+     - The start-up bench measured settling against the run's own last sample, so a bias that lands in a wrong state settles early and passes. With the start-up sense device MS2's gate on vss, the start-up never releases and the bias settles in 90 to 266 ns at two to five times its design current, which the old figure passed.
+     - serious
+     - settle_ns reads as the whole run after the ramp, not settled, unless the final tail and trim currents lie within 0.55 to 1.6 of their design values (39.7 uA and 14.24 uA at 27 C, following absolute temperature). The corner runs put process and supply within 0.78 to 1.26 of them, and mismatch adds about 15 %. That slip is kept as the planted fault startup_sense_gate.
+     - startup (bias_startup at every corner, both ends of supply and temperature); the fault fails it at all 12 points of the three locked corners (``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot`` on a patched copy)
+   * - V2
+     - The loop bench cost 291 s of CPU at tt against its budget of 120 s, most of CI's wall time, before the extracted core, the model and the faults were added.
+     - moderate
+     - the threshold is found by two interleaved bisections in one transient, paused and resumed, each trial preceded by a 20 mV level of the opposite sign, to 0.05 mV; the test sequence starts right after calibration; the largest time step is 2 ns and reltol is 1e-3, which gave the same code and residual as 1e-4 on ten samples at tt. The trim bench ramps its input in one transient instead of DC sweeps that fell back to gmin stepping.
+     - loop at tt side by side on one machine, schematic: 218.6 s of CPU before, 52.2 s after, with the same code, errors and calibration time; trim at tt 48.9 s before, 5.9 s after
+   * - V3
+     - The ripple bench put the ripple edges 0, 5, 10 and 15 ns after a rising clock edge, so no edge led a decision by 1 to 4 ns while the preamplifier outputs still move.
+     - moderate
+     - the lead was swept over one clock period in 1 ns steps at tt (doc/ripple_lead.rst). The worst is a rising ripple edge 2 to 4 ns ahead of the clock, 0.20 mV against 0.15 mV elsewhere, and CI's four phases are now 16, 7, 18 and 9 ns after a rising edge, which hold leads of 4 and 2 ns for the rising edge and 3 and 1 ns for the falling one.
+     - ripple (ripple_shift, 4 samples at three corners); the sweep ``signoff sim signoff/kaytrim.toml ripple --corner tt --samples 0 --at first=0,4,8,12,16 --at spacing=1``, extracted core, nominal
+   * - V4
+     - vcm sat at its level from t = 0 while vdd ramped from 0, and 158 uA flowed from vcm through the input switches' PMOS drain junctions into the n-well on vdd. A vcm line shared by a column array would back-power the column supply.
+     - moderate
+     - the README states the power sequencing (vcm never more than 0.3 V above vdd), with the current when it is broken (157, 64 and 277 uA at tt, ss_cold and ff_hot with vdd held at 0 V), and every bench that ramps the supply ramps vcm with it
+     - the design deck vcm_backfeed at three corners; loop, ripple, offset and startup follow the sequencing
+   * - V5
+     - trim_range was held at each corner without mismatch only. Thirty samples at ss_cold gave ranges down to 25.27 mV, because the ratio of the trim unit current to the tail current spread by 5.95 % (sigma): the single-device loop diode MN1 mirrored into the tail (3.75 %), the PMOS mirror into the trim reference (2.73 %) and the V_GS/RV share (1.88 %).
+     - serious
+     - MN1 is four W=4 L=1 units, two in series by two in parallel; RS and RV scaled together by 1.2; 57 trim reference units instead of 64. The smallest range over 30 samples is now 27.32 mV at ss_cold and 26.78 mV at ff_hot with -20 C.
+     - the project's own row trim_range_mismatch (10 samples at ss_cold, min 25 mV); the 30-sample runs are recorded in the bias notes

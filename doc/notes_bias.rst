@@ -4,7 +4,7 @@ kaytrim_bias design notes
 Circuit
 -------
 
-The bias is a beta multiplier with K = 4. MN1 (nfet_01v8 W=4 L=1) is the diode of the loop and the reference of the preamplifier tail, and MN2a to MN2d are four copies of it with RS (9 kohm) in their common source. MP1 and MP2 (pfet_01v8 W=8 L=2) mirror the loop 1:1. RV (880 kohm) is placed across MN1, so the PMOS mirror carries the PTAT current of MN1 plus V_GS/RV. RS and RV were scaled together from 10 kohm and 1 Mohm, which keeps the ratio of the two shares. MP3a and MP3b copy that sum into the trim reference, a diode of 64 separate nfet_01v8 W=1 L=16 instances at ntrim. The unit current is i(MP3a) + i(MP3b) divided by 64.
+The bias is a beta multiplier with K = 4. MN1 is the diode of the loop and the reference of the preamplifier tail. It is four nfet_01v8 W=4 L=1 units, two in series by two in parallel, so it has the W/L of one tail unit and four times its area. MN2a to MN2d are four W=4 L=1 copies with RS (10.8 kohm) in their common source. MP1 and MP2 (pfet_01v8 W=8 L=2) mirror the loop 1:1. RV (1.056 Mohm) is placed across MN1, so the PMOS mirror carries the PTAT current of MN1 plus V_GS/RV. RS and RV are always scaled together, which keeps the ratio of the two shares. MP3a and MP3b copy that sum into the trim reference, a diode of 57 separate nfet_01v8 W=1 L=16 instances at ntrim. The unit current is i(MP3a) + i(MP3b) divided by 57.
 
 nbias is taken from the loop diode through RF (100 kohm) with MC1 (nfet_01v8 W=5 L=5) as the filter capacitor.
 
@@ -29,7 +29,7 @@ ntrim   output  gate of the trim DAC units (W=1 L=16)
 Results
 -------
 
-All figures are from the schematic.
+All figures in this section are from the schematic, with a single-device MN1, RS of 9 kohm, RV of 880 kohm and 64 reference units, before the core was drawn. The section on the trim range under mismatch below gives the figures of the bias as it now is.
 
 At tt, 27 C and 1.8 V (``signoff sim signoff/kaytrim.toml startup --corner tt --at vdd=1.8 --at temp=27``) the tail is 39.69 uA, the trim DAC at code 32 with the rounding unit takes 14.24 uA and the bias with its branches 26.26 uA. settle_ns is 370. One such run takes 7.9 s of CPU time (ngspice run by hand on the deck written by signoff).
 

@@ -28,7 +28,7 @@ The fault was narrowed on copies of the dac_dc deck run by hand at tt (extracted
 - The lines fail only while they carry a switch gate. With the gates of MSP0 to MSP4 moved to an ideal source, the on MDBN devices alone converge. A 1 Mohm resistor from each line to vss restores convergence, and 1 Gohm does not.
 - The sweep converges in 10 uV steps and fails in 50 uV steps. Raising itl2 to 1000, loosening reltol to 1e-2, abstol to 1e-6 and vntol to 1e-3, KLU, and the pivot tolerances change nothing.
 
-Newton therefore does not contract even from a neighbouring solution, although the tolerances are loose, which points to a Jacobian that does not match the device currents at the switch gate lines, whose only DC path is a driver at exactly zero V_DS. The kit's nfet_01v8 runs BSIM4 with rbodymod=1 and internal body nodes. The fault lies in the model evaluation, not in the circuit, whose operating point is sound, and its exact term was not found.
+Newton therefore does not contract even from a neighbouring solution, although the tolerances are loose, which suggests a Jacobian that does not match the device currents at the switch gate lines, whose only DC path is a driver at exactly zero V_DS. The kit's nfet_01v8 runs BSIM4 with rbodymod=1 and internal body nodes, and the model evaluation is the likely seat of the fault, but its exact term was not found.
 
 The trim bench now ramps the input slowly in one transient instead of sweeping it. Each code holds for 300 ns and the input difference is ramped from -51 to +51 mV and back in 500 ns each way. The threshold is the mean of the two crossings, which cancels the lag of the output pole (0.19 mV each way at tt). Only the initial operating point falls back to gmin stepping. At tt it reads a range of 29.908 mV and a step of 0.9495 mV against 29.906 and 0.9494 mV from the sweep, and at ss_cold a settling time of 800 ns or a 2 ns time step move the range by less than 2 uV. The CPU time of one run at tt fell from 48.9 s to 5.9 s (``/usr/bin/time signoff sim signoff/kaytrim.toml trim --corner tt``). All these figures are from the extracted preamplifier and latch with the schematic bias and DAC.
 

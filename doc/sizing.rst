@@ -31,3 +31,5 @@ ff_hot     1.063      270.3      508.6
 =========  =========  =========  =========
 
 The spread is 1.22. The range is 63 units on each side of zero net trim current, 31.5 steps, so the smallest range is near 27.5 mV at ss_cold against the specification's 25 mV. The trim bench measures range and step on the whole preamplifier, DAC and latch load at each corner.
+
+That table is from the schematic bias with a single-device MN1 and 64 reference units. Thirty mismatch samples at ss_cold then gave ranges down to 25.27 mV, because the ratio of the unit current to the tail current spread by 5.95 % (sigma). MN1 is now four units and the reference has 57 units, and the trim bench gives a step of 0.974, 0.925 and 1.079 mV at tt, ss_cold and ff_hot, with the smallest range over 30 samples 27.32 mV at ss_cold and 26.78 mV at ff_hot and -20 C (extracted preamplifier and latch, schematic bias and DAC). The runs are in the bias notes, under the trim range under mismatch.

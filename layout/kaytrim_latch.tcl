@@ -24,7 +24,7 @@ box 0 0 0 0
 # the nmos row sits on the vss rail at y 0 and the pmos row hangs from the vdd rail
 set pitch 500
 set offset 40
-set pmos_top 1562
+set pmos_top 1962
 
 # tracks on metal3, bottom to top
 # la and lb both cross the axis, so they run side by side between two clk tracks
@@ -46,11 +46,11 @@ set devices {
     M14 nfet_01v8 1   0.15 -5 outp outn na
     M23 nfet_01v8 1   0.15 -4 vss  ra   ta
     M21 nfet_01v8 0.5 0.15 -3 vss  la   ra
-    M4  nfet_01v8 1   0.15 -2 la   lb   xa
-    M2  nfet_01v8 2   0.3  -1 xa   inp  tail
+    M4  nfet_01v8 2   0.3  -2 la   lb   xa
+    M2  nfet_01v8 4   0.3  -1 xa   inp  tail
     M1  nfet_01v8 3   0.15  0 tail clk  vss
-    M3  nfet_01v8 2   0.3   1 tail inn  xb
-    M5  nfet_01v8 1   0.15  2 xb   la   lb
+    M3  nfet_01v8 4   0.3   1 tail inn  xb
+    M5  nfet_01v8 2   0.3   2 xb   la   lb
     M25 nfet_01v8 0.5 0.15  3 rb   lb   vss
     M27 nfet_01v8 1   0.15  4 tb   rb   vss
     M18 nfet_01v8 1   0.15  5 nb   outp outn
@@ -60,10 +60,10 @@ set devices {
     M22 pfet_01v8 1   0.15 -5 ta   ra   vdd
     M20 pfet_01v8 1   0.15 -4 ra   la   vdd
     M8  pfet_01v8 0.5 0.15 -3 la   clk  vdd
-    M6  pfet_01v8 1   0.15 -2 la   lb   vdd
+    M6  pfet_01v8 2   0.3  -2 la   lb   vdd
     M10 pfet_01v8 0.5 0.15 -1 xa   clk  vdd
     M11 pfet_01v8 0.5 0.15  0 vdd  clk  xb
-    M7  pfet_01v8 1   0.15  1 vdd  la   lb
+    M7  pfet_01v8 2   0.3   1 vdd  la   lb
     M9  pfet_01v8 0.5 0.15  2 vdd  clk  lb
     M24 pfet_01v8 1   0.15  3 vdd  lb   rb
     M26 pfet_01v8 1   0.15  4 vdd  rb   tb

@@ -10,35 +10,35 @@ C {lab_pin.sym} 220 570 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 180 600 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 220 630 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l4 lab=vss}
-T {input pair, area for offset, length off minimum} -60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair, 4 x 0.3, area for offset and a strong first integration} -60 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2 L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l5 lab=xa}
 C {lab_pin.sym} -20 400 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 430 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 400 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M3 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M3 L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l9 lab=xb}
 C {lab_pin.sym} 380 400 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 430 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 420 400 0 0 {name=l12 lab=vss}
-T {cross-coupled nmos, small for low load} -60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross-coupled nmos, 2 x 0.3, off minimum length because its mismatch moved the offset with the supply} -60 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=la}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=lb}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=xa}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M5 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l17 lab=lb}
 C {lab_pin.sym} 380 200 0 0 {name=l18 lab=la}
 C {lab_pin.sym} 420 230 0 0 {name=l19 lab=xb}
 C {lab_pin.sym} 420 200 0 0 {name=l20 lab=vss}
-T {cross-coupled pmos, restores the high side} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled pmos, 2 x 0.3, matched like the nmos pair} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M6 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l22 lab=la}
 C {lab_pin.sym} -20 0 0 0 {name=l23 lab=lb}
 C {lab_pin.sym} 20 0 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M7 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 420 30 0 0 {name=l26 lab=lb}
 C {lab_pin.sym} 380 0 0 0 {name=l27 lab=la}
