@@ -79,18 +79,18 @@ nf=1 and mult=1.
    * - latch
      - M2, M3 (input pair)
      - nfet_01v8
-     - 2 / 0.3
-     - pair sigma near 8 mV from the kit's Pelgrom figures, kept off minimum length
+     - 4 / 0.3
+     - pair sigma near 6 mV from the kit's Pelgrom figures, kept off minimum length, and a strong first integration
    * - latch
      - M4, M5 (cross-coupled)
      - nfet_01v8
-     - 1 / 0.15
-     - small load on la and lb
+     - 2 / 0.3
+     - off minimum length, because their mismatch made the offset follow the supply (below)
    * - latch
      - M6, M7 (cross-coupled)
      - pfet_01v8
-     - 1 / 0.15
-     - restores the high side
+     - 2 / 0.3
+     - restores the high side, matched like the NMOS pair
    * - latch
      - M8 to M11 (reset)
      - pfet_01v8
@@ -117,8 +117,8 @@ nf=1 and mult=1.
      - 2 / 0.15
      - conducts at the fast corner and takes up part of the PMOS injection
 
-The schematic carries estimated wire loads of 2 fF on la and lb and 1 fF on xa,
-xb and the tail node.
+The schematic has no wire loads, because every bench simulates the drawn latch
+from its extraction.
 
 The input switches use the low-threshold PMOS because the regular pfet_01v8 is
 nearly off at ss_cold. With its well at vdd, its source at 0.95 V and a
@@ -243,3 +243,40 @@ Integration
 Only outp feeds the calibration logic. The block that places the latch must give
 outn a dummy load equal to the logic input on outp, as the decision bench does
 with a kit buf_1 on each output, to keep the SR stage symmetric.
+
+Offset that follows the supply
+------------------------------
+
+With the ripple bench's phases moved to the worst edge lead, the first sign-off
+run gave a threshold shift of 1.000085 mV at ss_cold (sample 3 of 4, vdd 1.8 V),
+against the specification's 1 mV, with the latch's cross-coupled devices at
+1 / 0.15 and its input pair at 2 / 0.3. Over the 12 runs the shift grew with the
+distance of the calibrated code from mid-scale, by 0.05 to 0.07 mV a code, and
+that sample had calibrated to code 46. The figures are from the extracted input
+switches, preamplifier and latch with the bias and trim DAC as schematic.
+
+The trim current is not the cause. At ss_cold the trim bench's threshold at full
+code moved by 0.03 mV between 1.75 and 1.85 V
+(``signoff sim signoff/kaytrim.toml trim --corner ss_cold --at vdd=1.75,1.85 --samples 0``),
+and the design deck ripple_currents shows the tail and trim currents moving
+together, by 2.2 % in the high half of the ripple. Copies of the ripple bench
+that fed one block at a time from a quiet supply, run on the same mismatch
+sample and not kept, gave 0.55 mV with the preamplifier's loads quiet, 1.40 mV
+with the latch quiet and 0.38 mV with both quiet, so the shift came from the
+latch seeing its input common mode and its supply move. The offset bench without
+calibration showed it directly, because its offset moved by up to 0.31 mV
+between 1.75 and 1.85 V at ss_cold over ten samples (schematic, ``signoff sim signoff/kaytrim.toml offset
+--corner ss_cold --at vdd=1.75,1.85 --samples 10 --schematic``). The minimum-length
+cross-coupled devices have a threshold sigma near 15 mV each, and the share of
+their mismatch that reaches the input depends on the supply and the common mode
+at which the latch regenerates.
+
+On the same ten samples, cross-coupled devices of 2 / 0.3 cut the largest offset
+movement to 0.094 mV, and an input pair of 4 / 0.3 with them also lowered the
+offset sigma from 4.24 to 3.27 mV, while the schematic decision time at ss_cold
+rose from 0.63 to 0.80 ns. The latch now has both. The drawn latch passes its
+own row at 1.53 ns at ss_cold (``signoff run signoff/kaytrim_latch.toml``), and
+the whole sign-off run gave a largest ripple shift of 0.55 mV over four
+samples at each corner, with a residual offset of at most 0.725 mV over
+the loop's 30 runs.
+
