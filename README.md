@@ -97,7 +97,9 @@ Run the tests, which build the netlists and the logic from source and run `signo
 
 .ci/run installs what is missing, runs `make test` and prints its own wall time.
 
-The design decks (benches/avt.sp and those under tests/cases/) are registered in signoff/kaytrim.toml with no row, so `signoff run` does not run them. They are run by hand with `signoff sim signoff/kaytrim.toml DECK --corner tt`.
+The design decks under benches/design/ are registered in signoff/kaytrim.toml with no row, so `signoff run` does not run them. They are run by hand with `signoff sim signoff/kaytrim.toml DECK --corner tt`.
+
+Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_inswitch.toml, kaytrim_preamp.toml and kaytrim_latch.toml), which `make test` runs after signoff/kaytrim.toml. The planted faults are patches under tests/faults/ that the sign-off applies to a copy of the project: startup_sense_gate in signoff/kaytrim.toml must fail the start-up row, and preamp_dummy_gate in signoff/kaytrim_preamp.toml must fail LVS.
 
 ## Layout of the repository
 
@@ -106,7 +108,9 @@ The design decks (benches/avt.sp and those under tests/cases/) are registered in
 | xschem/ | leaf cells as xschem schematics, and the scripts that type out the regular ones |
 | spice/ | kaytrim_core and the macro top kaytrim, with the logic's co-simulation wrapper |
 | rtl/ | kaytrim_cal, the calibration logic |
-| benches/ | ngspice testbenches of the specification's rows, and the pair and unit mismatch deck |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/cases/ | design decks of single blocks, written here |
-| doc/ | design review, sizing, block notes and design failures |
+| benches/ | ngspice testbenches of the specification's rows and of each drawn cell's own row |
+| benches/design/ | design decks that hold no row, such as the pair and unit mismatch deck |
+| layout/ | Magic scripts of the input switches, preamplifier and latch |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| tests/faults/ | planted faults, as patches |
+| doc/ | design review, sizing, block notes, design failures and plots, with the scripts that draw the plots |
