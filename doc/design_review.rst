@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The loop bench cost 291 s of CPU at tt against its budget of 120 s, most of CI's wall time, before the extracted core, the model and the faults were added.
      - moderate
      - the threshold is found by two interleaved bisections in one transient, paused and resumed, each trial preceded by a 20 mV level of the opposite sign, to 0.05 mV; the test sequence starts right after calibration; the largest time step is 2 ns and reltol is 1e-3, which gave the same code and residual as 1e-4 on ten samples at tt. The trim bench ramps its input in one transient instead of DC sweeps that fell back to gmin stepping.
-     - loop at tt side by side on one machine, schematic: 218.6 s of CPU before, 52.2 s after, with the same code, errors and calibration time; trim at tt 48.9 s before, 5.9 s after
+     - loop at tt, nominal, run side by side on one machine with the drawn cells extracted (design of commit b116fc2): 265.2 s of CPU before, 72.7 s after, with the same code, errors and calibration time and a residual of 0.425 and 0.525 mV (the former ramp read the threshold in 0.1 mV steps); trim at tt 48.9 s before, 5.9 s after
    * - V3
      - The ripple bench put the ripple edges 0, 5, 10 and 15 ns after a rising clock edge, so no edge led a decision by 1 to 4 ns while the preamplifier outputs still move.
      - moderate

@@ -10,7 +10,7 @@ metal2 to a horizontal metal3 track of its net, and mirrored nets (xa and xb,
 ra and rb, ta and tb, na and nb, inp and inn) share a track. la and lb both
 cross the axis, so they run on adjacent tracks between two clk tracks.
 
-The cell covers 283.43 um2 and passes DRC and LVS in the sign-off run.
+The cell covers 351.85 um2 and passes DRC and LVS in the sign-off run. The mirror is not exact in three places: the tail M1 has its tail terminal on one side and vss on the other, outp and outn run on separate tracks, and the la and lb tracks sit at different heights.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ The cell covers 283.43 um2 and passes DRC and LVS in the sign-off run.
      -
      -
 
-The decision times come from ``signoff run signoff/kaytrim_latch.toml -j 2``.
+These figures are from the first drawing, with the input pair at 2 / 0.3 and the cross-coupled devices at 1 / 0.15. With the present 4 / 0.3 and 2 / 0.3 (doc/notes_latch.rst) the decision time is 0.70 to 1.53 ns, worst at ss_cold, and the cell grew from 283.43 um2. The decision times come from ``signoff run signoff/kaytrim_latch.toml -j 2``.
 The schematic gives 0.40 ns at tt on the same bench, so the wiring adds about
 0.5 ns. The offset and hysteresis come from the latch offset ramp deck at a
 common mode of vdd minus 0.5 V, run by hand with ngspice on the netlist that

@@ -39,49 +39,52 @@ The input switches, preamplifier and latch are drawn in Magic by the scripts und
 |---|---|---|
 | kaytrim_inswitch | 105.77 | the two transmission gates mirrored about vcm, in one n-well |
 | kaytrim_preamp | 1723.8 | pair as a common-centroid cross quad with end dummies, load resistors interdigitated in four segments each with end dummies, tail row with end dummies |
-| kaytrim_latch | 283.43 | inp and inn halves mirrored about the tail and clock |
+| kaytrim_latch | 351.85 | inp and inn halves mirrored about the tail and clock |
 
 The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`. Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain, the latch's decision time at 8 mV). signoff/kaytrim.toml simulates the three cells from their extraction, with wiring capacitance only, in every bench. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
 
 ## Results
 
-Every figure below is from the schematic, simulated by ngspice with the kit's models through `signoff sim` with the design files as of commit 5d78d2b. The core is not drawn yet, so no figure is from an extracted layout, and none is from a model. The runs named here use fewer mismatch samples than the sign-off, which CI runs in full (10 samples at each corner for the loop rows, 4 for ripple, 30 for offset).
+Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit a63c994, which runs signoff/kaytrim.toml and the three drawn cells' own configurations. The benches simulate the input switches, preamplifier and latch from their C-only extraction, with the bias and trim DAC as schematic, as the specification asks, and the kit's standard cells from the kit's own extracted layout. signoff labels every row "met on the schematic", because the bias and trim DAC are in every bench. No figure is from a model yet. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop rows, 4 for ripple, 30 for the offset sigma. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst).
 
-| Row | Limit | Result | Run |
+| Row | Limit | Result | Source |
 |---|---|---|---|
-| residual offset after calibration | at most 1.2 mV | 0.22 mV at tt, 0.43 mV at ss_cold, 0.36 mV at ff_hot (worst of 2 samples) | `signoff sim signoff/kaytrim.toml loop --corner tt,ss_cold,ff_hot --samples 2` |
-| wrong decisions on the test sequence | 0 | 0 at every corner | the same loop run |
-| calibration time | at most 2000 ns | 1770.6 ns at every corner | the same loop run |
-| supply current at tt | at most 120 uA | 84.4 and 71.5 uA | the same loop run |
-| trim range | at least 25 mV | 29.8 mV at tt, 27.8 mV at ss_cold, 33.5 mV at ff_hot | `signoff sim signoff/kaytrim.toml trim --corner tt,ss_cold,ff_hot` |
-| trim step | (0.85 to 1.1 mV planned) | 0.946, 0.883 and 1.064 mV at tt, ss_cold and ff_hot | the same trim run |
-| offset sigma before trim | at most 6 mV | 2.74 mV over 30 samples at tt | `signoff sim signoff/kaytrim.toml offset --corner tt --samples 30` |
-| decision time at 1 mV | at most 3 ns (stretch 2 ns) | 0.44 ns at tt, 0.68 ns at ss_cold, 0.35 ns at ff_hot | `signoff sim signoff/kaytrim.toml decision --corner tt,ss_cold,ff_hot` |
-| threshold shift under supply ripple | at most 1 mV | 0.30 mV at tt, 0.40 mV at ss_cold, 0.20 mV at ff_hot (worst of 2 samples) | `signoff sim signoff/kaytrim.toml ripple --corner tt,ss_cold,ff_hot --samples 2` |
-| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.27 mV at tt, 0.25 mV at ss_cold, 0.30 mV at ff_hot | `signoff sim signoff/kaytrim.toml noise --corner tt,ss_cold,ff_hot` |
-| bias start-up, 1 % settling after the ramp | at most 500 ns | 419 ns worst, at ss_cold, -20 C, 1.62 V (12 points) | `signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,85` |
+| residual offset after calibration | at most 1.2 mV (stretch 0.8 mV) | 0.525 mV at tt, 0.525 mV at ss_cold, 0.725 mV at ff_hot (worst of 10 samples each) | extracted core |
+| wrong decisions on the test sequence | 0 | 0 in all 30 runs | extracted core |
+| calibration time | at most 2000 ns | 1770.6 to 1770.8 ns in all 30 runs | extracted core |
+| supply current at tt | at most 120 uA | 73.8 to 93.1 uA over 10 samples | extracted core |
+| trim range | at least 25 mV | 30.69 (tt), 29.14 (ss_cold), 34.00 (ff_hot), 32.71 (ff_rhigh), 29.92 (ss_rlow) mV | extracted core |
+| trim range over mismatch (the project's own row) | at least 25 mV | 27.32 mV worst of 10 samples at ss_cold | extracted core |
+| offset sigma before trim | at most 6 mV | 2.86 mV over 30 samples at tt | extracted core |
+| decision time at 1 mV | at most 3 ns (stretch 2 ns) | 0.94 (tt), 1.50 (ss_cold), 0.72 (ff_hot), 1.09 (ff_rhigh), 1.51 (ss_rlow) ns | extracted core |
+| threshold shift under supply ripple | at most 1 mV | 0.40 mV at tt, 0.50 mV at ss_cold, 0.35 mV at ff_hot (worst of 4 samples each, vdd 1.8 V) | extracted core |
+| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.244 (tt), 0.234 (ss_cold), 0.263 (ff_hot), 0.265 (ff_rhigh), 0.235 (ss_rlow) mV | extracted core |
+| bias start-up, 1 % settling into the designed state | at most 500 ns | 446 ns worst, at ss_cold, -20 C, 1.98 V (20 points) | schematic bias on extracted loads |
+| input switches settling 1 pF (own row) | at most 20 ns | 16.7 (tt), 18.5 (ss_cold), 15.8 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_inswitch.toml` |
+| preamplifier gain (own row) | at least 6 | 7.8 (tt), 9.0 (ss_cold), 6.38 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_preamp.toml` |
+| latch decision time at 8 mV (own row) | at most 2 ns | 0.70 to 1.53 ns, worst at ss_cold | extracted cell, `signoff run signoff/kaytrim_latch.toml` |
 | model against transistors | at most 0.3 mV | not built | listed in signoff/pending |
 | logic bench, reset test, flow and slack | | not built | listed in signoff/pending |
 
-The whole sign-off on a clean clone (.ci/run at commit 0283684, whose design files are those of 5d78d2b) ended in SIGNOFF OPEN, with every built row met on the schematic and only the rows listed in signoff/pending open. Over its full sample sets it gave a worst residual offset of 0.474 mV (ss_cold, sample 4 of 10 at each of three corners), a worst supply current at tt of 92.1 uA (10 samples), 0 wrong decisions and at most 1770.6 ns of calibration in all 30 loop runs, a ripple shift of 0.40 mV (4 samples at each corner), an offset sigma of 2.74 mV (30 samples), and a start-up of 419 ns. It took 1258 s of wall time on 8 cores.
+The run ended in SIGNOFF OPEN for signoff/kaytrim.toml, with every built row met and only the rows of signoff/pending open, and in SIGNOFF PASS for the three drawn cells, with zero DRC errors and an LVS match each. Both planted faults were caught. It took 640 s of wall time on 8 cores.
 
-The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. doc/crossings.rst holds the shortest benches at both ends of supply and temperature at each process corner.
+The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. The ripple shift still grows with the distance of the calibrated code from mid-scale (0.50 mV at code 41 at ss_cold), so a die trimmed far from mid-scale has less margin than the four samples show (doc/notes_latch.rst).
 
 ### CPU time of one run at tt
 
-Measured with `/usr/bin/time` on `signoff sim` at tt (user time of one ngspice run), against the plan's budget.
+Measured with `/usr/bin/time` on `signoff sim ... --corner tt --samples 0` (user time, one ngspice run), against the plan's budget, on the extracted core.
 
 | Bench | CPU time | Budget |
 |---|---|---|
-| loop | 291 s | 120 s |
-| ripple | 152 s | 180 s |
-| trim | 57 s | 10 s |
-| offset | 11 s | 30 s |
-| decision | 7.8 s | 20 s |
-| noise | 2.8 s | 5 s |
-| startup | 6.7 s | 10 s |
+| loop | 81.6 s | 120 s |
+| ripple | 129.4 s | 180 s |
+| trim | 5.0 s | 10 s |
+| offset | 14.5 s | 30 s |
+| decision | 9.6 s | 20 s |
+| noise | 3.5 s | 5 s |
+| startup | 6.5 s a point | 10 s |
 
-The loop bench holds the whole macro with its co-simulated logic for 4.86 us of transient at tight tolerances, which costs more than its budget. The trim bench's DC sweeps fall back to gmin stepping at most points, a convergence fault of the preamplifier and trim DAC together that doc/notes_integration.rst describes, so it runs over its budget too.
+The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before.
 
 ## Sign-off
 
