@@ -59,8 +59,9 @@ let out = v(prep) - v(pren)
 let start = 0
 foreach code 0 31 32 63
   let td = start + settle
-  meas tran up$code find v(diff) when out=0 rise=1 td=$&td
-  meas tran down$code find v(diff) when out=0 fall=1 td=$&td
+  let tend = start + segment
+  meas tran up$code find v(diff) when out=0 rise=1 td=$&td to=$&tend
+  meas tran down$code find v(diff) when out=0 fall=1 td=$&td to=$&tend
   let start = start + segment
 end
 
