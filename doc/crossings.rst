@@ -92,4 +92,4 @@ ss_rlow    1.487         0.237                        6.92    1.173
 Headroom case of the whole circuit
 ----------------------------------
 
-The loop bench was run once at ff_hot with the supply at 1.62 V (fast devices, 85 C, vcm 1.05 V), with the input switches, preamplifier and latch extracted: ``signoff sim signoff/kaytrim.toml loop --corner ff_hot --at vdd=1.62 --samples 0``. It calibrated to code 32 in 1770.6 ns, made no wrong decision on the test sequence, and left a residual offset of 0.525 mV. The macro drew 118.6 uA there, against 84.7 uA at tt (the specification holds the supply current at typical only).
+The loop bench was run once at ff_hot with the supply at 1.62 V (fast devices, 85 C, vcm 1.05 V), with the input switches, preamplifier and latch extracted: ``signoff sim signoff/kaytrim.toml loop --corner ff_hot --at vdd=1.62 --samples 0``. With the design files of commit 59cc33c it calibrated to code 32 in 1770.6 ns, made no wrong decision on the test sequence, and left a residual offset of 0.575 mV with no hysteresis. The macro drew 117.7 uA there, against 84 uA at tt (the specification holds the supply current at typical only). A first run before the bias and latch changes of this issue gave code 32, no wrong decision and 0.525 mV.

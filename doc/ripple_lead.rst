@@ -66,12 +66,31 @@ The figure does not fall below 0.15 mV at any phase, because the second and thir
 
 The curve is drawn by doc/plots/ripple_lead.py from the sweep's run logs.
 
+Sweep at ss_cold
+----------------
+
+The same sweep was run at ss_cold with the supply at 1.8 V, the sign-off row's supply, nominal, with the design files of commit 59cc33c (latch input pair 4 / 0.3 and cross-coupled devices 2 / 0.3, kit cells from their extracted layout): ``signoff sim signoff/kaytrim.toml ripple --corner ss_cold --at vdd=1.8 --samples 0 --at first=0,4,8,12,16 --at spacing=1 -j 5``. Every run calibrated to code 32.
+
+=========  ===============  ===============  ============
+Phase ns   Rising lead ns   Falling lead ns  Shift mV
+=========  ===============  ===============  ============
+0 to 13    20 - p           (10 - p) mod 20  0.150
+14         6                16               0.200
+15         5                15               0.200
+16         4                14               0.200
+17         3                13               0.250
+18         2                12               0.200
+19         1                11               0.150
+=========  ===============  ===============  ============
+
+The worst lead at ss_cold is 3 ns of the rising edge, between the 2 and 4 ns leads that CI held before, and the edge's effect reaches back to a 6 ns lead. The falling edge moves the decision after it by at most 0.15 mV (0 and 1 ns ahead), below the level shift, so it never sets the figure here either.
+
 Phases in CI
 ------------
 
-The defaults first = 16 and spacing = 11 give phases of 16, 7, 18 and 9 ns. The rising edge then leads a decision by 4 and 2 ns, the worst leads of the sweep, and the falling edge by 3 and 1 ns, its own worst. All four segments still carry the level shift of the high half.
+The defaults are first = 15 and spacing = 1, phases of 15, 16, 17 and 18 ns, so that the rising edge leads a decision by 5, 4, 3 and 2 ns and every segment sits on the worst leads of both sweeps. The falling edge then leads by 15 to 12 ns, where it moves nothing.
 
-With these defaults the bench gave the following figures, nominal, on the same extracted core with the schematic bias and trim DAC, with the design files of commit 5811924.
+The first choice was first = 16 and spacing = 11, phases of 16, 7, 18 and 9 ns, which held the leads of 4 and 2 ns of the rising edge and 3 and 1 ns of the falling edge. With those defaults the bench gave the following figures, nominal, on the same extracted core with the schematic bias and trim DAC, with the design files of commit 5811924.
 
 =========  =====  =====================  ======================================
 Corner     vdd V  threshold_shift_mv     Segment figures mV (16, 7, 18, 9 ns)
