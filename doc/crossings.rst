@@ -80,14 +80,16 @@ ff_rhigh   ff       1.62   85     high       largest load drop, the preamplifier
 ss_rlow    ss       1.62   -20    low        least preamplifier gain and slowest latch, vcm 0.95 V
 =========  =======  =====  =====  =========  ==========================================================
 
-The first run of the decision and noise benches there (``signoff sim signoff/kaytrim.toml decision --corner tt,ss_cold,ff_hot,ff_rhigh,ss_rlow`` and the same for noise, with the input switches, preamplifier and latch extracted and the bias and trim DAC as schematic) gave:
+The sign-off run of ``.ci/run`` on a clean clone at commit a63c994, with the input switches, preamplifier and latch extracted and the bias and trim DAC as schematic, gave there:
 
-=========  ============  ===========================  ======  ==================
-Corner     decision_ns   input_noise_estimate_mv      gain    latch input cm V
-=========  ============  ===========================  ======  ==================
-ff_rhigh   1.075         0.267                        8.01    0.964
-ss_rlow    1.487         0.237                        6.92    1.173
-=========  ============  ===========================  ======  ==================
+=========  ============  ===========================  ===============  ===========
+Corner     decision_ns   input_noise_estimate_mv      trim_range_mv    settle_ns
+=========  ============  ===========================  ===============  ===========
+ff_rhigh   1.089         0.265                        32.71            406 to 429
+ss_rlow    1.505         0.235                        29.92            288 to 350
+=========  ============  ===========================  ===============  ===========
+
+The settling times are the bias start-up at both ends of supply and temperature at that corner. ss_rlow has the slowest decision of the five corners, and ff_rhigh the largest noise estimate, both well inside their rows.
 
 Headroom case of the whole circuit
 ----------------------------------
