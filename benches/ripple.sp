@@ -7,9 +7,9 @@ threshold shift of the calibrated comparator under 100 mV square supply ripple a
 .param ic_pg=0 ic_nb=0 ic_nbias=0 ic_ntrim=0 ic_su=0 ic_qa=0 ic_rs=0
 
 * ripple phases in ns after a rising clock edge, segment k at first + k spacing
-* Phases 15 to 18 ns put the rising ripple edge 5 to 2 ns ahead of a decision, where the lead
-* sweeps found the largest shift (2 to 4 ns at tt, 3 ns at ss_cold).
-.param first=15 spacing=1
+* Phase 17 ns puts the rising ripple edge 3 ns ahead of a decision, the worst lead of the nominal
+* sweeps, and phase 9 ns the falling edge 1 ns ahead, the worst for samples calibrated far from mid-scale.
+.param first=9 spacing=8
 .func wrap(t) {t - 20*floor(t/20)}
 .csparam phase0={wrap(first)}
 .csparam phase1={wrap(first + spacing)}

@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - V3
      - The ripple bench put the ripple edges 0, 5, 10 and 15 ns after a rising clock edge, so no edge led a decision by 1 to 4 ns while the preamplifier outputs still move.
      - moderate
-     - the lead was swept over one clock period in 1 ns steps at tt (doc/ripple_lead.rst). The worst is a rising ripple edge 2 to 4 ns ahead of the clock, 0.20 mV against 0.15 mV elsewhere, A second sweep at ss_cold put the worst at a 3 ns lead. CI's four phases are now 15 to 18 ns after a rising edge, rising-edge leads of 5 to 2 ns, which hold the worst of both sweeps.
+     - the lead was swept over one clock period in 1 ns steps at tt (doc/ripple_lead.rst). The worst is a rising ripple edge 2 to 4 ns ahead of the clock, 0.20 mV against 0.15 mV elsewhere, A second sweep at ss_cold put the worst at a 3 ns lead, and samples calibrated far from mid-scale shift most when the falling edge leads by 1 ns. CI's four phases are now 9, 17, 5 and 13 ns after a rising edge, which hold both.
      - ripple (ripple_shift, 4 samples at three corners); the sweeps ``signoff sim signoff/kaytrim.toml ripple --corner tt --samples 0 --at first=0,4,8,12,16 --at spacing=1`` and the same at ss_cold with vdd 1.8 V, extracted core, nominal
    * - V4
      - vcm sat at its level from t = 0 while vdd ramped from 0, and 158 uA flowed from vcm through the input switches' PMOS drain junctions into the n-well on vdd. A vcm line shared by a column array would back-power the column supply.

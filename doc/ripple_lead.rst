@@ -88,7 +88,9 @@ The worst lead at ss_cold is 3 ns of the rising edge, between the 2 and 4 ns lea
 Phases in CI
 ------------
 
-The defaults are first = 15 and spacing = 1, phases of 15, 16, 17 and 18 ns, so that the rising edge leads a decision by 5, 4, 3 and 2 ns and every segment sits on the worst leads of both sweeps. The falling edge then leads by 15 to 12 ns, where it moves nothing.
+The defaults are first = 9 and spacing = 8, phases of 9, 17, 5 and 13 ns. At 17 ns the rising edge leads a decision by 3 ns, the worst lead of both nominal sweeps, and at 9 ns the falling edge leads by 1 ns.
+
+The 9 ns phase was kept for samples calibrated far from mid-scale. With phases of 16, 7, 18 and 9 ns, the sign-off run's sample 3 at ss_cold (code 41) shifted by 0.35 mV at 16, 7 and 18 ns and by 0.55 mV at 9 ns, and the same sample at tt and ff_hot had its largest shift at 9 ns too. Phases of 15 to 18 ns, the nominal sweeps' worst rising-edge leads, then gave that sample only 0.25 mV in the clean-clone sign-off run at commit 79d2a05, so they hid its worst phase. With 9 ns as the first segment, the earliest in time, the run ``signoff sim signoff/kaytrim.toml ripple --corner tt,ss_cold,ff_hot --at vdd=1.8 --at first=9 --at spacing=8 --samples 4`` still gave its largest shift there (0.50 mV at ss_cold, 0.40 mV at tt, 0.35 mV at ff_hot, sample 3), so it follows the phase, not the time into the run. Nominal sweeps alone do not show it, because at mid-scale the falling edge moves nothing.
 
 The first choice was first = 16 and spacing = 11, phases of 16, 7, 18 and 9 ns, which held the leads of 4 and 2 ns of the rising edge and 3 and 1 ns of the falling edge. With those defaults the bench gave the following figures, nominal, on the same extracted core with the schematic bias and trim DAC, with the design files of commit 5811924.
 
