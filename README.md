@@ -45,7 +45,7 @@ The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kay
 
 ## Results
 
-Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit a63c994, which runs signoff/kaytrim.toml and the three drawn cells' own configurations. The benches simulate the input switches, preamplifier and latch from their C-only extraction, with the bias and trim DAC as schematic, as the specification asks, and the kit's standard cells from the kit's own extracted layout. signoff labels every row "met on the schematic", because the bias and trim DAC are in every bench. No figure is from a model yet. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop rows, 4 for ripple, 30 for the offset sigma. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst).
+Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit 836d2b3, which runs signoff/kaytrim.toml and the three drawn cells' own configurations. The benches simulate the input switches, preamplifier and latch from their C-only extraction, with the bias and trim DAC as schematic, as the specification asks, and the kit's standard cells from the kit's own extracted layout. signoff labels every row "met on the schematic", because the bias and trim DAC are in every bench. No figure is from a model yet. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop rows, 4 for ripple, 30 for the offset sigma. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst).
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Every figure below is from the whole sign-off run of `.ci/run` on a clean clone 
 | model against transistors | at most 0.3 mV | not built | listed in signoff/pending |
 | logic bench, reset test, flow and slack | | not built | listed in signoff/pending |
 
-The run ended in SIGNOFF OPEN for signoff/kaytrim.toml, with every built row met and only the rows of signoff/pending open, and in SIGNOFF PASS for the three drawn cells, with zero DRC errors and an LVS match each. Both planted faults were caught. It took 640 s of wall time on 8 cores.
+The run ended in SIGNOFF OPEN for signoff/kaytrim.toml, with every built row met and only the rows of signoff/pending open, and in SIGNOFF PASS for the three drawn cells, with zero DRC errors and an LVS match each. Both planted faults were caught. It took 548 s of wall time on 8 cores.
 
 The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. The ripple shift still grows with the distance of the calibrated code from mid-scale (0.50 mV at code 41 at ss_cold), so a die trimmed far from mid-scale has less margin than the four samples show (doc/notes_latch.rst).
 
@@ -77,14 +77,14 @@ Measured with `/usr/bin/time` on `signoff sim ... --corner tt --samples 0` (user
 | Bench | CPU time | Budget |
 |---|---|---|
 | loop | 81.6 s | 120 s |
-| ripple | 129.4 s | 180 s |
+| ripple | 112.9 s | 180 s |
 | trim | 5.0 s | 10 s |
 | offset | 14.5 s | 30 s |
 | decision | 9.6 s | 20 s |
 | noise | 3.5 s | 5 s |
 | startup | 6.5 s a point | 10 s |
 
-The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before.
+The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
 ## Sign-off
 
