@@ -78,10 +78,11 @@ if trim_settle_ns > tail_settle_ns
 end
 
 * settled into the designed state only
-* Design currents at 27 C are 39.7 uA of tail and 14.24 uA of trim at code 32, and both follow absolute
-* temperature. The corner runs put process and supply within 0.78 to 1.26 of that, and mismatch adds
-* about 15 %, so the window is 0.55 to 1.6. The low-current state (tail near 2 uA) and a dead bias fall
-* outside it, and then the figure reads as the whole run after the ramp, not settled.
+* The window is centred on 39.7 uA of tail and 14.24 uA of trim at code 32 at 27 C, following absolute
+* temperature (the present bias gives 38.2 and 13.8 uA there). The five corners at both ends of supply
+* and temperature put the currents within 0.73 to 1.28 of those values, and mismatch adds about 15 %,
+* so the window is 0.55 to 1.6. The low-current state (tail near 2 uA) and a dead bias fall outside it,
+* and then the figure reads as the whole run after the ramp, not settled.
 let kelvin_final = v(kelvin)[last]
 let tail_design = 39.7e-6 * kelvin_final / 300.15
 let trim_design = 14.24e-6 * kelvin_final / 300.15

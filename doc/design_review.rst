@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - V1
      - The start-up bench measured settling against the run's own last sample, so a bias that lands in a wrong state and stays there reads as settled. With the start-up sense device MS2's gate on vss, the start-up never releases and the bias settles in 90 to 266 ns at two to five times its design current, which that figure passed.
      - serious
-     - settle_ns reads as the whole run after the ramp, not settled, unless the final tail and trim currents lie within 0.55 to 1.6 of their design values (39.7 uA and 14.24 uA at 27 C, following absolute temperature). The corner runs put process and supply within 0.78 to 1.26 of them, and mismatch adds about 15 %. The planted fault startup_sense_gate puts MS2's gate on pg instead, which leaves the bias without current at every point.
+     - settle_ns reads as the whole run after the ramp, not settled, unless the final tail and trim currents lie within 0.55 to 1.6 of 39.7 uA and 14.24 uA at 27 C, the design currents, following absolute temperature. The five corners at both ends of supply and temperature put the currents within 0.73 to 1.28 of them (clean-clone sign-off run at commit 836d2b3), and mismatch adds about 15 %. The planted fault startup_sense_gate puts MS2's gate on pg instead, which leaves the bias without current at every point.
      - startup (bias_startup at five corners, both ends of supply and temperature) and the fault startup_sense_gate in every sign-off run. The MS2-on-vss case, run by hand on a patched copy (``signoff sim signoff/kaytrim.toml startup``), is outside the window at 19 of 20 points and stops with a time step too small at ss_cold, 85 C, 1.98 V, so it is not kept as the planted fault.
    * - V2
      - The loop bench cost 291 s of CPU at tt against its budget of 120 s, most of CI's wall time, before the extracted core, the model and the faults were added.
