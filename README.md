@@ -88,13 +88,13 @@ The loop bench finds the threshold by two interleaved bisections in one paused a
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines, together with ngspice (with XSPICE and its Icarus bridge ivlng), Icarus Verilog, xschem and the sky130A kit under $PDK_ROOT. `signoff run signoff/kaytrim.toml` runs every bench at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch samples where the specification asks for them, and holds each figure to the locked limits in signoff/kaytrim.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, each with its reason.
+The project needs `signoff`, the sign-off command installed on the project's machines, together with ngspice (with XSPICE and its Icarus bridge ivlng), Icarus Verilog, xschem, Magic and the sky130A kit under $PDK_ROOT. `signoff run signoff/kaytrim.toml` runs every bench at the typical, slow-cold and fast-hot corners, and the rows that name no corners also at the two crossings ff_rhigh and ss_rlow, with fixed-seed mismatch samples where the specification asks for them, and holds each figure to the locked limits in signoff/kaytrim.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, each with its reason.
 
 Run the whole circuit calibrating itself at typical (two mismatch samples; it prints the code, the residual offset, the calibration time and the supply current, among other figures):
 
     make calibrate
 
-Run the tests, which build the netlists and the logic from source and run `signoff run` on every configuration in signoff/:
+Run the tests, which build the netlists, the logic and the layouts from source and run `signoff run` on every configuration in signoff/:
 
     make test
 
