@@ -4,7 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all schematics netlists rtl layout test calibrate clean
+.PHONY: all schematics netlists rtl layout unit test calibrate clean
 
 all: netlists rtl layout
 
@@ -41,8 +41,12 @@ $(BUILD)/rtl/kaytrim_cal.vvp: rtl/kaytrim_cal.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
+# the project's own tests of its scripts, ahead of the sign-off
+unit:
+	python3 -m unittest discover -s tests -t . -p 'test_*.py' -v
+
 # every configuration, whole
-test: all
+test: all unit
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 # two mismatch samples of the whole circuit calibrating itself at typical
