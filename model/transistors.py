@@ -1,0 +1,242 @@
+"""ngspice decks of the comparator core that measure the model's parameters.
+
+Every threshold is found by bisection in one paused and resumed transient:
+the input is set 12 ns after a rising clock edge, while the SR stage holds
+the last decision, and the decision of the next edge is read 20 ns later.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+BITS = 6
+PERIOD_NS = 20.0
+READ_NS = 12.0
+CLOCK_START_NS = 1000.0
+SETTLE_EDGES = 4
+SPICEINIT = """set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+set num_threads=1
+"""
+
+CIRCUIT = """
+* supply and common mode ramp together, as at power-up
+vsupply vdd_ramp 0 pwl(0 0 200n {{vdd}})
+vstep vdd vdd_ramp 0
+vground vss 0 0
+vcmsrc cm_src 0 pwl(0 0 200n {{vcm}})
+rcm cm_src vcm 1k
+
+* differential input through 1 kohm, moved by alter between trials
+vdiffp inp_src cm_src 0
+vdiffn cm_src inn_src 0
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+* input switches open
+vcal cal_src 0 0
+xcal cal_src vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
+xcalb cal_src vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_2
+
+vclock clk_src 0 pulse(0 {{vdd}} {start}n 0.2n 0.2n 9.8n 20n)
+xclock clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+
+* trim code and rounding unit, code 32 with the unit on at the start
+{code_sources}
+xcore vdd vss inp inn vcm clk cal cal_b t0 t1 t2 t3 t4 t5 rnd outp outn kaytrim_core
+xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__buf_1
+xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__buf_1
+cloadp outp vss 10f
+cloadn outn vss 10f
+
+.options reltol=1e-4 vntol=1e-7
+.save v(clk) v(outp) v(outn) v(xcore.prep) v(xcore.pren)
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def code_sources(vdd):
+    lines = []
+    for bit in range(BITS):
+        level = vdd if bit == BITS - 1 else 0.0
+        lines.append(f"vbit{bit} bit{bit}_src 0 {level}")
+        lines.append(f"xbit{bit} bit{bit}_src vss vss vdd vdd t{bit} sky130_fd_sc_hd__buf_2")
+    lines.append(f"vround round_src 0 {vdd}")
+    lines.append("xround round_src vss vss vdd vdd rnd sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+class Program:
+    """Control lines of one paused transient, written one step at a time."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.lines = []
+        self.printed = []
+        self.timed = []
+        self.edges = 0
+
+    def emit(self, *lines):
+        self.lines.extend(lines)
+
+    def start(self):
+        first = CLOCK_START_NS + READ_NS
+        self.emit("let edge = 0",
+                  f"let stop_time = {first}n",
+                  "stop when time > $&stop_time",
+                  "tran")
+        self.tran_line = len(self.lines) - 1
+
+    def advance(self, edges=1):
+        self.edges += edges
+        self.emit(f"let edge = edge + {edges}",
+                  f"let stop_time = {CLOCK_START_NS + READ_NS}n + edge * {PERIOD_NS}n",
+                  "delete all",
+                  "stop when time > $&stop_time",
+                  "resume")
+
+    def apply(self, volts):
+        # half of the difference on each side, about the common mode
+        self.emit(f"let half = ({volts}) / 2",
+                  "alter vdiffp dc = $&half",
+                  "alter vdiffn dc = $&half")
+
+    def read(self, name):
+        self.emit("let last = length(time) - 1",
+                  f"let {name} = v(outp)[last] gt v(outn)[last]")
+
+    def set_code(self, code, rounding=True):
+        for bit in range(BITS):
+            level = self.vdd if code >> bit & 1 else 0.0
+            self.emit(f"alter vbit{bit} dc = {level}")
+        self.emit(f"alter vround dc = {self.vdd if rounding else 0.0}")
+        self.advance(SETTLE_EDGES)
+
+    def set_code_from(self, variable, rounding=True):
+        # code held in a control variable, for the transistors' own search
+        for bit in range(BITS):
+            self.emit(f"let level = {self.vdd} * (floor({variable} / {1 << bit}) - 2 * floor({variable} / {2 << bit}))",
+                      f"alter vbit{bit} dc = $&level")
+        self.emit(f"alter vround dc = {self.vdd if rounding else 0.0}")
+        self.advance(SETTLE_EDGES)
+
+    def bisect(self, name, center, half_window_mv, halvings):
+        """Threshold in mV into name, with name_edge set when it hits the window's edge."""
+        self.emit(f"let low = ({center}) / 1000 - {half_window_mv * 1e-3}",
+                  f"let high = ({center}) / 1000 + {half_window_mv * 1e-3}",
+                  "let low_start = low",
+                  "let high_start = high",
+                  f"repeat {halvings}",
+                  "let middle = (low + high) / 2")
+        self.apply("middle")
+        self.advance()
+        self.edges += halvings - 1
+        self.read("above")
+        self.emit("if above",
+                  "let high = middle",
+                  "else",
+                  "let low = middle",
+                  "end",
+                  "end",
+                  f"let {name} = 1000 * (low + high) / 2",
+                  f"let {name}_edge = ((high_start - high) lt 1e-12) + ((low - low_start) lt 1e-12)")
+        self.printed += [name, f"{name}_edge"]
+
+    def decide(self, name, volts=0.0):
+        self.apply(volts)
+        self.advance()
+        self.read(name)
+
+    def time_decision(self, name):
+        """Clock edge to outp rising at the edge being read next, measured at the end."""
+        self.emit(f"let {name}_at = {CLOCK_START_NS - 1.0}n + (edge + 1) * {PERIOD_NS}n")
+        self.timed.append(name)
+
+    def sample_preamp(self, name):
+        # preamplifier outputs 0.3 ns before the edge being read next
+        self.emit(f"let {name}_at = {CLOCK_START_NS - 0.3}n + (edge + 1) * {PERIOD_NS}n")
+        self.timed.append("preamp:" + name)
+
+    def finish(self):
+        # the run ends 2 ns after the last read
+        end = CLOCK_START_NS + READ_NS + self.edges * PERIOD_NS + 2.0
+        self.lines[self.tran_line] = f"tran 0.1n {end}n 0 1n"
+        self.emit("delete all", "resume")
+        half = self.vdd / 2
+        for entry in self.timed:
+            if entry.startswith("preamp:"):
+                name = entry.split(":", 1)[1]
+                self.emit("let preamp_out = v(xcore.prep) - v(xcore.pren)",
+                          f"meas tran {name}_v find preamp_out at=$&{name}_at",
+                          f"let {name} = {name}_v")
+            else:
+                self.emit(f"meas tran {entry}_s trig v(clk) val={half} rise=1 td=$&{entry}_at"
+                          f" targ v(outp) val={half} rise=1 td=$&{entry}_at",
+                          f"let {entry} = {entry}_s * 1e9")
+            self.printed.append(entry.split(":")[-1])
+        for name in self.printed:
+            self.emit(f"print {name}")
+
+
+def deck(title, header, netlist, program, vdd):
+    body = CIRCUIT.format(start=CLOCK_START_NS, code_sources=code_sources(vdd))
+    root = Path(__file__).resolve().parent.parent
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/spice/kaytrim_core.spice",
+        body,
+        ".control",
+        *program.lines,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(folder, name, text):
+    """Runs one deck in folder and returns its printed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}")
+    return read_figures(output)
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable figure line: {line.strip()}")
+    return figures
+
+
+def require(figures, names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError("missing from the simulation output: " + ", ".join(missing))
+    bad = [name for name in names if figures[name] != figures[name]]
+    if bad:
+        raise SimulationError("not a number in the simulation output: " + ", ".join(bad))
+    return [figures[name] for name in names]
