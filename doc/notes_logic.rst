@@ -30,3 +30,69 @@ are therefore made by pulsing rst_n within one transient.
 The operating point is solved before Icarus has applied reset, with every logic output low.
 The reset values (trim 32, round, cal and cal_b high) reach the outputs 0.42 ns into the
 transient at tt.
+
+Self-checking bench in Icarus
+-----------------------------
+
+The logic is also simulated alone in Icarus, against a comparator stand-in driven by the
+Python model. ``python3 benches/logic/run.py`` writes a fresh case file, compiles both
+testbenches under benches/logic with ``iverilog -g2012`` and runs them, and it is registered
+as the bench logic of signoff/kaytrim.toml for the rows logic_bench and logic_reset. The
+script stops with a non-zero exit when a step fails, when Icarus reports an error, when a
+figure line is missing or when the testbench did not run every case. A missing, truncated or
+garbled case file stops both the Python reader and the testbench.
+
+The case file is written by model/logic_cases.py from fixed-seed draws. Each case holds a
+die (offset, the six bit weights and the rounding weight), the 48 counted decisions of the
+search as noise draws, 80 further draws for the decisions that the logic does not count, and
+the final code that the model's search returns on exactly those counted draws. The weights
+are 2^k steps of 0.94 mV with a unit mismatch of 0.6 %, the rounding unit is half a step,
+and the noise sigma is 0.244 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the 240 cases
+     - Offset
+   * - about 60 %
+     - uniform within 1.3 times the trim range, so 25 cases lie beyond one end by more than
+       six noise sigmas and must end on code 0 (14) or 63 (11)
+   * - about 40 %
+     - within half a noise sigma of the threshold at one trial code, so the noise draws
+       decide that trial
+
+The stand-in decides 1 ns after every rising clock edge, from the model's threshold at the
+present trim and round outputs, with the sums taken in the model's order so that a near tie
+is decided as in the model. The decision is mapped to the falling edge that samples it,
+counted from reset release: edges 1 and 2 for the synchroniser, 3 to 34 for settling, then
+nine edges a bit from trim5 down, the first discarded and the next eight counted. 53 cases
+receive a second reset at a seeded edge and phase of the search, held for one to four
+cycles.
+
+Every case is checked for the following, and each miss is counted in failures:
+
+- the reset values (trim 32, round and cal high, done low) right after each reset and while
+  it is held,
+- the final code against the model's,
+- done within 100 clock cycles of the last release, and round and cal low after it,
+- no edge of dut.gated_clk after done has risen,
+- no unknown trim or round at a decision,
+- code 0 or 63 with done high for an offset beyond the trim range.
+
+The reset test runs four instances side by side. Two are reset at time zero with the clock
+low and high, and two a few nanoseconds later, before their first clock edge. Each then
+takes eight resets at seeded times in the middle of a search, of 0.3 to 60 ns, and one
+after its clock has stopped. Every output (trim as a whole, round, cal, done) is sampled
+1 ps after every clock edge and after each reset assertion and release, and every sample
+that is x or z is counted in unknown_outputs.
+
+``signoff sim signoff/kaytrim.toml logic --corner tt`` at commit 1a04c1b gave
+failures = 0 and unknown_outputs = 0, in 1.3 s of wall time. The planted fault
+logic_majority_four (a majority of four decisions instead of five) was applied to a copy of
+that commit, where the same script gave failures = 23, all of them final codes one above the
+model's. The bench also counted failures on other edits of scratch copies of the RTL: 136
+with a settle phase one cycle short, and 240 with the clock gate removed or its latch open on
+the wrong clock phase.
+
+Note that ``$isunknown`` of a concatenation returns 1 for known bits in Icarus 13, so the
+testbenches test unknown values by the parity of the bits instead.
