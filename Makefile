@@ -4,7 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all schematics netlists rtl layout unit test calibrate clean
+.PHONY: all schematics netlists rtl layout flow unit test calibrate clean
 
 all: netlists rtl layout
 
@@ -34,9 +34,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 rtl: $(BUILD)/rtl/kaytrim_cal.vvp
 
-$(BUILD)/rtl/kaytrim_cal.vvp: rtl/kaytrim_cal.sv
+$(BUILD)/rtl/kaytrim_cal.vvp: rtl/kaytrim_cal.sv rtl/kaytrim_clock_gate.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s kaytrim_cal -o $@ $^
+
+# the calibration logic through the kit's stock OpenROAD flow, in build/flow
+flow:
+	python3 flow/run.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)

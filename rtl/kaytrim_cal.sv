@@ -11,7 +11,6 @@ module kaytrim_cal (
 );
 
     logic       gated_clk;
-    logic       stop_latched;
     logic [1:0] sync;
     logic       settled;
     logic [4:0] count;
@@ -19,15 +18,11 @@ module kaytrim_cal (
     logic [5:0] probe;
     logic       keep;
 
-    // clock gate
-    // The latch is open while clk is low, so done, which changes just after a
-    // falling edge, reaches the AND gate only while its other input is low.
-    always_latch begin
-        if (!clk)
-            stop_latched <= done;
-    end
-
-    assign gated_clk = clk & ~stop_latched;
+    kaytrim_clock_gate clock_gate (
+        .clk       (clk),
+        .stop      (done),
+        .gated_clk (gated_clk)
+    );
 
     // five or more of eight decisions high, the eighth being cmp itself
     assign keep = ({1'b0, votes} + {3'b000, cmp}) >= 4'd5;

@@ -1,0 +1,12 @@
+# constraints again, now with the built tree
+set ::clock_tree_built 1
+source $::env(KAYTRIM_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+set_placement_padding -global \
+  -left $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT) \
+  -right $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT)
+detailed_placement
+check_placement -verbose
