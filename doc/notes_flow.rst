@@ -65,7 +65,7 @@ KAYTRIM_SDC.
      - Reason
    * - rst_n
      - 0 to 2 ns, driven by buf_2
-     - asserted asynchronously, released by the ADC's controller on the same clock
+     - asserted asynchronously, released by the ADC's controller on the same clock (at a rising edge in the loop testbench)
    * - cmp
      - 0 to 3 ns, driven by buf_2
      - the comparator decides at the rising edge within 3 ns and holds until the next one

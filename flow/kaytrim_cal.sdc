@@ -15,7 +15,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cmp}]
 set_load 0.02 [all_outputs]
 
 # rst_n is asserted asynchronously but released by the ADC's controller on the same clock,
-# at a rising edge in the testbenches, so a plain delay from that edge times the release
+# at a rising edge in the loop testbench, so a plain delay from that edge times the release
 # (recovery and removal at the falling edges) and no exception is needed.
 set_input_delay -max 2.0 -clock clk [get_ports rst_n]
 set_input_delay -min 0.0 -clock clk [get_ports rst_n]
