@@ -25,7 +25,23 @@ GAIN_STEP_MV = 2.0
 TIE_BAND_MV = 0.1
 POPULATION_SEEDS = range(1001, 1017)
 POPULATION_DRAWS = 100000
-UNITS = [f"xmu{bit}_{unit}" for bit in range(BITS) for unit in range(1 << bit)] + ["xmur"]
+UNIT_NAME = re.compile(r"^x(mu\d+_\d+|mur)\s", re.IGNORECASE)
+UNITS = []
+
+
+def find_units(netlist):
+    # the trim dac's current units as the netlist has them, the binary cells' and the rounding unit
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "kaytrim_trimdac"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and UNIT_NAME.match(line):
+            UNITS.append(words[0].lower())
+    if not UNITS:
+        raise SimulationError(f"no trim dac units found in {netlist}")
 
 
 def unit_current(name):
@@ -52,18 +68,19 @@ def parameter_program(vdd, nominal):
     # measured. The weight from code 0 would carry the preamplifier's compression at 31 mV.
     program.bisect("th32", "0", 40.0, 14)
     program.set_code(MID_CODE + 1)
-    program.bisect(f"th{MID_CODE + 1}", "th32 + 0.97", 0.5, 10)
+    program.bisect(f"th{MID_CODE + 1}", "th32 + 0.97", 1.0, 10)
     program.emit(f"let w0 = th{MID_CODE + 1} - th32")
     for bit in range(1, BITS - 1):
         code = MID_CODE + (1 << bit)
         program.set_code(code)
-        program.bisect(f"th{code}", f"th32 + {1 << bit} * w0", 0.3 + 0.05 * (1 << bit), 10)
+        program.bisect(f"th{code}", f"th32 + {1 << bit} * w0", 1.0 + 0.1 * (1 << bit), 11)
         program.emit(f"let w{bit} = th{code} - th32")
     program.set_code(MID_CODE - 1)
-    program.bisect(f"th{MID_CODE - 1}", "th32 - w0", 0.6, 10)
+    # wide enough for a gap of three steps at mid-scale
+    program.bisect(f"th{MID_CODE - 1}", "th32 - w0", 3.0, 12)
     program.emit(f"let w5 = th32 - th{MID_CODE - 1}" + "".join(f" + w{bit}" for bit in range(BITS - 1)))
     program.set_code(MID_CODE, rounding=False)
-    program.bisect("th32_released", "th32 + w0 / 2", 0.4, 10)
+    program.bisect("th32_released", "th32 + w0 / 2", 1.0, 11)
     program.emit("let wround = th32_released - th32")
 
     # decision time against overdrive, previous decision opposite, and the preamplifier gain
@@ -97,7 +114,7 @@ def parameter_program(vdd, nominal):
     program.printed.append("final_code")
     program.set_code_from("code", rounding=False)
     predicted(program, "code", "guess", rounding=False)
-    program.bisect("final_mv", "guess", 1.0, 10)
+    program.bisect("final_mv", "guess", 3.0, 12)
 
     # supply coupling, a step of the supply at code 32
     if nominal:
@@ -205,6 +222,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header_text = Path(header).read_text()
+    find_units(netlist)
     nominal = re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\b", header_text) is not None
 
     program = parameter_program(vdd, nominal)
@@ -235,6 +253,7 @@ def main():
     report("preamp_gain", gain)
     report("decision_t0_ns", timing.t0_ns)
     report("decision_tau_ns", timing.tau_ns)
+    report("decision_swing_v", timing.swing_v)
     for overdrive, measured in zip(OVERDRIVES_MV, times):
         report(f"decision_{str(overdrive).replace('.', 'p')}mv_ns", measured)
         report(f"decision_{str(overdrive).replace('.', 'p')}mv_model_ns", timing.at(overdrive))

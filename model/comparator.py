@@ -85,11 +85,18 @@ def worst_residual_mv(comparator, points=4001):
     """
     low = sum(comparator.weights_mv[:BITS - 1]) - comparator.round_mv
     high = comparator.weights_mv[BITS - 1] - comparator.round_mv
-    worst = 0.0
+    residuals = []
     for offset in np.linspace(-low, high, points):
         die = Comparator(offset, comparator.weights_mv, comparator.round_mv)
-        worst = max(worst, abs(residual_mv(die, search(die))))
-    return worst
+        residuals.append(residual_mv(die, search(die)))
+    return abs(worst(residuals))
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if len(values) == 0:
+        raise ValueError("no values to pick the worst of")
+    return max(values, key=abs)
 
 
 @dataclass

@@ -23,11 +23,13 @@ set num_threads=1
 """
 
 CIRCUIT = """
-* supply and common mode ramp together, as at power-up
-vsupply vdd_ramp 0 pwl(0 0 200n {{vdd}})
+* supply and common mode ramp together, as at power-up, after 10 ns at zero
+* The delay is needed because a ramp from the first time point stopped one mismatch draw at
+* ff_hot with a time step too small at 16 fs.
+vsupply vdd_ramp 0 pwl(0 0 10n 0 210n {{vdd}})
 vstep vdd vdd_ramp 0
 vground vss 0 0
-vcmsrc cm_src 0 pwl(0 0 200n {{vcm}})
+vcmsrc cm_src 0 pwl(0 0 10n 0 210n {{vcm}})
 rcm cm_src vcm 1k
 
 * differential input through 1 kohm, moved by alter between trials
@@ -44,7 +46,7 @@ xcalb cal_src vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_2
 vclock clk_src 0 pulse(0 {{vdd}} {start}n 0.2n 0.2n 9.8n 20n)
 xclock clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 
-* trim code and rounding unit, code 32 with the unit on at the start
+* trim code and rounding unit
 {code_sources}
 xcore vdd vss inp inn vcm clk cal cal_b t0 t1 t2 t3 t4 t5 rnd outp outn kaytrim_core
 xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__buf_1
@@ -56,6 +58,7 @@ cloadn outn vss 10f
 .save v(clk) v(outp) v(outn) v(xcore.prep) v(xcore.pren)
 """
 
+FAILURES = ("Timestep too small", "simulation(s) aborted", "Error:")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -63,13 +66,14 @@ class SimulationError(RuntimeError):
     pass
 
 
-def code_sources(vdd):
+def code_sources():
+    # all low while the supply ramps, because a high input on an unpowered buffer can stop the
+    # transient at its first step; the code is set when the clock starts
     lines = []
     for bit in range(BITS):
-        level = vdd if bit == BITS - 1 else 0.0
-        lines.append(f"vbit{bit} bit{bit}_src 0 {level}")
+        lines.append(f"vbit{bit} bit{bit}_src 0 0")
         lines.append(f"xbit{bit} bit{bit}_src vss vss vdd vdd t{bit} sky130_fd_sc_hd__buf_2")
-    lines.append(f"vround round_src 0 {vdd}")
+    lines.append("vround round_src 0 0")
     lines.append("xround round_src vss vss vdd vdd rnd sky130_fd_sc_hd__buf_2")
     return "\n".join(lines)
 
@@ -94,6 +98,7 @@ class Program:
                   "stop when time > $&stop_time",
                   "tran")
         self.tran_line = len(self.lines) - 1
+        self.set_code(1 << (BITS - 1))
 
     def advance(self, edges=1):
         self.edges += edges
@@ -187,7 +192,7 @@ class Program:
 
 
 def deck(title, header, netlist, program, vdd):
-    body = CIRCUIT.format(start=CLOCK_START_NS, code_sources=code_sources(vdd))
+    body = CIRCUIT.format(start=CLOCK_START_NS, code_sources=code_sources())
     root = Path(__file__).resolve().parent.parent
     return "\n".join([
         title,
@@ -217,6 +222,9 @@ def run(folder, name, text):
     output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}")
+    for trouble in FAILURES:
+        if trouble in output:
+            raise SimulationError(f"ngspice reports '{trouble}' in {log}")
     return read_figures(output)
 
 

@@ -1,0 +1,141 @@
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from model import bench
+from model.comparator import (Comparator, DecisionTime, Population, residual_mv, search, worst,
+                              worst_residual_mv)
+from model.transistors import SimulationError, read_figures, require
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+BINARY = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
+
+
+class KnownAnswer(unittest.TestCase):
+    # offset 5.3 mV at code 32 with the rounding unit on, ideal 1 mV steps and a 0.5 mV rounding unit:
+    # the search keeps the codes whose threshold, 5.3 + code - 32, is below zero, so it ends on 26,
+    # and releasing the rounding unit leaves 5.3 - 6 + 0.5 = -0.2 mV
+    def test_ideal_dac(self):
+        die = Comparator(5.3, BINARY, 0.5)
+        code = search(die)
+        self.assertEqual(code, 26)
+        self.assertAlmostEqual(residual_mv(die, code), -0.2, places=9)
+
+    # unequal weights: code 32 sits at 5.3, 16 at 5.3 - 31.6 + 16.3 = -10.0, 24 at -2.2, 28 at 2.0,
+    # 26 at -2.2 + 1.9 = -0.3 and 27 at 0.8, so the search ends on 26 with -0.3 + 0.55 = 0.25 mV
+    def test_unequal_weights(self):
+        die = Comparator(5.3, (1.1, 1.9, 4.2, 7.8, 16.3, 31.6), 0.55)
+        self.assertEqual(search(die), 26)
+        self.assertAlmostEqual(die.threshold(28), 2.0, places=9)
+        self.assertAlmostEqual(residual_mv(die, 26), 0.25, places=9)
+
+    def test_sign_of_offset(self):
+        # a negative offset needs a higher code: -5.3 + code - 32 < 0 up to code 37
+        die = Comparator(-5.3, BINARY, 0.5)
+        self.assertEqual(search(die), 37)
+        self.assertAlmostEqual(residual_mv(die, 37), 0.2, places=9)
+
+    def test_factor_of_two(self):
+        # steps of 2 mV end on code 29 with 5.3 - 6 + 1 = 0.3 mV
+        die = Comparator(5.3, tuple(2 * weight for weight in BINARY), 1.0)
+        self.assertEqual(search(die), 29)
+        self.assertAlmostEqual(residual_mv(die, 29), 0.3, places=9)
+
+    def test_saturation(self):
+        self.assertEqual(search(Comparator(40.0, BINARY, 0.5)), 0)
+        self.assertEqual(search(Comparator(-40.0, BINARY, 0.5)), 63)
+
+    def test_majority_of_eight(self):
+        # threshold -0.3 at code 32 and five of eight draws above it keep the msb, four do not
+        die = Comparator(-0.3, BINARY, 0.5, noise_mv=1.0)
+        keep = np.array([[0.0] * 5 + [-1.0] * 3] + [[0.0] * 8] * 5)
+        drop = np.array([[0.0] * 4 + [-1.0] * 4] + [[0.0] * 8] * 5)
+        self.assertEqual(search(die, noise_mv=keep) & 32, 32)
+        self.assertEqual(search(die, noise_mv=drop) & 32, 0)
+
+    def test_gap_at_mid_scale(self):
+        self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5)), 0.5, delta=0.02)
+        self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, (1.0, 2.0, 4.0, 8.0, 15.0, 32.0), 0.5)), 1.5, delta=0.02)
+
+    def test_decision_fit(self):
+        truth = DecisionTime(0.4, 0.07, 8.0, 0.9)
+        overdrives = [0.2, 1.0, 5.0]
+        fitted = DecisionTime.fit(overdrives, [truth.at(value) for value in overdrives], 8.0, 0.9)
+        self.assertAlmostEqual(fitted.t0_ns, 0.4, places=9)
+        self.assertAlmostEqual(fitted.tau_ns, 0.07, places=9)
+
+
+class Agreement(unittest.TestCase):
+    def test_tie_takes_the_transistors_decision(self):
+        # the model puts code 26 at -0.05 mV, inside the tie band, where the transistors decided low
+        die = Comparator(5.95, BINARY, 0.5)
+        trials = {32: (False, 5.9), 16: (True, -10.1), 24: (True, -2.1), 28: (False, 1.9),
+                  26: (False, 0.02), 25: (True, -1.0)}
+        code, residual, ties = bench.agreement(die, trials)
+        self.assertEqual(ties, [26])
+        self.assertEqual(code, 25)
+        self.assertAlmostEqual(residual, 5.95 - 7 + 0.5, places=9)
+
+    def test_outside_the_band_the_model_decides(self):
+        die = Comparator(5.3, BINARY, 0.5)
+        trials = {26: (False, 0.4)}
+        code, _, ties = bench.agreement(die, trials)
+        self.assertEqual((code, ties), (26, []))
+
+
+class Population_(unittest.TestCase):
+    def test_noiseless_population_is_within_half_a_step(self):
+        result = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=2000).run()
+        self.assertLessEqual(result.largest_mv(), 0.5 + 1e-9)
+
+    def test_fixed_seed(self):
+        first = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=1000, seed=7).run()
+        second = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=1000, seed=7).run()
+        self.assertTrue(np.array_equal(first.after_mv, second.after_mv))
+
+
+class WorstPick(unittest.TestCase):
+    def test_unequal_values_in_both_orders(self):
+        values = [0.1, -0.7, 0.3, 0.65]
+        self.assertEqual(worst(values), -0.7)
+        self.assertEqual(worst(list(reversed(values))), -0.7)
+        self.assertEqual(worst([0.2, 0.9]), 0.9)
+        self.assertEqual(worst([0.9, 0.2]), 0.9)
+
+    def test_nothing_to_pick_fails(self):
+        with self.assertRaises(ValueError):
+            worst([])
+
+
+class SimulationOutput(unittest.TestCase):
+    def test_figures_read(self):
+        figures = read_figures((CASES / "parameters_good.log").read_text())
+        self.assertAlmostEqual(require(figures, ["th32"])[0], -0.02197265625)
+        die = bench.comparator_from(figures)
+        self.assertAlmostEqual(die.weights_mv[0], 0.9280078125 + 0.02197265625, places=9)
+        self.assertAlmostEqual(die.weights_mv[5], -0.02197265625 + 0.9549609375 + sum(die.weights_mv[:5]), places=9)
+        self.assertAlmostEqual(die.round_mv, 0.45262695312 + 0.02197265625, places=9)
+
+    def test_missing_figure_fails(self):
+        figures = read_figures((CASES / "parameters_missing.log").read_text())
+        with self.assertRaises(SimulationError):
+            bench.comparator_from(figures)
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(SimulationError):
+            read_figures((CASES / "parameters_garbled.log").read_text())
+
+    def test_not_a_number_fails(self):
+        with self.assertRaises(SimulationError):
+            require({"th32": float("nan")}, ["th32"])
+
+    def test_window_edge_fails(self):
+        figures = read_figures((CASES / "parameters_good.log").read_text())
+        figures["th33_edge"] = 1.0
+        with self.assertRaises(SimulationError):
+            bench.check_edges(figures, ["th33"])
+
+
+if __name__ == "__main__":
+    unittest.main()
