@@ -110,7 +110,7 @@ class WorstPick(unittest.TestCase):
 
 class SimulationOutput(unittest.TestCase):
     def test_figures_read(self):
-        figures = read_figures((CASES / "parameters_good.log").read_text())
+        figures = read_figures((CASES / "parameters_good.txt").read_text())
         self.assertAlmostEqual(require(figures, ["th32"])[0], -0.02197265625)
         die = bench.comparator_from(figures)
         self.assertAlmostEqual(die.weights_mv[0], 0.9280078125 + 0.02197265625, places=9)
@@ -118,20 +118,20 @@ class SimulationOutput(unittest.TestCase):
         self.assertAlmostEqual(die.round_mv, 0.45262695312 + 0.02197265625, places=9)
 
     def test_missing_figure_fails(self):
-        figures = read_figures((CASES / "parameters_missing.log").read_text())
+        figures = read_figures((CASES / "parameters_missing.txt").read_text())
         with self.assertRaises(SimulationError):
             bench.comparator_from(figures)
 
     def test_garbled_figure_fails(self):
         with self.assertRaises(SimulationError):
-            read_figures((CASES / "parameters_garbled.log").read_text())
+            read_figures((CASES / "parameters_garbled.txt").read_text())
 
     def test_not_a_number_fails(self):
         with self.assertRaises(SimulationError):
             require({"th32": float("nan")}, ["th32"])
 
     def test_window_edge_fails(self):
-        figures = read_figures((CASES / "parameters_good.log").read_text())
+        figures = read_figures((CASES / "parameters_good.txt").read_text())
         figures["th33_edge"] = 1.0
         with self.assertRaises(SimulationError):
             bench.check_edges(figures, ["th33"])
