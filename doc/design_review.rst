@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. A run named here as still to come is listed in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. 
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A model run with noise against a noiseless transistor search ends one code away in about 7 % of samples, a whole step apart.
      - serious
      - the agreement row runs the model without noise on each sample's own parameters, taken in the same ngspice session
-     - model (not built yet)
+     - model_agreement (model bench, 10 samples at three corners), doc/notes_model.rst
    * - R5
      - At ff, 85 C, 1.62 V and vcm 1.05 V with full trim, a load drop sized at ss_cold grows with the PTAT current until the pair leaves saturation.
      - serious
      - load drop chosen for that crossing, headroom rule stated there (pair V_DS at least 0.1 V above V_DSsat)
-     - trim and decision at the crossings, before the corners close (still to come)
+     - trim and decision at the project's corner ff_rhigh (ff, 85 C, 1.62 V, vcm 1.05 V, high resistors) in every sign-off run, and the loop bench at that crossing (doc/crossings.rst)
    * - R6
      - With the steering switches in triode each cell's node loads the output it feeds, so a code seven off mid-scale mismatches the output time constants by 15 to 23 %, and a ripple edge leaves 0.5 to 1.0 mV at the input.
      - moderate
@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R7
      - Planted faults that rerun the loop or the model push CI to 31 to 38 minutes on 8 cores.
      - moderate
-     - the circuit faults aim at trim, decision or startup, the model bench keeps to 90 s
+     - the start-up fault reruns startup, and the fault that must move a model figure reruns only the model bench's nominal die at three corners, not the 10 samples; one sample run of the model bench keeps to 90 s at tt
      - CI wall time, printed by .ci/run
    * - S1
      - The trim reference line carries the gates of every DAC unit. A plain diode reference charges them in 0.6 to 0.8 us, so the trial of bit 4 starts with the trim current nearly off, the bit is cleared wrongly and the threshold settles far from zero. A start-up bench that times only nbias, and a loop bench that releases reset late, would both pass.
@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S3
      - Comparing residual magnitudes lets a model with the wrong sign, or one that always returns half a step, pass the agreement row.
      - serious, held for the plan's wording
-     - the agreement figure will be the magnitude of the signed difference of the two residuals, with trials near a tie measured finely
-     - model (not built yet; the rule stands in signoff/pending)
+     - the agreement figure is the magnitude of the signed difference of the two residuals. Every trial code of the transistors' search is also measured to 4 uV, and a trial that the model puts within 0.1 mV of zero takes the transistors' decision.
+     - model_agreement; the model's tests in tests/test_model.py include a die of the wrong sign of offset
    * - V1
      - The start-up bench measured settling against the run's own last sample, so a bias that lands in a wrong state and stays there reads as settled. With the start-up sense device MS2's gate on vss, the start-up never releases and the bias settles in 90 to 266 ns at two to five times its design current, which that figure passed.
      - serious

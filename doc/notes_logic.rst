@@ -46,8 +46,8 @@ The case file is written by model/logic_cases.py from fixed-seed draws. Each cas
 die (offset, the six bit weights and the rounding weight), the 48 counted decisions of the
 search as noise draws, 80 further draws for the decisions that the logic does not count, and
 the final code that the model's search returns on exactly those counted draws. The weights
-are 2^k steps of 0.94 mV with a unit mismatch of 0.6 %, the rounding unit is half a step,
-and the noise sigma is 0.244 mV.
+are 2^k steps of 0.95 mV with a unit mismatch of 1.1 %, the rounding unit is half a step,
+and the noise sigma is 0.244 mV, the model bench's figures of the nominal die at tt.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,9 @@ that is x or z is counted in unknown_outputs.
 failures = 0 and unknown_outputs = 0, in 1.3 s of wall time. The planted fault
 logic_majority_four (a majority of four decisions instead of five) was applied to a copy of
 that commit, where the same script gave failures = 23, all of them final codes one above the
-model's. The bench also counted failures on other edits of scratch copies of the RTL: 136
+model's. After the clock gate moved into its own module and the case set took the model bench's
+step and unit sigma, the same script on a patched copy of the working tree gave failures = 25.
+The bench also counted failures on other edits of scratch copies of the RTL: 136
 with a settle phase one cycle short, and 240 with the clock gate removed or its latch open on
 the wrong clock phase.
 

@@ -12,9 +12,10 @@ import numpy as np
 
 from model.comparator import BITS, MID_CODE, VOTES, Comparator, search
 
-# typical-corner step and .noise estimate of the sign-off run at 836d2b3 (schematic bias, extracted drawn cells)
-STEP_MV, NOISE_MV = 0.94, 0.244
-UNIT_SIGMA = 0.006
+# step, .noise estimate and unit sigma of the model bench at the nominal die, tt, in the clean-clone
+# sign-off run at c811951 (extracted drawn cells, schematic bias and trim dac)
+STEP_MV, NOISE_MV = 0.95, 0.244
+UNIT_SIGMA = 0.011
 
 # protocol, in falling clock edges after reset release
 SYNC_EDGES = 2

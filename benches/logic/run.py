@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from model import logic_cases  # noqa: E402
 
 BENCHES = Path(__file__).absolute().parent
-RTL = ROOT / "rtl" / "kaytrim_cal.sv"
+RTL = [ROOT / "rtl" / "kaytrim_cal.sv", ROOT / "rtl" / "kaytrim_clock_gate.sv"]
 TIMEOUT_S = 600
 ICARUS_ERROR = re.compile(r"error|fatal|syntax|unable|cannot|not found|sorry", re.IGNORECASE)
 
@@ -37,7 +37,7 @@ def run(command, what):
 
 
 def compile_bench(source, image):
-    output = run(["iverilog", "-g2012", "-o", str(image), str(source), str(RTL)], f"iverilog {source.name}")
+    output = run(["iverilog", "-g2012", "-o", str(image), str(source), *map(str, RTL)], f"iverilog {source.name}")
     if ICARUS_ERROR.search(output):
         raise BenchError(f"iverilog {source.name}:\n{output}")
     if output.strip():

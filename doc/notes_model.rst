@@ -1,0 +1,74 @@
+Comparator model
+================
+
+The Python model in model/comparator.py describes the comparator by its input-referred threshold at each trim code, and runs the calibration logic's search on it. Its parameters are measured on the transistors by model/bench.py, the command bench model, at the same corner and mismatch sample, in one paused and resumed transient of the core with the drawn cells extracted and the bias and trim DAC as schematic.
+
+Equations
+---------
+
+With b_k the bits of the trim code c and r = 1 while the rounding unit is on, the threshold is
+
+   V_th(c, r) = V_32 + sum over k < 5 of b_k w_k - (1 - b_5) w_5 + (1 - r) w_r + s dV_dd
+
+V_32 is the threshold at code 32 with the rounding unit on, w_k the threshold shift of bit k's cell, w_r that of the rounding unit and s the threshold shift per volt of supply. Each cell has its own weight, so the unit mismatch and the mid-code step are in the model. A decision is high when the differential input, plus noise, lies above V_th.
+
+The search is the logic's. From code 32 each bit is tried from trim5 down, eight decisions are taken with the inputs shorted, five or more high keep the bit, and the next lower bit is set. After bit 0 the rounding unit is released, so the residual is V_th(c, 0) at the final code. Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
+
+   t = t_0 + tau ln(dV / (A V_od))
+
+with A the preamplifier's gain and dV half the supply, fitted by least squares to the transistors' decision times at six overdrives.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Measured as
+   * - V_32
+     - threshold at code 32, rounding unit on, bisection of 14 trials over 80 mV (5 uV)
+   * - w_0 to w_4
+     - threshold at code 32 + 2^k less V_32, 10 or 11 trials each (2 uV)
+   * - w_5
+     - V_32 less the threshold at code 31, plus w_0 to w_4, so that the mid-code step is the measured one
+   * - w_r
+     - threshold at code 32 with the unit released, less V_32
+   * - A
+     - difference of the preamplifier outputs 0.3 ns before the clock edge at V_32 plus and minus 2 mV
+   * - t_0, tau
+     - clock edge to outp at 0.2, 0.5, 1, 2, 5 and 10 mV above V_32, each after a decision 20 mV below it
+   * - noise
+     - the noise bench's .noise estimate, run by the model bench at the nominal die
+   * - s
+     - V_32 after a 50 mV supply step, at the nominal die
+   * - unit sigma
+     - spread of the drain currents of the 64 units of one die
+
+Each threshold trial sets the input 12 ns after a rising clock edge, while the SR stage holds the last decision, and reads the decision of the next edge. A bisection that ends at the edge of its window fails the run.
+
+Agreement with the transistors
+------------------------------
+
+In the same transient the transistors run their own search. At each bit the code is set, the decision at zero input is read, and the threshold at that trial code is also measured to 4 uV. The final code's threshold with the rounding unit released is the transistors' residual. The model then runs its search without noise on the measured parameters. At a trial where the model's threshold lies within 0.1 mV of zero, it takes the transistors' decision at that code, so that a tie inside the model's resolution does not move the two searches apart. agreement_mv is the magnitude of the signed difference of the two residuals, so a model with the wrong sign or a fixed half step fails it.
+
+The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The bench also prints both codes, the number of trials decided as ties, and the largest difference between the model's threshold and the measured one over the trial codes (trial_error_mv).
+
+Population
+----------
+
+At the nominal die of each corner the bench also runs the noise bench, the supply step, and 16 further mismatch draws of its own (seeds 1001 to 1016) that measure only V_32 and the units' currents. Their spread gives the offset sigma and the unit sigma of the population. The model then draws 100,000 dies at fixed seed, each with its offset, cell weights and rounding unit, runs the noisy search, and prints the median, the 99th percentile and the largest residual magnitude, and the count of dies that end on code 0 or 63. The supply term is in the model but not in the population, which assumes a quiet supply.
+
+The project's own row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the specification's 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it.
+
+Design failures
+---------------
+
+Superposition from code 0
+   The first bench took w_5 as V_32 less the threshold at code 0. On mismatch sample 1 at tt, run by hand, the model then ended on the same code as the transistors but 0.53 mV from their residual, because the threshold at code 0 lies 31 mV from zero, where the input pair compresses (the trim current over the tail current is about tanh of V_in over 2 n U_T, about 6 % below linear at 31 mV). w_5 is now taken from code 31, and the same sample agreed within 1 uV.
+
+Transient stopped at its first step
+   At ff_hot one population draw stopped with a time step too small at 0.3 ps, with the code sources at the supply while the supply was still at zero, and another at 16 fs on the node vcm. The code sources now start low and the code is set when the clock starts, and the supply and common mode ramp from 10 ns instead of from the first time point. The bench fails on any such message in an ngspice log, so a stopped transient can never read as a threshold.
+
+Decision-time fit at ss_cold
+   At tt and ff_hot the fit lies within 10 ps of the transistors at every overdrive. At ss_cold the decision time falls faster than a single time constant at small overdrive (1.85 ns at 0.2 mV, 1.19 ns at 1 mV, 0.82 ns at 10 mV), so the fitted line misses by up to 0.14 ns. The previous decision lies 20 mV on the other side, and its memory in the preamplifier and latch inputs adds to the small overdrives. The datasheet plot shows both.

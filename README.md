@@ -88,21 +88,30 @@ The loop bench finds the threshold by two interleaved bisections in one paused a
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines, together with ngspice (with XSPICE and its Icarus bridge ivlng), Icarus Verilog, xschem, Magic and the sky130A kit under $PDK_ROOT. `signoff run signoff/kaytrim.toml` runs every bench at the typical, slow-cold and fast-hot corners, and the rows that name no corners also at the two crossings ff_rhigh and ss_rlow, with fixed-seed mismatch samples where the specification asks for them, and holds each figure to the locked limits in signoff/kaytrim.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, each with its reason.
+The project needs `signoff`, the sign-off command installed on the project's machines, together with ngspice (with XSPICE and its Icarus bridge ivlng), Icarus Verilog, xschem, Magic, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, Python 3 with NumPy, and the sky130A kit under $PDK_ROOT. `signoff run signoff/kaytrim.toml` runs every bench at the typical, slow-cold and fast-hot corners, and the rows that name no corners also at the two crossings ff_rhigh and ss_rlow, with fixed-seed mismatch samples where the specification asks for them, and holds each figure to the locked limits in signoff/kaytrim.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, each with its reason.
 
 Run the whole circuit calibrating itself at typical (two mismatch samples; it prints the code, the residual offset, the calibration time and the supply current, among other figures):
 
     make calibrate
 
-Run the tests, which build the netlists, the logic and the layouts from source and run `signoff run` on every configuration in signoff/:
+Run the tests, which build the netlists, the logic and the layouts from source, run the scripts' own tests (`make unit`), and run `signoff run` on every configuration in signoff/:
 
     make test
 
 .ci/run installs what is missing, runs `make test` and prints its own wall time.
 
+Three benches are commands rather than decks. model (model/bench.py) measures the model's parameters on the core and compares the model with the transistors' own trim search (doc/notes_model.rst). logic (benches/logic/run.py) runs the calibration logic's self-checking testbench around the model and its reset test in Icarus (doc/notes_logic.rst). flow (flow/run.py, also `make flow`) takes the calibration logic through the kit's stock OpenROAD flow and times it at a slow and a fast corner with a 5 % derate (doc/notes_flow.rst).
+
 The design decks under benches/design/ are registered in signoff/kaytrim.toml with no row, so `signoff run` does not run them. They are run by hand with `signoff sim signoff/kaytrim.toml DECK --corner tt`.
 
-Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_inswitch.toml, kaytrim_preamp.toml and kaytrim_latch.toml), which `make test` runs after signoff/kaytrim.toml. The planted faults are patches under tests/faults/ that the sign-off applies to a copy of the project: startup_sense_gate in signoff/kaytrim.toml must fail the start-up row, and preamp_dummy_gate in signoff/kaytrim_preamp.toml must fail LVS.
+Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_inswitch.toml, kaytrim_preamp.toml and kaytrim_latch.toml), which `make test` runs after signoff/kaytrim.toml. The planted faults are patches under tests/faults/ that the sign-off applies to a copy of the project:
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| startup_sense_gate | the bias's start-up sense device with its gate on the pmos mirror line | bias_startup |
+| trimdac_missing_unit | one unit deleted from the trim DAC's 16-unit cell, a gap of two steps at mid-scale | model_worst_residual, a figure of the model |
+| logic_majority_four | a majority of four decisions instead of five in the calibration logic | logic_bench |
+| preamp_dummy_gate | a dummy of the drawn preamplifier pair with its gate on inp instead of vss (signoff/kaytrim_preamp.toml) | LVS |
 
 ## Layout of the repository
 
@@ -110,10 +119,14 @@ Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_i
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and the scripts that type out the regular ones |
 | spice/ | kaytrim_core and the macro top kaytrim, with the logic's co-simulation wrapper |
-| rtl/ | kaytrim_cal, the calibration logic |
+| rtl/ | kaytrim_cal, the calibration logic, and its clock gate kaytrim_clock_gate |
+| model/ | the Python model of the comparator and its search, and the model bench |
 | benches/ | ngspice testbenches of the specification's rows and of each drawn cell's own row |
+| benches/logic/ | the calibration logic's SystemVerilog testbenches and the script that runs them |
 | benches/design/ | design decks that hold no row, such as the pair and unit mismatch deck |
 | layout/ | Magic scripts of the input switches, preamplifier and latch |
+| flow/ | the stock OpenROAD flow's configuration, constraints and script for the calibration logic |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| tests/ | tests of the scripts (model, logic cases, flow reports), with their inputs in tests/cases/ |
 | tests/faults/ | planted faults, as patches |
-| doc/ | design review, sizing, block notes, design failures and plots, with the scripts that draw the plots |
+| doc/ | datasheet, design review, sizing, block notes, design failures and plots, with the scripts that draw the plots |
