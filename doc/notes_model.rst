@@ -52,7 +52,9 @@ Agreement with the transistors
 
 In the same transient the transistors run their own search. At each bit the code is set, the decision at zero input is read, and the threshold at that trial code is also measured to 4 uV. The final code's threshold with the rounding unit released is the transistors' residual. The model then runs its search without noise on the measured parameters. At a trial where the model's threshold lies within 0.1 mV of zero, it takes the transistors' decision at that code, so that a tie inside the model's resolution does not move the two searches apart. agreement_mv is the magnitude of the signed difference of the two residuals, so a model with the wrong sign or a fixed half step fails it.
 
-The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The bench also prints both codes, the number of trials decided as ties, and the largest difference between the model's threshold and the measured one over the trial codes (trial_error_mv).
+The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The bench also prints both codes, the number of trials decided as ties, and the largest difference between the model's threshold and the measured one over the trial codes (trial_error_mv). In the clean-clone sign-off run at commit 0d4c1a5 the two searches ended on the same code in all 30 samples, agreement_mv was at most 0.0125 mV (ss_cold, sample 4), trial_error_mv at most 0.111 mV, and 9 samples had one trial decided as a tie.
+
+The weights are linear and measured near mid-scale, where calibration ends. Far from it the input pair compresses, and the trim bench's thresholds at codes 0 and 63 lie 0.77 to 0.88 mV beyond the model's (same run), so the model is not meant for a die whose offset lies near the end of the trim range.
 
 Population
 ----------

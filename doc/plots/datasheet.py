@@ -1,8 +1,9 @@
-"""Datasheet plots from the model bench's nominal runs at tt, ss_cold and ff_hot.
+"""Datasheet plots from the nominal runs of the model and trim benches at tt, ss_cold and ff_hot.
 
-Arguments: the folder that holds the bench's runs (default: the sign-off run's) and the folder
-for the pictures. Each run's command.log has the printed figures, parameters.log the transistors'
-thresholds, and population.npz the model's population.
+Arguments: the sign-off run's spec folder and the folder for the pictures. Each model run's
+command.log has the printed figures, parameters.log the transistors' thresholds, and
+population.npz the model's population. The trim bench's run.log has the threshold excursions
+at codes 0 and 63.
 """
 
 import re
@@ -20,7 +21,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from model.comparator import BITS, Comparator, DecisionTime  # noqa: E402
 
-runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/kaytrim/spec/model")
+spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/kaytrim/spec")
+runs = spec / "model"
 out = Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -35,6 +37,7 @@ def figures(path):
 
 printed = {corner: figures(runs / corner / "command.log") for corner in CORNERS}
 measured = {corner: figures(runs / corner / "parameters.log") for corner in CORNERS}
+ends = {corner: figures(spec / "trim" / corner / "run.log") for corner in CORNERS}
 
 
 def comparator(corner):
@@ -87,6 +90,10 @@ for corner in CORNERS:
     points = [code for code in (31, 32, 33, 34, 36, 40, 48) if f"th{code}" in measured[corner]]
     axes.plot(points, [measured[corner][f"th{code}"] for code in points], "o", color=COLOURS[corner],
               label=f"{corner} transistors")
+    # the trim bench's ends, taken from its own zero of net trim current at code 31.5
+    zero = die.threshold(31) + die.weights_mv[0] / 2
+    axes.plot([0, 63], [zero - ends[corner]["lower_mv"], zero + ends[corner]["upper_mv"]], "s",
+              color=COLOURS[corner], fillstyle="none", label=f"{corner} trim bench")
 axes.set_xlabel("trim code")
 axes.set_ylabel("threshold (mV)")
 axes.legend(fontsize=7)

@@ -76,11 +76,20 @@ for name in CONFIGS:
         if row.get("stretch"):
             limit += " (stretch)"
         label = row["name"] if name == "kaytrim" else f"{row['name']} ({name})"
+        bench = row["figure"].split(".")[0]
+        if bench in ("logic", "flow"):
+            where = "one run, no corner"
+        elif len(found) == 1:
+            where = worst["where"]
+        elif len({entry["value"] for entry in found}) == 1:
+            where = f"all {len(found)} runs"
+        else:
+            where = f"{worst['where']}, worst of {len(found)}"
         lines += [
             f"   * - {label}",
             f"     - {limit.strip()}",
             f"     - {float(worst['value']):.4g} {unit}".rstrip(),
-            f"     - {worst['where']}, of {len(found)}",
+            f"     - {where}",
             f"     - {source(name, row)}",
         ]
 out.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,174 @@
+Kaytrim datasheet
+=================
+
+Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to vcm and searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then opens the inputs, raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
+
+Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit 0d4c1a5, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - column logic supply, 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - column DAC top plates
+   * - vcm
+     - input
+     - common-mode reference that calibration shorts the inputs to
+   * - clk
+     - input
+     - comparator clock, 50 MHz, the latch evaluates while clk is high
+   * - rst_n
+     - input
+     - asynchronous reset, active low, whose release starts calibration
+   * - outp, outn
+     - output
+     - SR outputs, outp high when inp is above inn, valid from the rising clock edge plus the decision time until the next rising edge
+   * - cal_done
+     - output
+     - high once calibration has finished and its clock is stopped
+   * - trim0 to trim5
+     - output
+     - the calibrated code, for test read-out
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - -20 to 85 C
+   * - clock
+     - 50 MHz
+   * - input common mode (vcm)
+     - 0.95 to 1.05 V
+   * - input source
+     - 1 pF on each input (the column DAC's top plate)
+   * - output load
+     - 10 fF on each output
+
+vcm must never lead vdd by more than 0.3 V, so the common-mode line rises with or after the column supply and falls with or before it. The input switches' PMOS devices sit in an n-well on vdd, and a vcm above an unpowered vdd forward-biases their drain junctions into it. With vcm driven through 1 kohm and vdd held at 0 V, the macro then draws 157 uA from vcm at tt, 64 uA at ss_cold and 277 uA at ff_hot (design deck vcm_backfeed at the three corners, run with `signoff sim`, as the README gives under power sequencing).
+
+Calibration
+-----------
+
+While rst_n is low the code is 32 with the rounding unit on and the inputs shorted to vcm. After release a two-stage synchroniser and 32 settling cycles let the bias and the inputs settle. Each bit from trim5 down is then set, the first decision after the code changes is discarded and eight are counted. After bit 0 the rounding unit and the input switches are released and cal_done rises, 89 cycles after release (1.78 us at 50 MHz). The rounding unit lowers the threshold by half a step during the search, so the residual lies within half a step of zero rather than up to a whole step on one side.
+
+Performance
+-----------
+
+The table gives every row of the sign-off with its worst figure over corners and mismatch samples. The whole-circuit benches simulate the input switches, preamplifier and latch from their C-only extraction, and the bias and trim DAC, which are not drawn, from the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C) and the project's crossings ff_rhigh and ss_rlow (doc/crossings.rst). The noise row is an estimate from .noise, because ngspice has no periodic noise analysis. Stretch rows gate nothing.
+
+.. include:: datasheet_rows.rst
+
+Residual over a large population
+--------------------------------
+
+The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Unit sigma (%)
+     - Noise (mV rms)
+     - Median (mV)
+     - 99th percentile (mV)
+     - Largest (mV)
+   * - tt
+     - 2.87
+     - 1.13
+     - 0.244
+     - 0.239
+     - 0.626
+     - 0.968
+   * - ss_cold
+     - 2.92
+     - 1.39
+     - 0.234
+     - 0.224
+     - 0.603
+     - 0.935
+   * - ff_hot
+     - 2.83
+     - 0.89
+     - 0.263
+     - 0.261
+     - 0.688
+     - 0.949
+
+No die of the population ended on code 0 or 63. The residual magnitudes are from the model, with the transistors' parameters of the extracted core. The population assumes a quiet supply. The threshold shift under supply ripple is held by its own row on the transistors.
+
+.. image:: datasheet_threshold.png
+
+Decision time
+-------------
+
+Decision time is measured from the clock edge to the SR output crossing half the supply into 10 fF, with the previous decision on the other side. The model's line is t = t_0 + tau ln(dV / (A V_od)), fitted to the transistors at six overdrives.
+
+.. image:: datasheet_decision.png
+
+Trim transfer
+-------------
+
+The threshold against the code, with the rounding unit on as during the search. The lines are the model on each corner's measured weights, the filled points the transistors' thresholds near mid-scale (model bench), and the open squares the trim bench's thresholds at codes 0 and 63, where the preamplifier outputs cross with the latch in reset, placed about the model's threshold at zero net trim current. The model's weights are measured near mid-scale, where calibration ends, and the ends of the range lie 0.77 to 0.88 mV beyond its lines, because the input pair compresses at 30 mV.
+
+.. image:: datasheet_trim.png
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - kaytrim_inswitch
+     - 105.77
+     - drawn
+   * - kaytrim_preamp
+     - 1723.8
+     - drawn
+   * - kaytrim_latch
+     - 351.85
+     - drawn
+   * - kaytrim_cal
+     - 1308.8
+     - standard cells placed and routed by the stock flow, 107 cells, fill and tap cells left out
+   * - kaytrim_bias
+     - 16,900 to 47,200
+     - estimate from device footprints
+   * - kaytrim_trimdac
+     - 4,100 to 11,400
+     - estimate from device footprints
+   * - macro
+     - 24,400 to 62,000
+     - sum, without the wiring between blocks
+
+The drawn cells' areas are the sign-off's figures from their own configurations. The estimates are from ``python3 doc/plots/area_estimate.py``, which sums each device's footprint, (W + 1) (L + 1) um2, and scales it by the drawn cells' ratios of area to footprint (1.66 to 4.64). Most of the bias's area is its start-up resistor RS2 (0.35 um by 4.4 mm of res_high_po).
+
+.. image:: layout_kaytrim_preamp.png
+.. image:: layout_kaytrim_latch.png
+.. image:: layout_kaytrim_inswitch.png
+
+Limits of these figures
+-----------------------
+
+The bias and trim DAC are not drawn, so every whole-circuit row is met with those two blocks as schematic. The ripple shift grows with the distance of the calibrated code from mid-scale (doc/notes_latch.rst). The model agrees with the transistors to 0.012 mV over the 30 samples of its row, whose dies calibrate within about 10 codes of mid-scale, and its threshold at a trial code lies within 0.12 mV of the transistors' there. A die with an offset near the end of the trim range is outside what it was compared on.
+
+The plots are drawn by ``python3 doc/plots/datasheet.py build/signoff/kaytrim/spec doc`` from the same run, and the row table is typed out by doc/plots/datasheet_rows.py.

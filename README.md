@@ -45,7 +45,7 @@ The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kay
 
 ## Results
 
-Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit 836d2b3, which runs signoff/kaytrim.toml and the three drawn cells' own configurations. The benches simulate the input switches, preamplifier and latch from their C-only extraction, with the bias and trim DAC as schematic, as the specification asks, and the kit's standard cells from the kit's own extracted layout. signoff labels every row "met on the schematic", because the bias and trim DAC are in every bench. No figure is from a model yet. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop rows, 4 for ripple, 30 for the offset sigma. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst).
+Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit 0d4c1a5, which runs signoff/kaytrim.toml and the three drawn cells' own configurations. The benches simulate the input switches, preamplifier and latch from their C-only extraction, with the bias and trim DAC as schematic, as the specification asks, and the kit's standard cells from the kit's own extracted layout. signoff labels every row of signoff/kaytrim.toml "met on the schematic", because the bias and trim DAC are in every bench. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -60,19 +60,23 @@ Every figure below is from the whole sign-off run of `.ci/run` on a clean clone 
 | threshold shift under supply ripple | at most 1 mV | 0.40 mV at tt, 0.50 mV at ss_cold, 0.35 mV at ff_hot (worst of 4 samples each, vdd 1.8 V) | extracted core |
 | input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.244 (tt), 0.234 (ss_cold), 0.263 (ff_hot), 0.265 (ff_rhigh), 0.235 (ss_rlow) mV | extracted core |
 | bias start-up, 1 % settling into the designed state | at most 500 ns | 446 ns worst, at ss_cold, -20 C, 1.98 V (20 points) | schematic bias on extracted loads |
+| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.0051 (tt), 0.0125 (ss_cold), 0.0037 (ff_hot) mV, worst of 10 samples each, with the same final code in all 30 | model on parameters of the extracted core, against the extracted core |
+| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.539 (tt), 0.556 (ss_cold), 0.577 (ff_hot) mV at the nominal die | model on parameters of the extracted core |
+| the logic's self-checking testbench around the model | 0 failures | 0 of 240 cases | RTL in Icarus |
+| unknown outputs after reset | 0 | 0 | RTL in Icarus |
+| routing violations of the calibration logic | 0 | 0 | stock OpenROAD flow, sky130hd |
+| setup and hold slack, 5 % derate | at least 0 ns | setup 2.132 and hold 0.562 ns at the slow corner, setup 4.167 and hold 0.184 ns at the fast corner | stock OpenROAD flow, routed |
 | input switches settling 1 pF (own row) | at most 20 ns | 16.7 (tt), 18.5 (ss_cold), 15.8 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_inswitch.toml` |
 | preamplifier gain (own row) | at least 6 | 7.8 (tt), 9.0 (ss_cold), 6.38 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_preamp.toml` |
 | latch decision time at 8 mV (own row) | at most 2 ns | 0.70 to 1.53 ns, worst at ss_cold | extracted cell, `signoff run signoff/kaytrim_latch.toml` |
-| model against transistors | at most 0.3 mV | not built | listed in signoff/pending |
-| logic bench, reset test, flow and slack | | not built | listed in signoff/pending |
 
-The run ended in SIGNOFF OPEN for signoff/kaytrim.toml, with every built row met and only the rows of signoff/pending open, and in SIGNOFF PASS for the three drawn cells, with zero DRC errors and an LVS match each. Both planted faults were caught. It took 548 s of wall time on 8 cores.
+The run ended in SIGNOFF PASS for signoff/kaytrim.toml and for the three drawn cells, with zero DRC errors and an LVS match each, and signoff/pending empty. All four planted faults were caught. It took 1368 s of wall time on 8 cores, of which the model bench's 33 runs take the largest share (next section).
 
 The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. The ripple shift still grows with the distance of the calibrated code from mid-scale (0.50 mV at code 41 at ss_cold), so a die trimmed far from mid-scale has less margin than the four samples show (doc/notes_latch.rst).
 
 ### CPU time of one run at tt
 
-Measured with `/usr/bin/time` on `signoff sim ... --corner tt --samples 0` (user time, one ngspice run), against the plan's budget, on the extracted core.
+Measured with `/usr/bin/time` on `signoff sim ... --corner tt --samples 0` (user time, one ngspice run), against the plan's budget, on the extracted core. The model's sample figure is the user time of `--samples 2 -j 2` less that of the nominal run, halved, at commit 0d4c1a5.
 
 | Bench | CPU time | Budget |
 |---|---|---|
@@ -83,6 +87,12 @@ Measured with `/usr/bin/time` on `signoff sim ... --corner tt --samples 0` (user
 | decision | 9.6 s | 20 s |
 | noise | 3.5 s | 5 s |
 | startup | 6.5 s a point | 10 s |
+| model, one mismatch sample | 80 s | 90 s |
+| model, nominal die with its population | 200 s | none set |
+| logic | 1.9 s | 10 min with flow |
+| flow | 73 s (65 s of wall time on 2 cores) | 10 min with logic |
+
+The model bench's nominal run at each corner also runs the noise bench, a supply step and 16 short mismatch draws of its own for the population's sigmas, and the planted fault trimdac_missing_unit reruns that nominal run at three corners. In the sign-off run the model bench's 30 sample runs and 3 nominal runs, with the fault's 3, come to about 4,000 s of CPU by the figures of this table (more at ss_cold, where a sample run takes about 100 s), the largest share of the run.
 
 The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
