@@ -92,7 +92,7 @@ Measured with `/usr/bin/time` on `signoff sim ... --corner tt --samples 0` (user
 | logic | 1.9 s | 10 min with flow |
 | flow | 73 s (65 s of wall time on 2 cores) | 10 min with logic |
 
-The model bench's nominal run at each corner also runs the noise bench, a supply step and 16 short mismatch draws of its own for the population's sigmas, and the planted fault trimdac_missing_unit reruns that nominal run at three corners. In the sign-off run the model bench's 30 sample runs and 3 nominal runs, with the fault's 3, come to about 4,000 s of CPU by the figures of this table (more at ss_cold, where a sample run takes about 100 s), the largest share of the run.
+The model bench's nominal run at each corner also runs the noise bench, a supply step and 16 short mismatch draws of its own for the population's sigmas, and the planted fault trimdac_missing_unit reruns that nominal run at three corners. In the sign-off run the model bench's 30 sample runs and 3 nominal runs, with the fault's 3, come to about 4,000 s of CPU by the figures of this table, somewhat more at ss_cold, the largest share of the run.
 
 The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
