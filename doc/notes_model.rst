@@ -67,7 +67,7 @@ Design failures
 ---------------
 
 Superposition from code 0
-   The first bench took w_5 as V_32 less the threshold at code 0. On mismatch sample 1 at tt, run by hand, the model then ended on the same code as the transistors but 0.53 mV from their residual, because the threshold at code 0 lies 31 mV from zero, where the input pair compresses (the trim current over the tail current is about tanh of V_in over 2 n U_T, about 6 % below linear at 31 mV). w_5 is now taken from code 31, and the same sample agreed within 1 uV.
+   The first bench took w_5 as V_32 less the threshold at code 0. On one mismatch draw at tt (the sign-off header with mismatch on and seed 1, run by hand with model/bench.py), the model then ended on the same code as the transistors but 0.53 mV from their residual, because the threshold at code 0 lies 31 mV from zero, where the input pair compresses (the trim current over the tail current is about tanh of V_in over 2 n U_T, about 6 % below linear at 31 mV). w_5 is now taken from code 31, and the same draw agreed within 1 uV.
 
 Transient stopped at its first step
    At ff_hot one population draw stopped with a time step too small at 0.3 ps, with the code sources at the supply while the supply was still at zero, and another at 16 fs on the node vcm. The code sources now start low and the code is set when the clock starts, and the supply and common mode ramp from 10 ns instead of from the first time point. The bench fails on any such message in an ngspice log, so a stopped transient can never read as a threshold.
