@@ -28,8 +28,10 @@ xtrim1 vss vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xtrim0 vss vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xround high vss vss vdd vdd round sky130_fd_sc_hd__buf_2
 
+* bench clock buffer into the macro's pin, then the macro's own clock buffer
 vclk clkin 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
-xclkbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+xclkbuf clkin vss vss vdd vdd clk_pin sky130_fd_sc_hd__clkbuf_2
+xclkmacro clk_pin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 
 xcore vdd vss inp inn vcm clk cal cal_b trim0 trim1 trim2 trim3 trim4 trim5 round outp outn kaytrim_core
 
@@ -40,13 +42,13 @@ cloadp outp 0 10f
 cloadn outn 0 10f
 
 .options reltol=1e-5 vntol=1e-7
-.save v(clk) v(outp) v(xcore.prep) v(xcore.pren) v(xcore.ntrim) v(xcore.nbias)
+.save v(clk_pin) v(outp) v(xcore.prep) v(xcore.pren) v(xcore.ntrim) v(xcore.nbias)
 .tran 0.1n 120n
 
 .meas tran latch_input_cm_v avg par('(v(xcore.prep)+v(xcore.pren))/2') from=75n to=79n
 .meas tran latch_input_mv find par('1000*(v(xcore.prep)-v(xcore.pren))') at=89.5n
-.meas tran trise trig v(clk) val={vdd/2} rise=1 td=85n targ v(outp) val={vdd/2} rise=1 td=85n
-.meas tran tfall trig v(clk) val={vdd/2} rise=1 td=105n targ v(outp) val={vdd/2} fall=1 td=105n
+.meas tran trise trig v(clk_pin) val={vdd/2} rise=1 td=85n targ v(outp) val={vdd/2} rise=1 td=85n
+.meas tran tfall trig v(clk_pin) val={vdd/2} rise=1 td=105n targ v(outp) val={vdd/2} fall=1 td=105n
 .meas tran decision_rise_ns param='1e9*trise'
 .meas tran decision_fall_ns param='1e9*tfall'
 * bias lines, to catch a false operating point

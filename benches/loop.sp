@@ -11,6 +11,13 @@ rreturn vss_shared 0 1
 vidd vdd_shared vdd_macro 0
 vhalf half 0 {vdd/2}
 
+* the macro, its outputs into 10 fF
+* The macro comes first and its core first within it, because mismatch draws follow the order of
+* instances, so that the model bench draws the same core for the same seed.
+xdut vdd_macro vss_shared inp inn vcm clk rst_n outp outn cal_done trim0 trim1 trim2 trim3 trim4 trim5 kaytrim
+cloadp outp vss_shared 10f
+cloadn outn vss_shared 10f
+
 * neighbouring logic on the same feeds
 xaggressor clk_src vss_shared vss_shared vdd_shared vdd_shared aggressor sky130_fd_sc_hd__clkbuf_16
 caggressor aggressor vss_shared 0.5p
@@ -39,10 +46,6 @@ rinn inn_src inn_dac 1k
 cinp inp_dac inp 1p
 cinn inn_dac inn 1p
 
-* the macro, its outputs into 10 fF
-xdut vdd_macro vss_shared inp inn vcm clk rst_n outp outn cal_done trim0 trim1 trim2 trim3 trim4 trim5 kaytrim
-cloadp outp vss_shared 10f
-cloadn outn vss_shared 10f
 
 * reltol 1e-3 gave the same code and residual as 1e-4 on ten mismatch samples at tt, in less than half the time
 .options reltol=1e-3 vntol=1e-6

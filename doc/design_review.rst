@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - The 31 to 32 transition of the trim DAC swaps the 32-unit cell against the five smaller ones, so its step error is sqrt(63) unit sigmas. With units matched to 2 % it is 0.9 of a step in sigma, and one set of ten samples in three to eight misses the residual row.
      - serious
-     - DAC units of nfet_01v8 W=1 L=16 (unit sigma near 0.6 %), separate instances on their own reference line
-     - loop (residual_offset, 10 samples at three corners); offset prints the mid-code step of each of its 30 samples
+     - DAC units of nfet_01v8 W=1 L=16, separate instances on their own reference line. The units were sized for a unit sigma near 0.6 %, but they match to about 1.35 % (W3), so three sigma of the mid-code step error is near 0.3 mV, and the residual budget closes at 1.1 mV instead of 1.0 mV.
+     - loop (residual_offset, 10 samples at three corners); the project's own row midcode_step_sigma on the offset bench's 30 samples
    * - R2
      - The supply current read on the shared feed includes the neighbouring-logic aggressor (45 uA at 50 MHz), so the row reads at least 123 uA with the macro inside its budget.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ff, 85 C, 1.62 V and vcm 1.05 V with full trim, a load drop sized at ss_cold grows with the PTAT current until the pair leaves saturation.
      - serious
      - load drop chosen for that crossing, headroom rule stated there (pair V_DS at least 0.1 V above V_DSsat)
-     - trim and decision at the project's corner ff_rhigh (ff, 85 C, 1.62 V, vcm 1.05 V, high resistors) in every sign-off run, and the loop bench at that crossing (doc/crossings.rst)
+     - trim and decision at the project's corner ff_rhigh (ff, 85 C, 1.62 V, vcm 1.05 V, high resistors) in every sign-off run, the loop bench at that crossing (doc/crossings.rst), and the gain of the preamplifier with its own bias at every corner (preamp_gain_core, W4)
    * - R6
      - With the steering switches in triode each cell's node loads the output it feeds, so a code seven off mid-scale mismatches the output time constants by 15 to 23 %, and a ripple edge leaves 0.5 to 1.0 mV at the input.
      - moderate

@@ -12,7 +12,11 @@ With b_k the bits of the trim code c and r = 1 while the rounding unit is on, th
 
 V_32 is the threshold at code 32 with the rounding unit on, w_k the threshold shift of bit k's cell, w_r that of the rounding unit and s the threshold shift per volt of supply. Each cell has its own weight, so the unit mismatch and the mid-code step are in the model. A decision is high when the differential input, plus noise, lies above V_th.
 
-The search is the logic's. From code 32 each bit is tried from trim5 down, eight decisions are taken with the inputs shorted, five or more high keep the bit, and the next lower bit is set. After bit 0 the rounding unit is released, so the residual is V_th(c, 0) at the final code. Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
+The search is the logic's. From code 32 each bit is tried from trim5 down, eight decisions are taken with the inputs shorted, five or more high keep the bit, and the next lower bit is set. After bit 0 the rounding unit and the input switches are released together. The switches leave a differential charge on the floating inputs, and a step at the column DAC reaches the inputs through the 1 pF plates divided by the inputs' own capacitance, so the residual at the column DAC is
+
+   V_res = (V_th(c, 0) - V_rel) / g_p
+
+with V_rel the differential input that the release leaves and g_p the share of a step that the plates pass. Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
 
    t = t_0 + tau ln(dV / (A V_od))
 
@@ -42,6 +46,10 @@ Parameters
      - the noise bench's .noise estimate, run by the model bench at the nominal die
    * - s
      - V_32 after a 50 mV supply step, at the nominal die
+   * - V_rel
+     - differential input four cycles after the switches and the rounding unit are released at code 32, the plates floating, read in the reset phase
+   * - g_p
+     - change of the differential input for a 2 mV step at the column DAC, right after V_rel is read
    * - unit sigma
      - spread of the drain currents of the 64 units of one die
 
@@ -50,7 +58,9 @@ Each threshold trial sets the input 12 ns after a rising clock edge, while the S
 Agreement with the transistors
 ------------------------------
 
-In the same transient the transistors run their own search. At each bit the code is set, the decision at zero input is read, and the threshold at that trial code is also measured to 4 uV. The final code's threshold with the rounding unit released is the transistors' residual. The model then runs its search without noise on the measured parameters. At a trial where the model's threshold lies within 0.1 mV of zero, it takes the transistors' decision at that code, so that a tie inside the model's resolution does not move the two searches apart. agreement_mv is the magnitude of the signed difference of the two residuals, so a model with the wrong sign or a fixed half step fails it.
+In the same transient the transistors run their own search. At each bit the code is set, the decision at zero input is read, and the threshold at that trial code is also measured to 4 uV. At the final code the inputs are then shorted to vcm with the rounding unit on, and the switches and the unit are released together, as at the end of calibration. The threshold found through the floating 1 pF plates is the transistors' residual.
+
+Mismatch draws follow the order of instances, so the core is the first instance of this deck, and the loop bench places the macro first and the macro places its core first. Sample k of the model bench is then die k of the residual row. While parameters are measured the plates are shorted by 1 ohm, so the inputs are driven through 1 kohm as before. The model then runs its search without noise on the measured parameters. At a trial where the model's threshold lies within 0.1 mV of zero, it takes the transistors' decision at that code, so that a tie inside the model's resolution does not move the two searches apart. agreement_mv is the magnitude of the signed difference of the two residuals, so a model with the wrong sign or a fixed half step fails it.
 
 The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The bench also prints both codes, the number of trials decided as ties, and the largest difference between the model's threshold and the measured one over the trial codes (trial_error_mv). In the clean-clone sign-off run at commit 0d4c1a5 the two searches ended on the same code in all 30 samples, agreement_mv was at most 0.0125 mV (ss_cold, sample 4), trial_error_mv at most 0.111 mV, and 9 samples had one trial decided as a tie.
 
@@ -65,6 +75,12 @@ The project's own row model_worst_residual holds the largest noiseless residual 
 
 Design failures
 ---------------
+
+Sample k was another die than the loop's
+   Seed 1 ended on code 36 in the loop and on code 31 in the model bench, so no die of the residual row was modelled. The model's deck first took the loop's kit cells ahead of the core in the loop's order (aggressor, clock, reset and the logic's ten output buffers), and seeds 1 and 2 at tt then ended on codes 36 and 29 in both, but a sample run took 1.49 times the CPU time of the former deck, run side by side, against the 90 s budget. The core now comes first in both decks instead.
+
+Release measured as a threshold at code 32
+   The release was first taken as the threshold at code 32 through the floating plates less the driven one. The plates pass only about 0.93 of a step, so the figure held 7 % of the die's offset at code 32 as well: -0.41 mV on seed 1 at tt, whose offset is -3.86 mV, against -0.13 mV at its final code. The model now reads the charge and the plates' share separately, and the same seed agrees within 0.013 mV.
 
 Superposition from code 0
    The first bench took w_5 as V_32 less the threshold at code 0. On one mismatch draw at tt (the sign-off header with mismatch on and seed 1, run by hand with model/bench.py), the model then ended on the same code as the transistors but 0.53 mV from their residual, because the threshold at code 0 lies 31 mV from zero, where the input pair compresses (the trim current over the tail current is about tanh of V_in over 2 n U_T, about 6 % below linear at 31 mV). w_5 is now taken from code 31, and the same draw agreed within 1 uV.

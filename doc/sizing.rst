@@ -15,7 +15,9 @@ With A_VT = 6.16 mV um the pair needs 4.2 um2 a side, so each side is nfet_01v8 
 Trim units
 ----------
 
-The 63 DAC units, the rounding unit and the units of the DAC's switch rail are nfet_01v8 W=1 L=16 on one gate line, ntrim. The unit runs near gm/I = 8.6 /V at 0.19 uA, a compromise between matching and the gate capacitance that ntrim must charge at start-up (about 9 pF in all). The avt run above mirrors two units from a third at 190 nA, and one unit's relative sigma is 0.90 %. That misses the plan's 0.7 % by a factor of 1.3, so three sigma of the mid-code step error is near 0.26 mV instead of 0.2 mV of the residual budget. Larger units would slow ntrim further, which the start-up row does not allow. The offset bench prints the mid-code step of each of its samples.
+The 63 DAC units, the rounding unit and the units of the DAC's switch rail are nfet_01v8 W=1 L=16 on one gate line, ntrim. The unit runs near gm/I = 8.6 /V at 0.19 uA, a compromise between matching and the gate capacitance that ntrim must charge at start-up (about 9 pF in all). The avt run above mirrors two units from a third at 190 nA, and one unit's relative sigma is 0.90 %. In the DAC itself the units match less well. The offset bench's 30 samples at tt (``signoff sim signoff/kaytrim.toml offset --corner tt --samples 30``, extracted preamplifier and latch, schematic bias and DAC) give a mid-code step of 0.903 mV with a sigma of 0.097 mV. That step swaps the 32-unit cell against the 31 units of the smaller cells, so its relative sigma is sqrt(63) unit sigmas, and the unit sigma is 1.35 %. The model bench's 16 draws at the nominal die of each corner give 0.89 to 1.39 %. Three sigma of the mid-code step error is therefore 0.29 mV, not the 0.2 mV of the residual budget, and the budget of half a step (0.55 mV), the step error and 0.25 mV of kickback, supply bounce and injection closes at 1.1 mV against the specification's 1.2 mV. Larger units would slow ntrim further, which the start-up row does not allow.
+
+The project's own row midcode_step_sigma holds the sigma of the mid-code step over the offset bench's 30 samples at tt to at most 0.12 mV, where the same budget still closes at 1.16 mV.
 
 Step and range
 --------------

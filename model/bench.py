@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OVERDRIVES_MV = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0)
 SUPPLY_STEP_V = 0.05
 GAIN_STEP_MV = 2.0
+PLATE_STEP_MV = 2.0
 # a trial whose predicted threshold lies this close to zero takes the transistors' decision
 TIE_BAND_MV = 0.1
 POPULATION_SEEDS = range(1001, 1017)
@@ -83,6 +84,15 @@ def parameter_program(vdd, nominal):
     program.bisect("th32_released", "th32 + w0 / 2", 1.0, 11)
     program.emit("let wround = th32_released - th32")
 
+    # charge left on the floating inputs by calibration's end, and the plates' share of a step
+    program.release(code=MID_CODE)
+    program.read_input("release_input")
+    program.apply(f"{PLATE_STEP_MV * 1e-3}")
+    program.advance()
+    program.read_input("plate_input")
+    program.emit(f"let plate_gain = (plate_input - release_input) / {PLATE_STEP_MV}")
+    program.drive()
+
     # decision time against overdrive, previous decision opposite, and the preamplifier gain
     program.set_code(MID_CODE)
     for index, overdrive in enumerate(OVERDRIVES_MV):
@@ -112,9 +122,10 @@ def parameter_program(vdd, nominal):
         program.printed += [f"search{trial}_code", f"search{trial}_high"]
     program.emit("let final_code = code")
     program.printed.append("final_code")
-    program.set_code_from("code", rounding=False)
+    program.release(code_variable="code")
     predicted(program, "code", "guess", rounding=False)
-    program.bisect("final_mv", "guess", 3.0, 12)
+    program.bisect("final_mv", "(guess - release_input) / plate_gain", 3.0, 12)
+    program.drive()
 
     # supply coupling, a step of the supply at code 32
     if nominal:
@@ -171,8 +182,12 @@ def comparator_from(figures, noise_mv=0.0, supply_mv_per_v=0.0):
     for bit in range(BITS - 1):
         weights.append(require(figures, [f"th{MID_CODE + (1 << bit)}"])[0] - th32)
     weights.append(th32 - th31 + sum(weights))
-    released, = require(figures, ["th32_released"])
-    return Comparator(th32, tuple(weights), released - th32, noise_mv, supply_mv_per_v)
+    released, stored, stepped = require(figures, ["th32_released", "release_input", "plate_input"])
+    plate_gain = (stepped - stored) / PLATE_STEP_MV
+    if not 0.5 < plate_gain <= 1.0:
+        raise SimulationError(f"the plates pass {plate_gain:.4g} of a step, outside 0.5 to 1")
+    return Comparator(th32, tuple(weights), released - th32, noise_mv, supply_mv_per_v,
+                      release_mv=-stored, plate_gain=plate_gain)
 
 
 def check_edges(figures, names):
@@ -247,6 +262,8 @@ def main():
     for bit, weight in enumerate(comparator.weights_mv):
         report(f"weight{bit}_mv", weight)
     report("round_mv", comparator.round_mv)
+    report("release_mv", comparator.release_mv)
+    report("plate_gain", comparator.plate_gain)
     report("step_mv", comparator.step_mv())
     report("largest_step_mv", comparator.largest_step_mv())
     report("unit_sigma_pct", 100 * unit_sigma(figures))

@@ -24,6 +24,10 @@ class Comparator:
     noise_mv: float = 0.0
     supply_mv_per_v: float = 0.0
     decision: "DecisionTime" = None
+    # charge that the input switches leave on the floating inputs, as a threshold shift, and the
+    # share of a step at the column dac that reaches the inputs through the 1 pF plates
+    release_mv: float = 0.0
+    plate_gain: float = 1.0
 
     def threshold(self, code, rounding=True, supply_step_v=0.0):
         # the offset is taken at code 32 with the rounding unit on, so the
@@ -74,7 +78,8 @@ def search(comparator, decide=None, noise_mv=None):
 
 
 def residual_mv(comparator, code):
-    return comparator.threshold(code, rounding=False)
+    # the search decides with the inputs shorted, the residual is read at the column dac once they float
+    return (comparator.threshold(code, rounding=False) + comparator.release_mv) / comparator.plate_gain
 
 
 def worst_residual_mv(comparator, points=4001):
@@ -87,7 +92,8 @@ def worst_residual_mv(comparator, points=4001):
     high = comparator.weights_mv[BITS - 1] - comparator.round_mv
     residuals = []
     for offset in np.linspace(-low, high, points):
-        die = Comparator(offset, comparator.weights_mv, comparator.round_mv)
+        die = Comparator(offset, comparator.weights_mv, comparator.round_mv,
+                         release_mv=comparator.release_mv, plate_gain=comparator.plate_gain)
         residuals.append(residual_mv(die, search(die)))
     return abs(worst(residuals))
 
@@ -158,7 +164,7 @@ class Population:
 
         self.codes = codes
         self.before_mv = threshold(np.full(count, MID_CODE, dtype=np.int64), False)
-        self.after_mv = threshold(codes, False)
+        self.after_mv = (threshold(codes, False) + self.nominal.release_mv) / self.nominal.plate_gain
         return self
 
     def percentile_mv(self, share):

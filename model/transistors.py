@@ -23,6 +23,14 @@ set num_threads=1
 """
 
 CIRCUIT = """
+* The core comes first, as in the loop bench, because mismatch draws follow the order of
+* instances: mismatch sample k is then the loop's die k.
+xcore vdd vss inp inn vcm clk cal cal_b t0 t1 t2 t3 t4 t5 rnd outp outn kaytrim_core
+xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__buf_1
+xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__buf_1
+cloadp outp vss 10f
+cloadn outn vss 10f
+
 * supply and common mode ramp together, as at power-up, after 10 ns at zero
 * The delay is needed because a ramp from the first time point stopped one mismatch draw at
 * ff_hot with a time step too small at 16 fs.
@@ -32,13 +40,19 @@ vground vss 0 0
 vcmsrc cm_src 0 pwl(0 0 10n 0 210n {{vcm}})
 rcm cm_src vcm 1k
 
-* differential input through 1 kohm, moved by alter between trials
+* differential input through 1 kohm and the column dac's 1 pF top plates, moved by alter between trials
+* rplate shorts each plate while parameters are measured and is opened to let the inputs float
+* after a release of the input switches, as they do after calibration.
 vdiffp inp_src cm_src 0
 vdiffn cm_src inn_src 0
-rinp inp_src inp 1k
-rinn inn_src inn 1k
+rinp inp_src inp_dac 1k
+rinn inn_src inn_dac 1k
+cinp inp_dac inp 1p
+cinn inn_dac inn 1p
+rplatep inp_dac inp 1
+rplaten inn_dac inn 1
 
-* input switches open
+* input switches
 vcal cal_src 0 0
 xcal cal_src vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
 xcalb cal_src vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_2
@@ -48,14 +62,9 @@ xclock clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 
 * trim code and rounding unit
 {code_sources}
-xcore vdd vss inp inn vcm clk cal cal_b t0 t1 t2 t3 t4 t5 rnd outp outn kaytrim_core
-xloadp outp vss vss vdd vdd loadp sky130_fd_sc_hd__buf_1
-xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__buf_1
-cloadp outp vss 10f
-cloadn outn vss 10f
 
 .options reltol=1e-4 vntol=1e-7
-.save v(clk) v(outp) v(outn) v(xcore.prep) v(xcore.pren)
+.save v(clk) v(outp) v(outn) v(xcore.prep) v(xcore.pren) v(inp) v(inn)
 """
 
 FAILURES = ("Timestep too small", "simulation(s) aborted", "Error:")
@@ -132,6 +141,29 @@ class Program:
                       f"alter vbit{bit} dc = $&level")
         self.emit(f"alter vround dc = {self.vdd if rounding else 0.0}")
         self.advance(SETTLE_EDGES)
+
+    def release(self, code_variable=None, code=None):
+        """Calibration's end at a code: inputs shorted to vcm with the rounding unit on, then the
+        switches opened and the unit released together, leaving the plates floating."""
+        self.apply("0")
+        self.emit("alter rplatep = 1e12", "alter rplaten = 1e12", f"alter vcal dc = {self.vdd}")
+        if code_variable is None:
+            self.set_code(code)
+        else:
+            self.set_code_from(code_variable)
+        self.emit("alter vcal dc = 0", "alter vround dc = 0")
+        self.advance(SETTLE_EDGES)
+
+    def read_input(self, name):
+        # differential input in mV, in the reset phase
+        self.emit("let last = length(time) - 1",
+                  f"let {name} = 1000 * (v(inp)[last] - v(inn)[last])")
+        self.printed.append(name)
+
+    def drive(self):
+        # plates shorted again, the inputs driven through 1 kohm
+        self.emit("alter rplatep = 1", "alter rplaten = 1")
+        self.advance()
 
     def bisect(self, name, center, half_window_mv, halvings):
         """Threshold in mV into name, with name_edge set when it hits the window's edge."""

@@ -42,6 +42,15 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(search(die), 29)
         self.assertAlmostEqual(residual_mv(die, 29), 0.3, places=9)
 
+    # the plates' release moves the residual after the search, never the search itself
+    def test_release_after_the_search(self):
+        die = Comparator(5.3, BINARY, 0.5, release_mv=0.15)
+        self.assertEqual(search(die), 26)
+        self.assertAlmostEqual(residual_mv(die, 26), -0.2 + 0.15, places=9)
+        self.assertAlmostEqual(residual_mv(Comparator(5.3, BINARY, 0.5, release_mv=-0.4), 26), -0.6, places=9)
+        # read at the column dac through plates that pass 0.8 of a step
+        self.assertAlmostEqual(residual_mv(Comparator(5.3, BINARY, 0.5, release_mv=0.6, plate_gain=0.8), 26), 0.5, places=9)
+
     def test_saturation(self):
         self.assertEqual(search(Comparator(40.0, BINARY, 0.5)), 0)
         self.assertEqual(search(Comparator(-40.0, BINARY, 0.5)), 63)
@@ -56,6 +65,7 @@ class KnownAnswer(unittest.TestCase):
 
     def test_gap_at_mid_scale(self):
         self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5)), 0.5, delta=0.02)
+        self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5, release_mv=0.2)), 0.7, delta=0.02)
         self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, (1.0, 2.0, 4.0, 8.0, 15.0, 32.0), 0.5)), 1.5, delta=0.02)
 
     def test_decision_fit(self):
@@ -89,6 +99,12 @@ class Population_(unittest.TestCase):
         result = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=2000).run()
         self.assertLessEqual(result.largest_mv(), 0.5 + 1e-9)
 
+    def test_release_moves_every_die(self):
+        quiet = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=2000).run()
+        moved = Population(Comparator(0.0, BINARY, 0.5, release_mv=0.2), 3.0, 0.0, draws=2000).run()
+        self.assertTrue(np.array_equal(quiet.codes, moved.codes))
+        self.assertTrue(np.allclose(moved.after_mv - quiet.after_mv, 0.2))
+
     def test_fixed_seed(self):
         first = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=1000, seed=7).run()
         second = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=1000, seed=7).run()
@@ -116,6 +132,14 @@ class SimulationOutput(unittest.TestCase):
         self.assertAlmostEqual(die.weights_mv[0], 0.9280078125 + 0.02197265625, places=9)
         self.assertAlmostEqual(die.weights_mv[5], -0.02197265625 + 0.9549609375 + sum(die.weights_mv[:5]), places=9)
         self.assertAlmostEqual(die.round_mv, 0.45262695312 + 0.02197265625, places=9)
+        self.assertAlmostEqual(die.release_mv, 0.06, places=9)
+        self.assertAlmostEqual(die.plate_gain, 0.92, places=9)
+
+    def test_plates_passing_too_little_fail(self):
+        figures = read_figures((CASES / "parameters_good.txt").read_text())
+        figures["plate_input"] = 0.5
+        with self.assertRaises(SimulationError):
+            bench.comparator_from(figures)
 
     def test_missing_figure_fails(self):
         figures = read_figures((CASES / "parameters_missing.txt").read_text())
