@@ -8,11 +8,114 @@ The bias is a beta multiplier with K = 4. MN1 is the diode of the loop and the r
 
 nbias is taken from the loop diode through RF (100 kohm) with MC1 (nfet_01v8 W=5 L=5) as the filter capacitor.
 
-The start-up branch is MS1, MS2, RS2, MCS and MS3. MS1, a quarter-size copy of MP1, lifts su and MS2, a copy of MN1, pulls it down, so su is low only while MN1 carries more than about a quarter of the loop current. In the wanted state RV takes at most about a fifth of the current of MP2, so su sits near 35 mV and MS3 is off. In any state where RV takes most of that current, su is high and MS3 pulls pg down, which turns on every mirror of the loop at once. RS2 (4 Mohm to vdd) lifts su while the loop carries no current, so the operating point can't rest at zero. MCS, a MOS capacitor with its gate at vdd, couples su up with the supply ramp, because RS2 alone took about 500 ns to charge the 0.24 pF at su.
+The start-up branch is MS1, MS2, MSU, MCS and MS3. MS1, a quarter-size copy of MP1, lifts su and MS2, a copy of MN1, pulls it down, so su is low only while MN1 carries more than about a quarter of the loop current. In the wanted state RV takes at most about a fifth of the current of MP2, so su sits near 35 to 50 mV and MS3 is off. In any state where RV takes most of that current, su is high and MS3 pulls pg down, which turns on every mirror of the loop at once. MSU, a pfet of W=0.42 L=15 with its gate at vss, lifts su with under 1 uA while the loop carries no current, so the operating point can't rest at zero. MCS, a MOS capacitor of W=6 L=6 with its gate at vdd, couples su up with the supply ramp so that the loop starts during the ramp. MSU replaced the 4 Mohm resistor RS2, which took 5,900 um2 and charged su in microseconds (section Area).
 
 ntrim is precharged by the follower MQC. MQS is a trim unit whose drain qa is loaded by MQL, a pfet copy of the loop carrying about 0.6 of a unit. While ntrim is below the level at which MQS sinks that current, qa is high and MQC charges ntrim. As ntrim passes that level, qa falls to about 0.1 to 0.25 V and MQC is cut off with V_GS near -0.5 V, so the final trim current is set by the reference diode alone. qa can't rise before the loop conducts, because MQL is mirrored from pg.
 
 The schematic is written by xschem/gen_bias.py.
+
+Area
+----
+
+The bias was reworked for area before it is drawn. The device footprint is the sum of (W + 1)(L + 1) over the devices of the netlist, in um2, and the supply current is bias_ua of ``signoff sim signoff/kaytrim.toml bias_op --corner tt`` (schematic, 1.8 V, 27 C, on the real loads).
+
+=======================  ===========  ==========
+Part                     Before       After
+=======================  ===========  ==========
+RS2, 4 Mohm              5,908        removed
+MSU, pfet W=0.42 L=15    none         23
+MCS                      169 (12/12)  49 (6/6)
+reference diode MR       1,938        1,938
+RV                       1,561        1,561
+rest                     576          576
+total footprint          10,152       4,147
+bias supply current      23.29 uA     23.62 uA
+=======================  ===========  ==========
+
+MSU draws about 0.3 uA more than RS2 did. The 57 reference units stay, because a smaller reference diode did not start within the row's 500 ns (below), so the current saving of a smaller mirror ratio into the reference was not taken. The footprint of 4,147 um2 is above what a 5,000 um2 drawing allows at the ratios of drawn area to footprint seen on the other cells (1.7 to 4.6), so the bias is not drawn yet.
+
+Start-up from a steady supply
+-----------------------------
+
+The start-up must also fire when power-down is released with the supply steady, where no ramp couples into su. MSU pulls su to vdd whenever MS2 and MS1 are both off, without a resistor's charging time. In power-down the loop's nmos gates (nb) are clamped to vss and pg to vdd, so MS2 and MS1 are off and MSU holds su at vdd, the level that fires MS3. MS3's source must then be opened by the power-down switch as well, because with su high it would otherwise draw current from the pg clamp. On release MS3 pulls pg down at once, and MS2 takes su low again once MN1 carries the loop.
+
+A scratch copy of the startup deck emulated this at each corner's worst point, with switches (100 ohm on) holding pg at vdd and nb, nbias and ntrim at vss until 1.5 us, and the supply steady from 200 ns. These are design runs outside the repository, with ideal switches standing in for the power-down devices that are not drawn yet.
+
+=========  =======  =====  ===========  ===========
+Corner     Temp     vdd    tail ns      trim ns
+=========  =======  =====  ===========  ===========
+tt         -20      1.62   366          360
+tt         85       1.98   322          384
+ss_cold    -20      1.62   413          445
+ss_cold    -20      1.98   390          420
+ss_cold    85       1.62   376          352
+ff_hot     -20      1.62   314          309
+ff_hot     85       1.98   280          341
+=========  =======  =====  ===========  ===========
+
+Times are from the release to the last excursion beyond 1 % of the final current. su rested at vdd before the release at every point. With the clamps alone, MS3 drew 0.8 to 1.25 mA from the pg clamp, which is why the power-down design must open its source too.
+
+Start-up against the size of the reference diode
+-------------------------------------------------
+
+The unit current is i(MP3a) + i(MP3b) over the number of reference units, and ntrim carries the gates of the 65 trim dac units beside the reference. The trim current settles with the time constant of that capacitance over the transconductance of the reference diode, which falls with the unit count, and the dac's switch rail (vsw) kicks ntrim when it rises. Each run below is ``signoff sim signoff/kaytrim.toml startup --corner ss_cold -j 2`` on the schematic, worst of four points, with MSU and MCS of W=6 L=6 unless given.
+
+===========================================  ===============  ====================
+Reference                                    settle_ns        Cause
+===========================================  ===============  ====================
+14 units, one W=4 L=2 mirror pfet, no MCS    1203 to 1355     ntrim overshoot to
+                                                              0.93 V, slow decay
+14 units, MQC W=1, 2 or 4                    665 to 1324
+28 units, two W=4 L=2 mirror pfets           638 to 765       decay after the
+(MQC 1 to 8 um, MQL L=10 to 16)                               vsw kick, tau near
+                                                              134 ns
+42 units, three W=4 L=2 mirror pfets         456 to 527
+57 units, two W=8 L=2 mirror pfets (kept)    358 to 435
+===========================================  ===============  ====================
+
+A smaller reference diode needs a faster drive of ntrim than the present precharge, whose follower stops at about 0.6 of a unit current and leaves the rest to the diode. That is left open.
+
+Results of the rework
+---------------------
+
+All figures are from the schematic bias and trim dac with the drawn cells extracted. The start-up row, ``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot -j 2``, settles in 274 to 435 ns over its 12 points, the worst at ss_cold, -20 C and 1.62 V (320 to 446 ns before). The window's design values (39.7 uA of tail, 14.24 uA of trim) were kept, because the currents did not move.
+
+=========  =======  =====  ==========  =======  =======  =======
+Corner     Temp     vdd    settle_ns   tail     trim     bias uA
+=========  =======  =====  ==========  =======  =======  =======
+tt         -20      1.62   355         325      355      19.48
+tt         -20      1.98   363         281      363      21.64
+tt         85       1.62   319         279      319      26.19
+tt         85       1.98   356         243      356      28.07
+ss_cold    -20      1.62   435         378      435      16.53
+ss_cold    -20      1.98   415         335      415      18.45
+ss_cold    85       1.62   358         323      358      22.31
+ss_cold    85       1.98   409         286      409      23.94
+ff_hot     -20      1.62   305         268      305      23.84
+ff_hot     -20      1.98   308         228      308      26.36
+ff_hot     85       1.62   274         232      274      32.01
+ff_hot     85       1.98   298         199      298      34.24
+=========  =======  =====  ==========  =======  =======  =======
+
+The operating point on the real loads (``signoff sim signoff/kaytrim.toml bias_op --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 -j 2``) is in the full-current state at all nine points, with su between 34 and 51 mV. At 1.8 V the tail is 38.21, 25.72 and 57.96 uA and the trim dac 13.82, 10.08 and 19.66 uA at tt, ss_cold and ff_hot.
+
+The trim step and range are unchanged, because the loop and the reference are. bias_step gives 0.965, 0.909 and 1.073 mV at tt, ss_cold and ff_hot, and the trim bench (``signoff sim signoff/kaytrim.toml trim --corner tt,ss_cold,ff_hot,ff_rhigh,ss_rlow -j 2``) gives the following.
+
+=========  ========  ========
+Corner     range mV  step mV
+=========  ========  ========
+tt         30.69     0.974
+ss_cold    29.14     0.925
+ff_hot     34.00     1.079
+ff_rhigh   32.71     1.038
+ss_rlow    29.92     0.950
+=========  ========  ========
+
+The step spread between corners is 1.17. Over 30 mismatch samples the smallest range is 26.88 mV at ss_cold and 26.56 mV at ff_hot with -20 C (``signoff sim signoff/kaytrim.toml trim --corner ss_cold --samples 30 -j 2`` and the same at ``--corner ff_hot --at temp=-20``). Before the rework these were 27.32 and 26.78 mV. The circuit around the trim current did not change, but MSU in place of RS2 moves the order of the mismatch draws, so the samples are other dies.
+
+The loop at tt with two samples (``signoff sim signoff/kaytrim.toml loop --corner tt --samples 2 -j 2``) gives a residual of 0.225 and 0.525 mV, no wrong decision, a calibration time of 1770.6 ns and a supply current of 81.0 and 88.8 uA. That run took 106.6 s of user time for both samples.
+
+The planted fault startup_sense_gate puts MS2's gate on pg. Run by hand on a patched copy with ``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot -j 2``, the bias stays dead at all 12 points, with tail and trim near 1e-5 of their design values and no simulator error, so bias_startup reads 2800 ns at each.
 
 Ports
 -----
@@ -138,6 +241,21 @@ MQC W=1 and W=8 (W=4 kept)                  trim 496 ns at ss_cold, -20 C, 1.62 
 MQL L=8                                     trip above the final level, trim 1544 ns at    MQL L=12 kept
                                             ss_cold, -20 C, 1.98 V, and L=16 554 ns
 MS3 W=8 L=0.5                               9 ns gained at ss_cold, -20 C, 1.62 V          W=4 L=0.5 kept
+14 reference units, one W=4 L=2 mirror      trim settled in 960 to 1367 ns at the 12       57 units kept
+pfet                                        points, ntrim overshot to 0.93 V after the
+                                            precharge and decayed slowly
+28 and 42 reference units                   638 to 765 and 456 to 527 ns at ss_cold        57 units kept
+mirror split into W=4 L=2 units             unit current as before, but the smallest       W=8 L=2 devices kept
+                                            range over 30 samples fell to 26.07 mV at
+                                            ss_cold and 26.04 mV at ff_hot, -20 C
+one W=4 mirror pfet against W=8 MP2         unit current 11.6 % high, the two widths sit   equal widths only
+                                            in different model bins
+MSU W=0.42 L=20                             the ss model fails its parameter check (Pclm   L=15
+                                            below zero), which the sign-off's
+                                            ng_nomodcheck hides
+MSU alone, without MCS                      tail settled in 356 to 452 ns at ss_cold, the  MCS of W=6 L=6 kept
+                                            loop started at the end of the ramp
+                                            the loop started at the end of the ramp
 ==========================================  =============================================  =============================================
 
 Trim range under mismatch

@@ -77,9 +77,9 @@ resistor(1400, 0, "RV", "nb", "vss", RV_OHM, 0.35, "vgs/r share of the trim curr
 note(0, 200, "start-up, pulls pg down while mn1 carries less than a quarter of the loop")
 pfet(0, 300, "MS1", "su", "pg", "vdd", 2, 2, "quarter of MP1, lifts su while RV takes most of the loop")
 nfet(200, 300, "MS2", "su", "nb", "vss", 4, 1, "copy of MN1, holds su low once MN1 carries the loop")
-resistor(400, 300, "RS2", "vdd", "su", 4e6, 0.35, "lifts su with the loop off, 0.5 uA at most")
+pfet(400, 300, "MSU", "su", "vss", "vdd", 0.42, 15, "lifts su with the loop off, under 1 uA, the longest that the ss model takes")
 nfet(600, 300, "MS3", "pg", "su", "vss", 4, 0.5, "kicks the loop through all of its mirrors")
-nfet(600, 420, "MCS", "su", "vdd", "su", 12, 12, "couples su up with the supply ramp, 1.2 pF")
+nfet(600, 420, "MCS", "su", "vdd", "su", 6, 6, "couples su up with the supply ramp, 0.3 pF")
 
 # nbias filter
 note(800, 200, "nbias filter, about 50 ns")
