@@ -32,7 +32,7 @@ total footprint          10,152       4,147
 bias supply current      23.29 uA     23.62 uA
 =======================  ===========  ==========
 
-MSU draws about 0.3 uA more than RS2 did. The 57 reference units stay, because a smaller reference diode did not start within the row's 500 ns (below), so the current saving of a smaller mirror ratio into the reference was not taken. The footprint of 4,147 um2 is above what a 5,000 um2 drawing allows at the ratios of drawn area to footprint seen on the other cells (1.7 to 4.6), so the bias is not drawn yet.
+MSU draws about 0.3 uA more than RS2 did. The 57 reference units stay, because a smaller reference diode did not start within the row's 500 ns (below), so the current saving of a smaller mirror ratio into the reference was not taken. The footprint of 4,147 um2 is above what a 5,000 um2 drawing allows at the ratios of drawn area to footprint seen on the other cells (1.7 to 4.6), so the bias is not drawn yet. The kit's generators give the size of the two largest parts, read from their bounding boxes in a scratch Magic session: one W=1 L=16 reference unit with its guard ring is 17.43 by 2.57 um (44.8 um2, 2,553 um2 for 57 of them, or 2,395 um2 as three devices of 19 fingers), and RV as 40 bars of 0.35 by 28.9 um is 33.85 by 34.19 um (1,157 um2). These two alone take 3,550 to 3,710 um2 before the loop, the start-up, RS, RF, MC1 and the wiring, so the drawing would meet 5,000 um2 only with the reference diode reduced, which needs the faster drive of ntrim described below.
 
 Start-up from a steady supply
 -----------------------------
@@ -74,6 +74,8 @@ Reference                                    settle_ns        Cause
 ===========================================  ===============  ====================
 
 A smaller reference diode needs a faster drive of ntrim than the present precharge, whose follower stops at about 0.6 of a unit current and leaves the rest to the diode. That is left open.
+
+bias_dc at tt (``signoff sim signoff/kaytrim.toml bias_dc --corner tt``) finds the threshold at code 0 at -30.79 mV over its 81 points, with dynamic gmin stepping started 70 times, a fault that stays with the trim dac (section Open items).
 
 Results of the rework
 ---------------------
