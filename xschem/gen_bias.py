@@ -49,8 +49,9 @@ def pfet(*args):
 
 def resistor(x, y, name, plus, minus, ohm, width, reason):
     length = round(ohm * width / SHEET_OHM, 2)
-    lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={width} L={length} "
-                 f"model=res_high_po spiceprefix=X mult=1}}")
+    model = "res_high_po_" + f"{width:.2f}".replace(".", "p")
+    lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length} "
+                 f"model={model} spiceprefix=X mult=1}}")
     label(x, y - 30, plus)
     label(x, y + 30, minus)
     label(x - 20, y, "vss")
