@@ -32,7 +32,7 @@ total footprint          10,152       4,147
 bias supply current      23.29 uA     23.62 uA
 =======================  ===========  ==========
 
-MSU draws about 0.3 uA more than RS2 did. The 57 reference units stay, because a smaller reference diode did not start within the row's 500 ns (below), so the current saving of a smaller mirror ratio into the reference was not taken. The footprint of 4,147 um2 is above what a 5,000 um2 drawing allows at the ratios of drawn area to footprint seen on the other cells (1.7 to 4.6), so the bias is not drawn yet. The kit's generators give the size of the two largest parts, read from their bounding boxes in a scratch Magic session: one W=1 L=16 reference unit with its guard ring is 17.43 by 2.57 um (44.8 um2, 2,553 um2 for 57 of them, or 2,395 um2 as three devices of 19 fingers), and RV as 40 bars of 0.35 by 28.9 um is 33.85 by 34.19 um (1,157 um2). These two alone take 3,550 to 3,710 um2 before the loop, the start-up, RS, RF, MC1 and the wiring, so the drawing would meet 5,000 um2 only with the reference diode reduced, which needs the faster drive of ntrim described below.
+MSU draws about 0.3 uA more than RS2 did. The 57 reference units stay, because a smaller reference diode did not start within the row's 500 ns (below), so the current saving of a smaller mirror ratio into the reference was not taken. The footprint of 4,147 um2 is above what a 5,000 um2 drawing allows at the ratios of drawn area to footprint seen on the other cells (1.7 to 4.6), so the bias is not drawn yet. The kit's generators give the size of the two largest parts, read from their bounding boxes in a scratch Magic session: one W=1 L=16 reference unit with its guard ring is 17.43 by 2.57 um (44.8 um2, 2,553 um2 for 57 of them, or 2,395 um2 as three devices of 19 fingers), and RV as one snake of 42 bars is 1,017 um2 (section Preparation for the drawing). These two alone take 3,410 to 3,570 um2 before the loop, the start-up, RS, RF, MC1 and the wiring, so the drawing would meet 5,000 um2 only with the reference diode reduced, which needs the faster drive of ntrim described below.
 
 Start-up from a steady supply
 -----------------------------
@@ -68,17 +68,17 @@ The unit current is i(MP3a) + i(MP3b) over the number of reference units, and nt
 ===========================================  ===============  ====================
 Reference                                    settle_ns        Cause
 ===========================================  ===============  ====================
-14 units, one W=4 L=2 mirror pfet, no MCS    1203 to 1355     ntrim overshoot to
-                                                              0.93 V, slow decay
-14 units, MQC W=1, 2 or 4                    665 to 1324
-28 units, two W=4 L=2 mirror pfets           638 to 765       decay after the
-(MQC 1 to 8 um, MQL L=10 to 16)                               vsw kick, tau near
-                                                              134 ns
-42 units, three W=4 L=2 mirror pfets         456 to 527
+14 units, mirror in W=4 L=2 units, one into  1203 to 1355     ntrim overshoot to
+the reference, no MCS                                         0.93 V, slow decay
+14 units as above, MQC W=1, 2 or 4           665 to 1324
+28 units, two W=4 L=2 units into the         506 to 775       decay after the vsw
+reference (MQC 1 to 8 um, MQL L=10 to 16)                     kick, tau near 134
+                                                              ns
+42 units, three W=4 L=2 units                456 to 527
 57 units, two W=8 L=2 mirror pfets (kept)    358 to 435
 ===========================================  ===============  ====================
 
-A smaller reference diode needs a faster drive of ntrim than the present precharge, whose follower stops at about 0.6 of a unit current and leaves the rest to the diode. That is left open.
+Two of the 28-unit runs printed three of their four points. A smaller reference diode needs a faster drive of ntrim than the present precharge, whose follower stops at about 0.6 of a unit current and leaves the rest to the diode. That is left open.
 
 bias_dc at tt (``signoff sim signoff/kaytrim.toml bias_dc --corner tt``) finds the threshold at code 0 at -30.79 mV over its 81 points, with dynamic gmin stepping started 70 times, a fault that stays with the trim dac (section Open items).
 
