@@ -87,6 +87,8 @@ Results of the rework
 
 All figures are from the schematic bias and trim dac with the drawn cells extracted. The start-up row, ``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot -j 2``, settles in 274 to 435 ns over its 12 points, the worst at ss_cold, -20 C and 1.62 V (320 to 446 ns before). The window's design values (39.7 uA of tail, 14.24 uA of trim) were kept, because the currents did not move.
 
+The row, which names no corners, also runs at the crossings ff_rhigh and ss_rlow (``signoff sim signoff/kaytrim.toml startup --corner ff_rhigh,ss_rlow -j 2``), where its eight points settle in 234 to 389 ns, the worst at ff_rhigh, -20 C and 1.98 V. The bias_op deck with a nodeset at the former low state (nb 0.47 V, pg 0.62 V, ntrim 0.56 V) or at zero current (nb, ntrim, nbias and su at 0, pg at vdd) still lands in the full-current state at ss_cold, 1.62 and 1.98 V (24.38 and 26.88 uA of tail, run by hand on the deck written by signoff).
+
 =========  =======  =====  ==========  =======  =======  =======
 Corner     Temp     vdd    settle_ns   tail     trim     bias uA
 =========  =======  =====  ==========  =======  =======  =======
