@@ -124,7 +124,7 @@ The step spread between corners is 1.17. Over 30 mismatch samples the smallest r
 
 The loop at tt with two samples (``signoff sim signoff/kaytrim.toml loop --corner tt --samples 2 -j 2``) gives a residual of 0.225 and 0.525 mV, no wrong decision, a calibration time of 1770.6 ns and a supply current of 81.0 and 88.8 uA. That run took 106.6 s of user time for both samples.
 
-The planted fault startup_sense_gate puts MS2's gate on pg. Run by hand on a patched copy with ``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot -j 2``, the bias stays dead at all 12 points, with tail and trim near 1e-5 of their design values and no simulator error, so bias_startup reads 2800 ns at each.
+The planted fault startup_sense_gate puts MS2's gate on pg. Run by hand on a patched copy with ``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot -j 2``, the bias stays dead at all 12 points, with tail and trim near 1e-5 of their design values and no simulator error, so bias_startup reads 2800 ns at each. The same holds at the eight points of the crossings ff_rhigh and ss_rlow.
 
 Ports
 -----
