@@ -87,3 +87,28 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - MN1 is four W=4 L=1 units, two in series by two in parallel; RS and RV scaled together by 1.2; 57 trim reference units instead of 64. The smallest range over 30 samples is now 27.32 mV at ss_cold and 26.78 mV at ff_hot with -20 C.
      - the project's own row trim_range_mismatch (10 samples at ss_cold, min 25 mV); the 30-sample runs are recorded in the bias notes
+   * - W1
+     - The loop bench and the model's deck placed other cells ahead of the core, so mismatch sample k was a different die in each (seed 1 ended on code 36 in the loop and 31 in the model), and no die of the residual row was modelled. The model's reference kept the input switches open, so it never saw the charge that their release leaves on the floating 1 pF plates (at ff_hot samples 8 and 9 ended on code 34 at +0.725 mV, beyond the 0.52 mV that a noiseless search leaves).
+     - serious
+     - the core is the first instance of the loop bench (the macro first, its core first) and of the model's deck, so sample k is the same die in both. The model's transistors end their search as calibration does, with the inputs shorted, the switches and the rounding unit released together and the threshold found through the floating plates. The model gains two parameters measured at code 32: the differential input that the release leaves, and the share of a step that the plates pass (0.93 at tt).
+     - model_agreement (10 samples at three corners), on the loop's dies after the release; the population of each corner takes the nominal die's release terms. Seeds 1 and 2 at tt ended on the same codes in the model bench as in the loop (``signoff sim signoff/kaytrim.toml model --corner tt --samples 2`` and the same for loop, at commit 15978f1)
+   * - W2
+     - trim_range_mismatch ran at ss_cold for the reason that the step is smallest there, but the smallest range over 30 samples was at ff with -20 C, which no corner of CI reached.
+     - moderate
+     - the row runs at ss_cold and at ff_hot, both at -20 C, and its reason names both
+     - trim_range_mismatch (10 samples at each)
+   * - W3
+     - The DAC units match to about 1.35 %, not the 0.6 to 0.9 % of the documents, so three sigma of the mid-code step error is 0.29 mV, not the 0.2 mV of R1's budget.
+     - moderate
+     - R1 and the sizing note restated from the offset bench's 30 samples (mid-code step 0.903 mV, sigma 0.097 mV, ``signoff sim signoff/kaytrim.toml offset --corner tt --samples 30`` at commit 15978f1, schematic DAC). The budget closes at 1.1 mV.
+     - the project's own row midcode_step_sigma (sigma of the mid-code step over the offset bench's 30 samples at tt, at most 0.12 mV)
+   * - W4
+     - The preamplifier's own gain row biases the tail from an ideal 5 uA unit, 40 uA at every corner, and reads 9.0 at ss_cold, where the core with its own bias gives 6.39, while R5 named that row as its coverage.
+     - moderate
+     - the gain that the noise bench prints, of the preamplifier with its own bias and its real loads, is held to 6 at every corner. The cell's own row stays as a check of the drawn cell alone under a fixed tail.
+     - the project's own row preamp_gain_core at all five corners (6.39 at ss_cold, 6.72 at ss_rlow, ``signoff sim signoff/kaytrim.toml noise`` at commit 1795092)
+   * - W5
+     - The decision bench triggered on the core's clock, after the macro's clkbuf_2, which adds about 0.2 ns that a user timing from the pin would see.
+     - minor
+     - the bench drives the macro's clock buffer from its own and times from the macro's pin
+     - decision_time at all five corners (1.72 ns worst, at ss_cold and ss_rlow, ``signoff sim signoff/kaytrim.toml decision`` at commit 15978f1)
