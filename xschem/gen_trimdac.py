@@ -79,16 +79,6 @@ nfet(-200, y, "MDV2", "vmid", "vmid", "vss", W=1, L=1)
 note(0, y - 80, "gate cap holds vsw when a driver switches")
 nfet(0, y, "MCV", "vss", "vsw", "vss", W=3, L=3)
 
-# estimated wire loads
-wires = [f"cell{bit}" for bit in range(6)] + ["cellr", "vsw"]
-for index, net in enumerate(wires):
-    x = 2000 + index * 100
-    lines.append(f"C {{capa.sym}} {x} 0 0 0 {{name=CW{index} value=2f}}")
-    label_count += 2
-    lines.append(f"C {{lab_pin.sym}} {x} -30 0 0 {{name=l{label_count - 1} lab={net}}}")
-    lines.append(f"C {{lab_pin.sym}} {x} 30 0 0 {{name=l{label_count} lab=vss}}")
-note(2000, -80, "estimated wire loads")
-
 # ports
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "outp"), ("iopin", "outn"), ("ipin", "ntrim")]
 ports += [("ipin", f"trim{bit}") for bit in range(6)] + [("ipin", "round")]
