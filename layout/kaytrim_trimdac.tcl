@@ -427,8 +427,10 @@ via1 $vss_x 0
 terminal vdd $vdd_x $array_top
 via1 $vdd_x $array_top
 
-# metal4 band over the switches: the cell nodes from the array, the outputs and the vdd link
-set band_nets {cell0 cell1 cell2 cell3 cell4 cell5 cellr outp outn vdd}
+# metal4 band over the switches: the outputs, the cell nodes from the array and the vdd link
+# The outputs run lowest, so that their risers from the switch drains never run beside a gate line,
+# and vdd runs highest, away from the outputs.
+set band_nets {outp outn cell0 cell1 cell2 cell3 cell4 cell5 cellr vdd}
 set bus_y [dict create]
 foreach net $band_nets {
     set y [expr {1.0 + 0.8 * [dict size $bus_y]}]
