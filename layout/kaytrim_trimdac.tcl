@@ -122,8 +122,9 @@ for {set j 0} {$j < 8} {incr j} {
     }
 }
 
-# the vsw reference units take the ring's corners
-foreach slot {0,0 9,0 0,9 9,9} index {0 1 2 3} {
+# The vsw reference units stand in the ring beside the drivers. On the ring's corners the vref line
+# crossed the whole array, and its capacitance made the trim current settle 100 ns later at start-up.
+foreach slot {9,4 9,5 9,6 9,7} index {0 1 2 3} {
     dict set unit_name $slot [list MUV$index vref]
 }
 
@@ -293,10 +294,19 @@ proc switch_pairs {slices} {
 
 # switch drivers and the vsw rail
 # Two inverters a slice, first stage above the slice's first switch, on nmos and pmos rows. The rail's
-# mirror, diodes and capacitor stand to the right, the capacitor down on the bottom rail.
-# Returns the block's right edge.
-proc switch_drivers {slices nmos_base pmos_top} {
+# mirror and diodes stand at rail, left of the slices and beside the vsw reference units, with the
+# capacitor below them on the bottom rail.
+# The vref line is kept short because its capacitance delays the trim current at start-up.
+proc switch_drivers {rail slices nmos_base pmos_top} {
     global switch_pitch
+
+    # pmos and nmos columns kept clear of each other's risers
+    mos nfet_01v8 MDV1 1 1 $rail $nmos_base {vmid vsw vsw}
+    mos nfet_01v8 MDV2 1 1 [expr {$rail + 3.0}] $nmos_base {vss vmid vmid}
+    mos pfet_01v8 MPREF 0.5 1 [expr {$rail + 1.45}] $pmos_top {vdd vref vref}
+    mos pfet_01v8 MPMIR 2 1 [expr {$rail + 4.35}] $pmos_top {vdd vref vsw}
+    mos nfet_01v8 MCV 3 3 [expr {$rail + 1.45}] 0 {vss vsw vss}
+
     foreach slice $slices {
         lassign $slice bit x
         set second [expr {$x + $switch_pitch}]
@@ -319,17 +329,9 @@ proc switch_drivers {slices nmos_base pmos_top} {
         set last $second
     }
 
-    # pmos and nmos columns kept clear of each other's risers
-    set a [expr {$last + 4.7}]
-    mos nfet_01v8 MDV1 1 1 $a $nmos_base {vmid vsw vsw}
-    mos nfet_01v8 MDV2 1 1 [expr {$a + 3.0}] $nmos_base {vss vmid vmid}
-    mos pfet_01v8 MPREF 0.5 1 [expr {$a + 1.45}] $pmos_top {vdd vref vref}
-    mos pfet_01v8 MPMIR 2 1 [expr {$a + 4.35}] $pmos_top {vdd vref vsw}
-    mos nfet_01v8 MCV 3 3 [expr {$a + 5.8}] 0 {vss vsw vss}
-
     # nwell over the pmos row
-    set ::nwell_right [expr {$a + 4.35 + 1.5}]
-    return [expr {$a + 5.8 + 2.3}]
+    set ::nwell_left [expr {$rail + 1.45 - 1.6}]
+    set ::nwell_right [expr {$last + 1.15}]
 }
 
 # routing: tracks pack into channels left-edge first, risers on metal2
@@ -406,7 +408,8 @@ proc route {} {
 # floorplan
 set array_right [expr {$slots * $unit_width}]
 set array_top [expr {$slots * $unit_height}]
-set first_slice [expr {$array_right + 2.2}]
+set rail_x [expr {$array_right + 2.7}]
+set first_slice [expr {$rail_x + 7.0}]
 set slices {}
 foreach bit {0 1 2 3 4 5 r} {
     lappend slices [list $bit [expr {$first_slice + [llength $slices] * $slice_pitch}]]
@@ -415,17 +418,19 @@ foreach bit {0 1 2 3 4 5 r} {
 unit_array
 switch_pairs $slices
 set nmos_base 11.8
-set right_edge [switch_drivers $slices $nmos_base $array_top]
+set pmos_top 18.5
+switch_drivers $rail_x $slices $nmos_base $pmos_top
 
-# vss of the driver nmos row comes down left of the switches, vdd up the right edge
-set vss_x [expr {$first_slice - 1.3}]
-set vdd_x [expr {$nwell_right + 0.45}]
+# vss of the driver nmos row comes down at the left, vdd up the right edge
+set vss_x [expr {$rail_x - 1.7}]
+set vdd_x [expr {$first_slice + 6 * $slice_pitch + 3.7}]
+set right_edge [expr {$vdd_x + 0.3}]
 terminal vss $vss_x $nmos_base
 terminal vss $vss_x 0
 via1 $vss_x $nmos_base
 via1 $vss_x 0
-terminal vdd $vdd_x $array_top
-via1 $vdd_x $array_top
+terminal vdd $vdd_x $pmos_top
+via1 $vdd_x $pmos_top
 
 # metal4 band over the switches: the outputs, the cell nodes from the array and the vdd link
 # The outputs run lowest, so that their risers from the switch drains never run beside a gate line,
@@ -437,7 +442,7 @@ foreach net $band_nets {
     dict set bus_y $net $y
     set xs [lmap point $terminals($net) {lindex $point 0}]
     if {[string match cell* $net]} {
-        lappend xs [expr {$first_slice - 1.0}]
+        lappend xs [expr {$array_right + 0.6}]
     }
     band $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
@@ -449,30 +454,32 @@ foreach bit {0 1 2 3 4 5} {
 }
 lappend gate_nets rsel rselb
 pack $gate_nets 10.3 0.65 {}
-set periphery_left [expr {$first_slice - 0.8}]
-set rail_y [pack {vsw vref vmid} 15.0 0.65 [dict create vref $periphery_left]]
-dict set bus_y vref [dict get $rail_y vref]
+pack {vsw vmid} 14.9 0.65 {}
+
+# vref on metal4 above the pmos row, so that it never runs beside vsw
+set xs [lmap point $terminals(vref) {lindex $point 0}]
+dict set bus_y vref [expr {$pmos_top + 1.0}]
+band vref [dict get $bus_y vref] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 
 route
 ntrim_lines [expr {$unit_width / 2 - 6.0}]
-set bus_end [dict create vref $periphery_left]
+set bus_end [dict create vref [tcl::mathfunc::min {*}$xs]]
 foreach net {cell0 cell1 cell2 cell3 cell4 cell5 cellr} {
-    dict set bus_end $net [expr {$first_slice - 1.0}]
+    dict set bus_end $net [expr {$array_right + 0.6}]
 }
 drain_buses $bus_y $bus_end
-square via3 $periphery_left [dict get $bus_y vref] 0.16
 
 # rails of the periphery rows
 rect metal1 $array_right -0.115 $right_edge 0.115
-rect metal1 $vss_x [expr {$nmos_base - 0.115}] [expr {$nwell_right - 1.5}] [expr {$nmos_base + 0.115}]
-rect metal1 [expr {$first_slice - 0.9}] [expr {$array_top - 0.115}] [expr {$vdd_x + 0.2}] [expr {$array_top + 0.115}]
-rect nwell [expr {$first_slice - 1.05}] [expr {$array_top - 3.66}] $nwell_right [expr {$array_top + 0.3}]
+rect metal1 $vss_x [expr {$nmos_base - 0.115}] $nwell_right [expr {$nmos_base + 0.115}]
+rect metal1 $nwell_left [expr {$pmos_top - 0.115}] [expr {$vdd_x + 0.2}] [expr {$pmos_top + 0.115}]
+rect nwell $nwell_left [expr {$pmos_top - 3.66}] $nwell_right [expr {$pmos_top + 0.3}]
 
 # ports, in the schematic's order
 set index 1
-set trim_y [expr {($nmos_base + $array_top) / 2}]
+set trim_y [expr {($nmos_base + $pmos_top) / 2}]
 set ports [list \
-    vdd metal1 [expr {$vdd_x - 0.5}] $array_top \
+    vdd metal1 [expr {$vdd_x - 0.5}] $pmos_top \
     vss metal1 1.0 0 \
     outp metal4 [expr {$first_slice + 1.0}] [dict get $bus_y outp] \
     outn metal4 [expr {$first_slice + 3.0}] [dict get $bus_y outn] \
