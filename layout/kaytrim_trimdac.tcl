@@ -122,8 +122,8 @@ for {set j 0} {$j < 8} {incr j} {
     }
 }
 
-# The vsw reference units stand in the ring beside the drivers. On the ring's corners the vref line
-# crossed the whole array, and its capacitance made the trim current settle 100 ns later at start-up.
+# The vsw reference units stand in the ring beside the drivers, because vref is slow at start-up and a
+# line across the whole array delayed the trim current further.
 foreach slot {9,4 9,5 9,6 9,7} index {0 1 2 3} {
     dict set unit_name $slot [list MUV$index vref]
 }
