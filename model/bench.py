@@ -26,23 +26,27 @@ PLATE_STEP_MV = 2.0
 TIE_BAND_MV = 0.1
 POPULATION_SEEDS = range(1001, 1017)
 POPULATION_DRAWS = 100000
-UNIT_NAME = re.compile(r"^x(mu\d+_\d+|mur)\s", re.IGNORECASE)
+UNIT_DRAIN = re.compile(r"^cell(\d|r)$", re.IGNORECASE)
 UNITS = []
 
 
 def find_units(netlist):
-    # the trim dac's current units as the netlist has them, the binary cells' and the rounding unit
+    """The trim dac's current units, the binary cells' and the rounding unit, found by their nets:
+    drain on a cell node and gate on ntrim. An extracted dac numbers its devices in drawing order."""
+    UNITS.clear()
     inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if words[:2] == [".subckt", "kaytrim_trimdac"]:
+        if [word.lower() for word in words[:2]] == [".subckt", "kaytrim_trimdac"]:
             inside = True
-        elif inside and words[:1] == [".ends"]:
+        elif inside and words[:1] and words[0].lower() == ".ends":
             break
-        elif inside and UNIT_NAME.match(line):
+        elif inside and len(words) > 2 and words[0][:1] in "xX" and UNIT_DRAIN.match(words[1]) \
+                and words[2].lower() == "ntrim":
             UNITS.append(words[0].lower())
     if not UNITS:
         raise SimulationError(f"no trim dac units found in {netlist}")
+    return list(UNITS)
 
 
 def unit_current(name):

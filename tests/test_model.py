@@ -154,6 +154,16 @@ class SimulationOutput(unittest.TestCase):
         with self.assertRaises(SimulationError):
             require({"th32": float("nan")}, ["th32"])
 
+    def test_units_by_name(self):
+        self.assertEqual(bench.find_units(CASES / "trimdac_schematic.spice"), ["xmu0_0", "xmu1_0", "xmu1_1", "xmur"])
+
+    def test_units_by_nets_when_extracted(self):
+        self.assertEqual(bench.find_units(CASES / "trimdac_extracted.spice"), ["x1", "x2", "x4"])
+
+    def test_no_units_fails(self):
+        with self.assertRaises(SimulationError):
+            bench.find_units(CASES / "trimdac_none.spice")
+
     def test_window_edge_fails(self):
         figures = read_figures((CASES / "parameters_good.txt").read_text())
         figures["th33_edge"] = 1.0
