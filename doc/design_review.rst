@@ -112,3 +112,23 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - the bench drives the macro's clock buffer from its own and times from the macro's pin
      - decision_time at all five corners (1.72 ns worst, at ss_cold and ss_rlow, ``signoff sim signoff/kaytrim.toml decision`` at commit 15978f1)
+   * - B1
+     - Released from power-down with the supply steady, the start-up of the first cut fired only through the 4 Mohm RS2 (2.7 us to charge its sense node at ss_cold), so the bias would start 1.8 to 3 us late, after the logic's 640 ns wait.
+     - serious
+     - RS2 is replaced by MSU, a pfet W=0.42 L=15 with its gate at vss, which holds the sense node su at vdd whenever the loop carries no current. With nb clamped to vss, pg to vdd and the start-up device MS3's source opened, su rests at the level that fires the start-up, and scratch decks with ideal clamps released at a steady supply settled within 445 ns at every corner's worst point (doc/notes_bias.rst). The power-down devices themselves come with the power-down mode.
+     - not yet covered in CI: bias_startup with points released from power-down and wake_ns come with the power-down mode
+   * - B2
+     - Gating the clock after the macro's clkbuf_2 leaves that buffer switching at 50 MHz (about 1.1 uA), and ngspice sees none of the logic's leakage (about 0.4 uA at ff and 85 C).
+     - serious
+     - clk gated by pd at the macro's pin, and the logic's leakage added from the routed netlist
+     - not yet built: pd_current comes with the power-down mode
+   * - B4
+     - A pd before calibration has finished restarts the 89-cycle search, which a 1 us wake-up can't hold.
+     - minor
+     - 1 us applies after calibration; a pd before it ends in cal_done within the specification's 2 us
+     - not yet built: wake_ns for both cases comes with the power-down mode
+   * - B5
+     - The tracking rule of background recalibration wraps at the code ends: at code 63 the test of c + 1 reads code 0 and steps to it.
+     - serious
+     - the test of c + 1 is skipped at 63 and no step down is taken at 0
+     - not yet built: the logic bench's end-code cases with blanking come with the blanking mode
