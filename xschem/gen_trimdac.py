@@ -36,8 +36,8 @@ def nfet(x, y, name, drain, gate, source, **size):
     device("sky130_fd_pr/nfet_01v8.sym", x, y, name, {"D": drain, "G": gate, "S": source, "B": "vss"}, **size)
 
 
-def pfet(x, y, name, drain, gate, source, **size):
-    device("sky130_fd_pr/pfet_01v8.sym", x, y, name, {"D": drain, "G": gate, "S": source, "B": "vdd"}, **size)
+def pfet(x, y, name, drain, gate, source, body="vdd", **size):
+    device("sky130_fd_pr/pfet_01v8.sym", x, y, name, {"D": drain, "G": gate, "S": source, "B": body}, **size)
 
 
 # binary cells of separate units
@@ -49,11 +49,11 @@ for bit in range(6):
     note(1200, y - 80, "switch pair, saturated, shields the cell node")
     nfet(1200, y - 100, f"MSP{bit}", "outp", f"sel{bit}", f"cell{bit}", W=SWITCH_W[bit], L=SWITCH_L)
     nfet(1300, y - 100, f"MSN{bit}", "outn", f"selb{bit}", f"cell{bit}", W=SWITCH_W[bit], L=SWITCH_L)
-    note(1400, y - 80, "drivers on the low rail vsw")
+    note(1400, y - 80, "drivers on the low rail vsw, in an n-well of their own on vsw")
     nfet(1400, y, f"MDAN{bit}", f"selb{bit}", f"trim{bit}", "vss", W=0.42, L=0.15)
-    pfet(1400, y - 100, f"MDAP{bit}", f"selb{bit}", f"trim{bit}", "vsw", W=0.42, L=0.15)
+    pfet(1400, y - 100, f"MDAP{bit}", f"selb{bit}", f"trim{bit}", "vsw", body="vsw", W=0.42, L=0.15)
     nfet(1500, y, f"MDBN{bit}", f"sel{bit}", f"selb{bit}", "vss", W=0.42, L=0.15)
-    pfet(1500, y - 100, f"MDBP{bit}", f"sel{bit}", f"selb{bit}", "vsw", W=0.42, L=0.15)
+    pfet(1500, y - 100, f"MDBP{bit}", f"sel{bit}", f"selb{bit}", "vsw", body="vsw", W=0.42, L=0.15)
 
 # rounding unit
 y = 2600
@@ -62,9 +62,9 @@ nfet(-800, y, "MUR", "cellr", "ntrim", "vss", **UNIT)
 nfet(1200, y - 100, "MSRN", "outn", "rsel", "cellr", W=0.42, L=SWITCH_L)
 nfet(1300, y - 100, "MSRV", "vdd", "rselb", "cellr", W=0.42, L=SWITCH_L)
 nfet(1400, y, "MDRAN", "rselb", "round", "vss", W=0.42, L=0.15)
-pfet(1400, y - 100, "MDRAP", "rselb", "round", "vsw", W=0.42, L=0.15)
+pfet(1400, y - 100, "MDRAP", "rselb", "round", "vsw", body="vsw", W=0.42, L=0.15)
 nfet(1500, y, "MDRBN", "rsel", "rselb", "vss", W=0.42, L=0.15)
-pfet(1500, y - 100, "MDRBP", "rsel", "rselb", "vsw", W=0.42, L=0.15)
+pfet(1500, y - 100, "MDRBP", "rsel", "rselb", "vsw", body="vsw", W=0.42, L=0.15)
 
 # switch gate rail, two diodes above vss
 y = 3000
