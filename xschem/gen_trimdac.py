@@ -73,7 +73,7 @@ for index in range(4):
     nfet(-800 + index * 60, y, f"MUV{index}", "vref", "ntrim", "vss", **UNIT)
 pfet(-400, y - 200, "MPREF", "vref", "vref", "vdd", W=0.5, L=1)
 pfet(-300, y - 200, "MPMIR", "vsw", "vref", "vdd", W=2, L=1)
-note(-200, y - 80, "two diodes put vsw near 1.15 V, so the on switch stays saturated")
+note(-200, y - 80, "two diodes hold vsw at 1.42 to 1.58 V, and a lower rail starves the drivers' pmos at ss_cold")
 nfet(-200, y - 100, "MDV1", "vsw", "vsw", "vmid", W=1, L=1)
 nfet(-200, y, "MDV2", "vmid", "vmid", "vss", W=1, L=1)
 note(0, y - 80, "gate cap holds vsw when a driver switches")
