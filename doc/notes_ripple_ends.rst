@@ -6,14 +6,14 @@ The trim DAC steers each binary cell to prep or pren through a saturated NMOS sw
 Mechanism
 ---------
 
-When a switch gate moves, the switch's source (the cell node) follows it, because the cell's current is fixed by its units. The charge of the cell node's capacitance then flows through the output that the cell feeds. Each output therefore takes a charge in proportion to the units steered to it. At code 32 the 32-unit cell on prep faces the 31 units and the rounding unit on pren, and the charges cancel. At code 52 it is 52 units against 11, and the difference enters the preamplifier outputs as an input-referred error that grows with the distance from mid-scale. The worst phase is the falling ripple edge 1 ns ahead of the decision, while the output still carries the edge.
+When a switch gate moves, the switch's source (the cell node) follows it, because the cell's current is fixed by its units. The charge of the cell node's capacitance then flows through the output that the cell feeds. Each output therefore takes a charge in proportion to the units steered to it. At code 32 the 32-unit cell on prep faces the 31 units of the other cells on pren (the rounding unit is parked on vdd after calibration), and the charges nearly cancel. At code 52 it is 52 units against 11, and the difference enters the preamplifier outputs as an input-referred error that grows with the distance from mid-scale. The worst phase is the falling ripple edge 1 ns ahead of the decision, while the output still carries the edge.
 
 The switch gates moved with vdd for two reasons:
 
 - The driver PMOS bodies were on vdd. The n-well's junctions and the channel of each conducting driver coupled every supply edge into vsw and into the gates that the drivers hold high.
 - MPMIR has only 0.23 V across it at ss_cold and 1.8 V (vsw at 1.566 V, vref 1.16 V below vdd), close to triode, and vsw settles about 5 % of each supply step away from its level. Its gate vref lags a 1 ns edge by about 20 mV at the end of the edge and 10 mV 2 ns later.
 
-The ripple_ends bench located the coupling in the following scratch experiments, none of them kept. Each ran ripple_ends at ss_cold and 1.8 V on a copy whose deck searched only the +20 mV side (code 52) and whose named pins were fed from a second supply source at vdd without the ripple. The figure is the worst shift over the four phases.
+The ripple_ends bench located the coupling in the following scratch experiments, none of them kept. Each ran ripple_ends at ss_cold and 1.8 V on a copy whose deck searched only the +20 mV side (code 52) and whose named pins were fed from a second supply source at vdd without the ripple. The figure is the worst shift over the four phases. The searches end on a grid of about 0.05 mV, so differences under 0.1 mV are close to the resolution.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ All figures are from ``signoff sim signoff/kaytrim.toml BENCH --corner C`` with 
    :header-rows: 1
 
    * - Corner
-     - Codes
+     - Codes at +20 and -20 mV
      - Quiet thresholds, mV
      - Shifts before, mV
      - Shifts after, mV
@@ -129,10 +129,10 @@ Attempts that failed
 Each line is a scratch run at ss_cold and 1.8 V on code 52, on top of the driver wells on vsw (0.55 mV), with ``signoff sim ... startup --corner tt,ss_cold,ff_hot`` for the start-up.
 
 - A PMOS capacitor from vref to vdd (W=2 L=2) held the mirror's gate during the edge and gave 0.50 mV, but the trim current settled in 504 ns at ss_cold, -20 C and 1.62 V, over the 500 ns row, because the extra charge on vref delays the rail's start. At W=1 L=1 it gave 0.55 mV, no gain.
-- Shorter mirror devices to cut vref's lag (MPREF and MPMIR at L=0.5, W 0.42 and 1.68, or at L=0.25) gave 0.60 and 0.65 mV, worse, since the shorter mirror follows its drain more.
-- One diode of W=0.42 L=8 in place of the two lowered vsw to 1.0 to 1.12 V, so that MPMIR would stay saturated. It gave 1.05 mV, worse than before the fix, because the driver PMOS devices then barely conduct at ss_cold and the switch gates float on their own capacitance. The two diodes were kept.
+- Shorter mirror devices to cut vref's lag (MPREF and MPMIR at L=0.5, W 0.42 and 1.68, or at L=0.25) gave 0.60 and 0.65 mV, worse. The shorter mirror's lower output resistance is the likely cause.
+- One diode of W=0.42 L=8 in place of the two lowered vsw to 1.0 to 1.12 V, so that MPMIR would stay saturated. It gave 1.05 mV, worse than before the fix, because the driver PMOS devices then barely conduct at ss_cold and the switch gates follow the edges on their own. In the supply-step deck sel5 left vsw by 2.4 mV, against 0.4 mV with the two diodes, and the output moved by 6.3 mV. The two diodes were kept.
 - An LVT diode for MDV1 lowered vsw by only 0.12 V, not enough for MPMIR to saturate at ss_cold and 1.62 V, and was not run further.
-- MCV at W=4 L=4 gave 0.45 mV with a start-up of 477 ns at ss_cold, -20 C and 1.62 V (441 ns with the driver wells on vsw alone). At W=6 L=6 it gave 0.35 mV with 582 ns, over the row. The rail's 3 uA charges MCV at start-up, so a larger MCV needs more rail current. Neither was kept, because start-up must not get worse.
+- MCV at W=4 L=4 gave 0.45 mV with a start-up of 477 ns at ss_cold, -20 C and 1.62 V (441 ns with the driver wells on vsw alone), the only ss_cold point run. At W=6 L=6 it gave 0.35 mV with 582 ns, over the row. The rail's 3 uA charges MCV at start-up, so a larger MCV needs more rail current. Neither was kept, because start-up must not get worse.
 
 Open points
 -----------
