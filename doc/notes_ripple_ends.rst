@@ -95,7 +95,7 @@ All figures are from ``signoff sim signoff/kaytrim.toml BENCH --corner C`` with 
      - 0.400, 0.249
      - 0.550, 0.400
 
-The other rows, before and after the fix, with the same commands. The ripple row's samples calibrated to codes 35, 32, 41 and 31 at ss_cold in both runs.
+The other rows, before and after the fix, with the same commands. The ripple row's samples calibrated to the same codes before and after: 35, 32, 41 and 31 at ss_cold, 35, 32, 40 and 31 at tt, 34, 32, 39 and 31 at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +106,12 @@ The other rows, before and after the fix, with the same commands. The ripple row
    * - ripple, ``--corner ss_cold --at vdd=1.8 --samples 4``, threshold_shift_mv of samples 1 to 4
      - 0.298, 0.249, 0.501, 0.199
      - 0.249, 0.200, 0.350, 0.199
-   * - ripple, ``--corner tt,ff_hot --at vdd=1.8 --samples 4``, worst sample
-     - RIPPLE_TTFF_BEFORE
-     - RIPPLE_TTFF_AFTER
+   * - ripple, ``--corner tt --at vdd=1.8 --samples 4``, threshold_shift_mv of samples 1 to 4
+     - 0.300, 0.200, 0.399, 0.200
+     - 0.250, 0.200, 0.300, 0.200
+   * - ripple, ``--corner ff_hot --at vdd=1.8 --samples 4``, threshold_shift_mv of samples 1 to 4
+     - 0.199, 0.200, 0.350, 0.200
+     - 0.199, 0.200, 0.300, 0.200
    * - trim, ``--corner tt,ss_cold,ff_hot --samples 0``, trim_range_mv
      - 30.689, 29.142, 33.995
      - 30.689, 29.142, 33.994
