@@ -39,9 +39,9 @@ xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__buf_1
 .option method=gear
 
 .control
-save i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
+save i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su)
 tran 1n 3u
-linearize i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su) @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id]
+linearize i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su)
 let itail = i(vtail)
 let itrim = i(vtrim)
 let last = length(itail) - 1
@@ -96,9 +96,7 @@ let tail_ua = tail_final * 1e6
 let trim_ua = trim_final * 1e6
 let supply_ua = -i(vsupply)[last] * 1e6
 let bias_ua = i(vbias)[last] * 1e6
-let precharge_na = @m.xdut.xmqc.msky130_fd_pr__nfet_01v8[id][last] * 1e9
-let precharge_ppm = precharge_na * 1e-3 / trim_ua * 1e6
 let startup_gate_v = v(xdut.su)[last]
-print settle_ns in_window tail_ratio trim_ratio tail_settle_ns trim_settle_ns tail_ua trim_ua bias_ua supply_ua precharge_na precharge_ppm startup_gate_v
+print settle_ns in_window tail_ratio trim_ratio tail_settle_ns trim_settle_ns tail_ua trim_ua bias_ua supply_ua startup_gate_v
 .endc
 .end
