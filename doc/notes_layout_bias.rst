@@ -18,19 +18,21 @@ The right half holds, from the bottom edge upwards:
 
 Every net rises to a metal3 spine through a metal2 track at its own height in each row. The script checks every pair of metal2 and metal3 shapes of different nets for spacing before it writes the cell, and stops with the count of clashes. The four ports are labelled on their spines at the bottom edge, and pg, nb, su and rs on their spines and qa on its metal2 wire, so the extracted netlist keeps the names that benches/ripple.sp and benches/startup.sp probe. The cells.spice of the start-up run holds them.
 
-========  =========  ======================================================
-Port      Layer      Place
-========  =========  ======================================================
-vdd       metal3     bottom edge, 21.0 um right of the array's edge plus 1.1
-vss       metal3     bottom edge, 1.5 um right of that line
-nbias     metal3     bottom edge, in the gap between array and rows
-ntrim     metal3     bottom edge, 19.0 um right of that line
-========  =========  ======================================================
+=====  ======  ====================
+Port   Layer   Label centre (um)
+=====  ======  ====================
+vdd    metal3  74.39, 0.40
+vss    metal3  54.89, 0.40
+nbias  metal3  52.84, 0.40
+ntrim  metal3  72.39, 0.40
+=====  ======  ====================
+
+The cell's origin is the lower left corner of the reference array, and its bottom edge is at -0.27 um.
 
 Area
 ----
 
-The cell is 5,412.5 um2 (kaytrim_bias.area_um2 of ``signoff run signoff/kaytrim_bias.toml -j 2``), against the plan's budget of 5,000 um2. The array of 63 reference units, MQS and dummies takes 52.29 by 53.97 um (2,822 um2) and RV alone 35.51 by 28.63 um (1,017 um2), so the two leave 1,161 um2 of the budget for every other device, while the generators' boxes of the loop row, the mirror row, RS, RF, MC1, MCS, MSU, MS1 and MQL come to about 910 um2 before the well spacing of 1.27 um between separate n-wells and the gaps between rings. The reference diode and RV therefore hold the cell above its budget.
+The cell is 5,412.5 um2 (kaytrim_bias.area_um2 of ``signoff run signoff/kaytrim_bias.toml -j 2``), against the plan's budget of 5,000 um2. The array's 63 places (57 units, MQS and five dummies) take 52.29 by 53.97 um (2,822 um2), from the generator's box of 17.43 by 2.57 um a unit, and RV about 35.5 by 28.6 um (1,017 um2 for bars of 27.5 um in a scratch Magic session), so the two leave under 1,200 um2 of the budget for the loop row, the mirror row, RS, RF, MC1, MCS, MSU, MS1 and MQL, which also need 1.27 um between separate n-wells and a gap between guard rings. The reference diode and RV therefore hold the cell above its budget.
 
 Extracted resistors
 -------------------
