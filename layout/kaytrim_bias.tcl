@@ -118,7 +118,7 @@ proc mos_row {type x0 y0 w l devices tracks rail} {
     return $x
 }
 
-# ring to the rail's track at the row's left end
+# guard ring to its net's spine
 proc ring_tie {net x y} {
     stack $x $y $net
     pin $net $x $y
@@ -206,7 +206,7 @@ set mql_right [expr {$xr + 2 * [lindex $place(MQL) 2]}]
 ring_tie vdd $mql_right [expr {[lindex $place(MQL) 1] - 0.5}]
 set base 2.9
 
-# loop row, the diode MN1 and its copies MN2 in common centroid between dummies, then the start-up and follower
+# loop row: the follower MQC, the diode MN1 and its copies MN2 in common centroid between dummies, then the start-up
 set nmos_tracks {pg 1.8 rs 1.2 nb 0.6 vss 0 su -0.6 ntrim -1.2 vdd -1.8}
 set x [mos_row nfet $xr $base 4 0.5 {{MQC qa -1 ntrim vdd}} $nmos_tracks vss]
 set x [mos_row nfet $x $base 4 1 {
@@ -349,6 +349,9 @@ for {set i 0} {$i < $count} {incr i} {
     }
 }
 puts "clashes: $clashes"
+if {$clashes > 0} {
+    error "metal2 or metal3 of different nets too close"
+}
 
 # ports near the bottom edge, inner nets on their spines for the benches' probes
 set index 1
