@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. 
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. Rows W1 to W6 come from a review of the landed macro and a run of the ripple bench on dies trimmed near the ends of the range, and rows B1 to B5 from a reading of the plan for the work beyond the specification, in which nothing was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - the bench drives the macro's clock buffer from its own and times from the macro's pin
      - decision_time at all five corners (1.72 ns worst, at ss_cold and ss_rlow, ``signoff sim signoff/kaytrim.toml decision`` at commit 15978f1)
+   * - W6
+     - A die calibrated near an end of the trim range shifts more under the supply ripple (1.30 mV at code 54 at ss_cold on a mismatched die, against 1 mV), while CI's sets calibrate between codes 26 and 41. When a switch gate moves, the cell node follows and its charge flows into the output that the cell feeds, and the charges cancel only at mid-scale. The driver PMOS devices had their n-well on vdd, which carried every supply edge onto the rail vsw and the switch gates.
+     - serious
+     - the DAC's 14 driver PMOS devices sit in an n-well of their own on vsw, which adds no device and no current. On the nominal die at ss_cold the worst code 20 mV from mid-scale (code 52) shifted 0.90 mV before and 0.55 mV after (``signoff sim signoff/kaytrim.toml ripple_ends --corner ss_cold``, extracted switches, preamplifier and latch, schematic bias and DAC, doc/notes_ripple_ends.rst). The mismatched die of the finding was not rerun.
+     - the project's own row ripple_shift_range_ends (the ripple bench at the two codes whose thresholds lie 20 mV either side of mid-scale, no calibration, no mismatch, three corners)
    * - B1
      - Released from power-down with the supply steady, the start-up of the first cut fired only through the 4 Mohm RS2 (2.7 us to charge its sense node at ss_cold), so the bias would start 1.8 to 3 us late, after the logic's 640 ns wait.
      - serious
@@ -122,6 +127,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - clk gated by pd at the macro's pin, and the logic's leakage added from the routed netlist
      - not yet built: pd_current comes with the power-down mode
+   * - B3
+     - The area budgets were below the footprints of the devices that the plan kept: the bias without RS2 still had 4,240 um2 of footprint, and the trim DAC's units with a dummy ring 3,680 um2.
+     - serious
+     - RS2 is replaced by a long-channel pfet (bias footprint 10,152 to 4,147 um2). The reference diode keeps its 57 units, because with 14, 28 or 42 units the trim current settled in 506 to 1,367 ns at ss_cold against 500 ns (doc/notes_bias.rst). The trim DAC is drawn in 5,605.6 um2 against 6,000 and the bias in 5,412.5 um2 against 5,000, above its budget by the reference array (2,822 um2) and RV (about 1,017 um2).
+     - kaytrim_bias.area_um2 and kaytrim_trimdac.area_um2 in their own configurations; the core's 16,000 um2 stands open while the core is not drawn
    * - B4
      - A pd before calibration has finished restarts the 89-cycle search, which a 1 us wake-up can't hold.
      - minor
