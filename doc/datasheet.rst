@@ -147,24 +147,26 @@ Area
    * - kaytrim_latch
      - 351.85
      - drawn
+   * - kaytrim_bias
+     - 5412.5
+     - drawn
+   * - kaytrim_trimdac
+     - TRIMDAC_AREA
+     - drawn
    * - kaytrim_cal
      - 1308.8
      - standard cells placed and routed by the stock flow, 107 cells, fill and tap cells left out
-   * - kaytrim_bias
-     - 16,900 to 47,200
-     - estimate from device footprints
-   * - kaytrim_trimdac
-     - 4,100 to 11,400
-     - estimate from device footprints
    * - macro
-     - 24,400 to 62,000
-     - sum, without the wiring between blocks
+     - MACRO_AREA
+     - sum of the blocks, without the wiring between them
 
-The drawn cells' areas are the sign-off's figures from their own configurations. The estimates are from ``python3 doc/plots/area_estimate.py``, which sums each device's footprint, (W + 1) (L + 1) um2, and scales it by the drawn cells' ratios of area to footprint (1.66 to 4.64). Most of the bias's area is its start-up resistor RS2 (0.35 um by 4.4 mm of res_high_po).
+The drawn cells' areas are the sign-off's figures from their own configurations. The core, which places the five analog cells and draws the wiring between them, is not drawn yet, so the macro's area is a sum, not a bounding box.
 
 .. image:: layout_kaytrim_preamp.png
 .. image:: layout_kaytrim_latch.png
 .. image:: layout_kaytrim_inswitch.png
+.. image:: layout_kaytrim_bias.png
+.. image:: layout_kaytrim_trimdac.png
 
 Limits of these figures
 -----------------------
