@@ -154,6 +154,8 @@ def offset_program(vdd):
     program = Program(vdd)
     program.start()
     program.bisect("th32", "0", 40.0, 10)
+    program.release(code=MID_CODE)
+    program.read_input("release_input")
     unit_currents(program)
     program.finish()
     return program
@@ -300,7 +302,7 @@ def population(folder, header, header_text, netlist, vdd, comparator, figures):
     comparator.noise_mv = noise_mv
     comparator.supply_mv_per_v = (shifted - comparator.offset_mv) / SUPPLY_STEP_V
 
-    offsets, sigmas = [], []
+    offsets, sigmas, releases = [], [], []
     for seed in POPULATION_SEEDS:
         sample = folder / f"seed{seed}"
         sample.mkdir(exist_ok=True)
@@ -310,16 +312,19 @@ def population(folder, header, header_text, netlist, vdd, comparator, figures):
         check_edges(seed_figures, ["th32"])
         offsets.append(require(seed_figures, ["th32"])[0])
         sigmas.append(unit_sigma(seed_figures))
+        releases.append(-require(seed_figures, ["release_input"])[0])
     offset_sigma = float(np.std(offsets, ddof=1))
     unit = float(np.sqrt(np.mean(np.square(sigmas))))
+    release_sigma = float(np.std(releases, ddof=1))
 
-    result = Population(comparator, offset_sigma, unit, POPULATION_DRAWS).run()
+    result = Population(comparator, offset_sigma, unit, POPULATION_DRAWS, release_sigma_mv=release_sigma).run()
     np.savez(folder / "population.npz", before_mv=result.before_mv, after_mv=result.after_mv, codes=result.codes)
 
     report("noise_mv", noise_mv)
     report("supply_mv_per_v", comparator.supply_mv_per_v)
     report("population_offset_sigma_mv", offset_sigma)
     report("population_unit_sigma_pct", 100 * unit)
+    report("population_release_sigma_mv", release_sigma)
     report("population_p50_mv", result.percentile_mv(50))
     report("population_p99_mv", result.percentile_mv(99))
     report("population_max_mv", result.largest_mv())

@@ -131,6 +131,7 @@ class Population:
     unit_sigma: float
     draws: int = 100000
     seed: int = 1
+    release_sigma_mv: float = 0.0
     codes: np.ndarray = field(init=False, default=None)
     before_mv: np.ndarray = field(init=False, default=None)
     after_mv: np.ndarray = field(init=False, default=None)
@@ -164,7 +165,9 @@ class Population:
 
         self.codes = codes
         self.before_mv = threshold(np.full(count, MID_CODE, dtype=np.int64), False)
-        self.after_mv = (threshold(codes, False) + self.nominal.release_mv) / self.nominal.plate_gain
+        # each die's release, drawn after the search so that the other draws keep their order
+        release = self.nominal.release_mv + rng.normal(0.0, self.release_sigma_mv, count)
+        self.after_mv = (threshold(codes, False) + release) / self.nominal.plate_gain
         return self
 
     def percentile_mv(self, share):

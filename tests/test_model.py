@@ -105,6 +105,13 @@ class Population_(unittest.TestCase):
         self.assertTrue(np.array_equal(quiet.codes, moved.codes))
         self.assertTrue(np.allclose(moved.after_mv - quiet.after_mv, 0.2))
 
+    def test_release_spread_moves_no_code(self):
+        quiet = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=4000).run()
+        spread = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=4000,
+                            release_sigma_mv=0.2).run()
+        self.assertTrue(np.array_equal(quiet.codes, spread.codes))
+        self.assertAlmostEqual(float(np.std(spread.after_mv - quiet.after_mv)), 0.2, delta=0.01)
+
     def test_fixed_seed(self):
         first = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=1000, seed=7).run()
         second = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=1000, seed=7).run()

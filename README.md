@@ -116,12 +116,12 @@ Three benches are commands rather than decks. model (model/bench.py) measures th
 
 The design decks under benches/design/ are registered in signoff/kaytrim.toml with no row, so `signoff run` does not run them. They are run by hand with `signoff sim signoff/kaytrim.toml DECK --corner tt`.
 
-Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_inswitch.toml, kaytrim_preamp.toml and kaytrim_latch.toml), which `make test` runs after signoff/kaytrim.toml. The planted faults are patches under tests/faults/ that the sign-off applies to a copy of the project:
+Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_inswitch.toml, kaytrim_preamp.toml, kaytrim_latch.toml, kaytrim_bias.toml and kaytrim_trimdac.toml), which `make test` runs after signoff/kaytrim.toml. The planted faults are patches under tests/faults/ that the sign-off applies to a copy of the project:
 
 | Fault | Slip | Must fail |
 |---|---|---|
-| startup_sense_gate | the bias's start-up sense device with its gate on the pmos mirror line | bias_startup |
-| trimdac_missing_unit | one unit deleted from the trim DAC's 16-unit cell, a gap of two steps at mid-scale | model_worst_residual, a figure of the model |
+| startup_sense_gate | the bias's start-up sense device with its gate on the pmos mirror line, in the schematic and the layout | bias_startup |
+| trimdac_missing_unit | one unit deleted from the trim DAC's 16-unit cell in the schematic and the layout, a gap of two steps at mid-scale | model_worst_residual, a figure of the model |
 | logic_majority_four | a majority of four decisions instead of five in the calibration logic | logic_bench |
 | preamp_dummy_gate | a dummy of the drawn preamplifier pair with its gate on inp instead of vss (signoff/kaytrim_preamp.toml) | LVS |
 
@@ -136,7 +136,7 @@ Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_i
 | benches/ | ngspice testbenches of the specification's rows and of each drawn cell's own row |
 | benches/logic/ | the calibration logic's SystemVerilog testbenches and the script that runs them |
 | benches/design/ | design decks that hold no row, such as the pair and unit mismatch deck |
-| layout/ | Magic scripts of the input switches, preamplifier and latch |
+| layout/ | Magic scripts of the five analog cells |
 | flow/ | the stock OpenROAD flow's configuration, constraints and script for the calibration logic |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | tests of the scripts (model, logic cases, flow reports), with their inputs in tests/cases/ |
