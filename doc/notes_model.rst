@@ -69,7 +69,7 @@ The weights are linear and measured near mid-scale, where calibration ends. Far 
 Population
 ----------
 
-At the nominal die of each corner the bench also runs the noise bench, the supply step, and 16 further mismatch draws of its own (seeds 1001 to 1016) that measure only V_32 and the units' currents. Their spread gives the offset sigma and the unit sigma of the population. The model then draws 100,000 dies at fixed seed, each with its offset, cell weights and rounding unit, runs the noisy search, and prints the median, the 99th percentile and the largest residual magnitude, and the count of dies that end on code 0 or 63. The supply term is in the model but not in the population, which assumes a quiet supply.
+At the nominal die of each corner the bench also runs the noise bench, the supply step, and 16 further mismatch draws of its own (seeds 1001 to 1016) that measure only V_32, the units' currents and V_rel. Their spread gives the offset sigma, the unit sigma and the release sigma of the population. The model then draws 100,000 dies at fixed seed, each with its offset, cell weights, rounding unit and release, runs the noisy search, and prints the median, the 99th percentile and the largest residual magnitude at the column DAC, and the count of dies that end on code 0 or 63. The release is centred on the nominal die's V_rel and read through its g_p. The supply term is in the model but not in the population, which assumes a quiet supply.
 
 The project's own row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the specification's 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it.
 

@@ -19,6 +19,8 @@ CONFIGS = {
     "kaytrim_inswitch": ("signoff/kaytrim_inswitch.toml",),
     "kaytrim_preamp": ("signoff/kaytrim_preamp.toml",),
     "kaytrim_latch": ("signoff/kaytrim_latch.toml",),
+    "kaytrim_bias": ("signoff/kaytrim_bias.toml",),
+    "kaytrim_trimdac": ("signoff/kaytrim_trimdac.toml",),
 }
 
 
@@ -27,14 +29,12 @@ def source(name, row):
     if name != "kaytrim":
         return "extracted cell"
     if bench == "model":
-        return "model, parameters from the extracted core"
+        return "model, parameters from the extracted cells"
     if bench == "logic":
         return "RTL in Icarus"
     if bench == "flow":
         return "routed logic, stock flow"
-    if bench == "startup":
-        return "schematic bias, extracted loads"
-    return "extracted core, schematic bias and trim DAC"
+    return "extracted cells, composed without the wiring between them"
 
 
 def rows(name):
