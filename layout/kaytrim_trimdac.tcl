@@ -329,9 +329,11 @@ proc switch_drivers {rail slices nmos_base pmos_top} {
         set last $second
     }
 
-    # nwell over the pmos row
-    set ::nwell_left [expr {$rail + 1.45 - 1.6}]
-    set ::nwell_right [expr {$last + 1.15}]
+    # two n-wells: MPREF and MPMIR on vdd, the driver pfets on vsw
+    # The driver well sits on vsw so that supply edges do not reach the switch gates through its
+    # junctions; the wells are 1.27 um apart, the kit's spacing for wells of different potential.
+    set ::vdd_well [list [expr {$rail + 1.45 - 1.6}] [expr {$rail + 4.35 + 1.48}]]
+    set ::vsw_well [list [expr {[lindex $slices 0 1] - 1.06}] [expr {$last + 1.15}]]
 }
 
 # routing: tracks pack into channels left-edge first, risers on metal2
@@ -409,7 +411,7 @@ proc route {} {
 set array_right [expr {$slots * $unit_width}]
 set array_top [expr {$slots * $unit_height}]
 set rail_x [expr {$array_right + 2.7}]
-set first_slice [expr {$rail_x + 7.0}]
+set first_slice [expr {$rail_x + 8.2}]
 set slices {}
 foreach bit {0 1 2 3 4 5 r} {
     lappend slices [list $bit [expr {$first_slice + [llength $slices] * $slice_pitch}]]
@@ -431,6 +433,11 @@ via1 $vss_x $nmos_base
 via1 $vss_x 0
 terminal vdd $vdd_x $pmos_top
 via1 $vdd_x $pmos_top
+
+# tap rail of the driver well tied to vsw on the first driver's source riser
+set vsw_tap_x [expr {$first_slice - 0.5}]
+terminal vsw $vsw_tap_x $pmos_top
+via1 $vsw_tap_x $pmos_top
 
 # metal4 band over the switches: the outputs, the cell nodes from the array and the vdd link
 # The outputs run lowest, so that their risers from the switch drains never run beside a gate line,
@@ -471,15 +478,28 @@ drain_buses $bus_y $bus_end
 
 # rails of the periphery rows
 rect metal1 $array_right -0.115 $right_edge 0.115
-rect metal1 $vss_x [expr {$nmos_base - 0.115}] $nwell_right [expr {$nmos_base + 0.115}]
-rect metal1 $nwell_left [expr {$pmos_top - 0.115}] [expr {$vdd_x + 0.2}] [expr {$pmos_top + 0.115}]
-rect nwell $nwell_left [expr {$pmos_top - 3.66}] $nwell_right [expr {$pmos_top + 0.3}]
+lassign $vdd_well vdd_left vdd_right
+lassign $vsw_well vsw_left vsw_right
+rect metal1 $vss_x [expr {$nmos_base - 0.115}] $vsw_right [expr {$nmos_base + 0.115}]
+rect metal1 $vdd_left [expr {$pmos_top - 0.115}] $vdd_right [expr {$pmos_top + 0.115}]
+rect metal1 $vsw_left [expr {$pmos_top - 0.115}] $vsw_right [expr {$pmos_top + 0.115}]
+rect nwell $vdd_left [expr {$pmos_top - 3.66}] $vdd_right [expr {$pmos_top + 0.3}]
+rect nwell $vsw_left [expr {$pmos_top - 2.0}] $vsw_right [expr {$pmos_top + 0.3}]
+
+# vdd from the right edge to the mirror's rail on metal3, over the driver well
+# The link runs between the vref riser and MPMIR's gate riser and joins the rail with via1 and via2.
+set vdd_link_x [expr {$rail_x + 3.3}]
+via1 $vdd_link_x $pmos_top
+rect metal2 [expr {$vdd_link_x - 0.16}] [expr {$pmos_top - 0.2}] [expr {$vdd_link_x + 0.16}] [expr {$pmos_top + 0.2}]
+via2 $vdd_link_x $pmos_top
+via2 $vdd_x $pmos_top
+rect metal3 [expr {$vdd_link_x - 0.3}] [expr {$pmos_top - 0.2}] [expr {$vdd_x + 0.3}] [expr {$pmos_top + 0.2}]
 
 # ports, in the schematic's order
 set index 1
 set trim_y [expr {($nmos_base + $pmos_top) / 2}]
 set ports [list \
-    vdd metal1 [expr {$vdd_x - 0.5}] $pmos_top \
+    vdd metal1 [expr {$rail_x + 0.6}] $pmos_top \
     vss metal1 1.0 0 \
     outp metal4 [expr {$first_slice + 1.0}] [dict get $bus_y outp] \
     outn metal4 [expr {$first_slice + 3.0}] [dict get $bus_y outn] \
