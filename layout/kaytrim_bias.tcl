@@ -125,7 +125,8 @@ proc ring_tie {net x y} {
 }
 
 # reference diode, three columns of 21 W=1 L=16 units with a dummy row at each end
-# the sense unit MQS takes the corner nearest the precharge, because qa is a node of tens of nA
+# the sense units MQS1 to MQS3 take the bottom row, MQS3 in the corner nearest the precharge, because qa
+# is a node of tens of nA
 set unit_width 17.43
 set unit_height 2.57
 set columns 3
@@ -138,8 +139,8 @@ for {set column 0} {$column < $columns} {incr column} {
     for {set row 0} {$row < $rows} {incr row} {
         set x0 [expr {$column * $unit_width}]
         set y0 [expr {$row * $unit_height}]
-        if {$row == 0 && $column == $columns - 1} {
-            set name MQS
+        if {$row == 0} {
+            set name MQS[expr {$column + 1}]
         } elseif {$row == 0 || $row == $rows - 1} {
             set name reference_dummy[expr {$column + 1}]_[expr {$row == 0 ? 1 : 2}]
         } else {
@@ -155,11 +156,12 @@ for {set column 0} {$column < $columns} {incr column} {
         if {[string match reference_dummy* $name]} {
             rect locali [expr {$cx + 8.23}] [expr {$cy - 0.1}] [expr {$cx + 8.63}] [expr {$cy + 0.1}]
             rect locali [expr {$cx - 0.085}] [expr {$cy + 0.69}] [expr {$cx + 0.085}] [expr {$cy + 1.285}]
-        } elseif {$name eq "MQS"} {
+        } elseif {[string match MQS* $name]} {
             # drain qa under the end of the ntrim column line, gate up to the line
             rect metal1 [expr {$cx + 7.9}] [expr {$cy + 0.66}] [expr {$right + 0.13}] [expr {$cy + 0.96}]
             via1 $right [expr {$cy + 0.8}] ntrim
             via1 $right $cy qa
+            lappend sense_drains $right
             set qa_pin [list $right $cy]
             set sense_gate_y [expr {$cy + 0.8}]
         } else {
@@ -190,9 +192,12 @@ for {set column 0} {$column <= $columns} {incr column} {
 set bus_ntrim [expr {$array_top + 0.6}]
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$column * $unit_width + $unit_width / 2.0 + $strip}]
-    set bottom [expr {$column == $columns - 1 ? $sense_gate_y : $unit_height * 1.5}]
+    set bottom $sense_gate_y
     rect metal2 [expr {$x - 0.16}] [expr {$bottom - 0.13}] [expr {$x + 0.16}] [expr {$bus_ntrim + 0.15}] ntrim
 }
+# the sense drains joined along the bottom row
+rect metal2 [expr {[lindex $sense_drains 0] - 0.16}] [expr {[lindex $qa_pin 1] - 0.15}] \
+    [expr {[lindex $sense_drains end] + 0.16}] [expr {[lindex $qa_pin 1] + 0.15}] qa
 set first_line [expr {$unit_width / 2.0 + $strip}]
 rect metal2 [expr {$first_line - 0.16}] [expr {$bus_ntrim - 0.15}] $array_right [expr {$bus_ntrim + 0.15}] ntrim
 pin ntrim $array_right $bus_ntrim
@@ -201,7 +206,7 @@ pin ntrim $array_right $bus_ntrim
 set xr [expr {$array_right + 1.1}]
 
 # precharge load under the loop row, beside MQS
-mos_row pfet $xr 0 0.42 12 {{MQL pg 1 qa vdd}} {qa 0} vdd
+mos_row pfet $xr 0 0.42 4 {{MQL pg 1 qa vdd}} {qa 0} vdd
 set mql_right [expr {$xr + 2 * [lindex $place(MQL) 2]}]
 ring_tie vdd $mql_right [expr {[lindex $place(MQL) 1] - 0.5}]
 set base 2.9

@@ -124,7 +124,12 @@ for {set j 0} {$j < 8} {incr j} {
 
 # The vsw reference units stand in the ring beside the drivers, because vref is slow at start-up and a
 # line across the whole array delayed the trim current further.
-foreach slot {9,1 9,2 9,3 9,4 9,5 9,6 9,7 9,8} index {0 1 2 3 4 5 6 7} {
+foreach slot {9,4 9,5 9,6 9,7} index {0 1 2 3} {
+    dict set unit_name $slot [list MUV$index vref]
+}
+
+# four more on the free slots of that column; with four vsw came up too late at ss_cold
+foreach slot {9,1 9,2 9,3 9,8} index {4 5 6 7} {
     dict set unit_name $slot [list MUV$index vref]
 }
 

@@ -88,9 +88,12 @@ resistor(800, 300, "RF", "nb", "nbias", RF_OHM, 0.35, "filter resistor")
 nfet(1000, 300, "MC1", "vss", "nbias", "vss", 5, 5, "gate capacitor near 0.5 pF")
 
 # ntrim precharge
-note(1200, 200, "ntrim precharge, off once ntrim passes the sense unit")
-nfet(1200, 300, "MQS", "qa", "ntrim", "vss", 1, 16, "a trim unit, so the trip tracks ntrim")
-pfet(1400, 300, "MQL", "qa", "pg", "vdd", 0.42, 12, "about 0.6 of a unit, trip below the final value")
+note(1200, 200, "ntrim precharge, off once ntrim passes the sense units")
+for index, x in enumerate([1200, 1800, 2000]):
+    nfet(x, 300, f"MQS{index + 1}", "qa", "ntrim", "vss", 1, 16,
+         "trim unit, so the trip tracks ntrim; three pull qa down three times faster than one, "
+         "which keeps the precharge from overshooting at 1.98 V")
+pfet(1400, 300, "MQL", "qa", "pg", "vdd", 0.42, 4, "about 0.6 of a unit for each sense unit, trip below the final value")
 nfet(1600, 300, "MQC", "vdd", "qa", "ntrim", 4, 0.5, "follower, fades out as qa falls, fastest at 4 um")
 
 # trim reference
