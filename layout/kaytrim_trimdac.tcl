@@ -128,11 +128,6 @@ foreach slot {9,4 9,5 9,6 9,7} index {0 1 2 3} {
     dict set unit_name $slot [list MUV$index vref]
 }
 
-# four more on the free slots of that column; with four vsw came up too late at ss_cold
-foreach slot {9,1 9,2 9,3 9,8} index {4 5 6 7} {
-    dict set unit_name $slot [list MUV$index vref]
-}
-
 # drain tracks on metal3 over each column, at these offsets from the column centre
 set drain_nets {cell0 cell1 cell2 cell3 cell4 cell5 cellr vref}
 foreach net $drain_nets offset {1.0 1.8 2.6 3.4 4.2 5.0 5.8 6.6} {
@@ -311,6 +306,9 @@ proc switch_drivers {rail slices nmos_base pmos_top} {
     mos pfet_01v8 MPREF 0.5 1 [expr {$rail + 1.45}] $pmos_top {vdd vref vref}
     mos pfet_01v8 MPMIR 2 1 [expr {$rail + 4.35}] $pmos_top {vdd vref vsw}
     mos nfet_01v8 MCV 3 3 [expr {$rail + 1.45}] 0 {vss vsw vss}
+
+    # vsw follower in the gap before the first slice, its drain and gate down to the vdd band
+    mos nfet_01v8 MVS 0.42 1 [expr {$rail + 5.8}] $nmos_base {vsw vdd vdd}
 
     foreach slice $slices {
         lassign $slice bit x
@@ -491,14 +489,18 @@ rect metal1 $vsw_left [expr {$pmos_top - 0.115}] $vsw_right [expr {$pmos_top + 0
 rect nwell $vdd_left [expr {$pmos_top - 3.66}] $vdd_right [expr {$pmos_top + 0.3}]
 rect nwell $vsw_left [expr {$pmos_top - 2.0}] $vsw_right [expr {$pmos_top + 0.3}]
 
-# vdd from the right edge to the mirror's rail on metal3, over the driver well
-# The link runs between the vref riser and MPMIR's gate riser and joins the rail with via1 and via2.
+# vdd from the right edge to the mirror's rail on metal3, above the vref band
+# The link keeps 2 um clear of the vsw tap rail, because run over it, it put 2.6 fF from vdd on vsw,
+# which carried the supply ripple to the switch gates. Its left riser runs between the vref riser and
+# MPMIR's gate riser.
 set vdd_link_x [expr {$rail_x + 3.3}]
+set vdd_link_y [expr {$pmos_top + 2.0}]
 via1 $vdd_link_x $pmos_top
-rect metal2 [expr {$vdd_link_x - 0.16}] [expr {$pmos_top - 0.2}] [expr {$vdd_link_x + 0.16}] [expr {$pmos_top + 0.2}]
-via2 $vdd_link_x $pmos_top
-via2 $vdd_x $pmos_top
-rect metal3 [expr {$vdd_link_x - 0.3}] [expr {$pmos_top - 0.2}] [expr {$vdd_x + 0.3}] [expr {$pmos_top + 0.2}]
+foreach x [list $vdd_link_x $vdd_x] {
+    rect metal2 [expr {$x - 0.16}] [expr {$pmos_top - 0.2}] [expr {$x + 0.16}] [expr {$vdd_link_y + 0.2}]
+    via2 $x $vdd_link_y
+}
+rect metal3 [expr {$vdd_link_x - 0.3}] [expr {$vdd_link_y - 0.2}] [expr {$vdd_x + 0.3}] [expr {$vdd_link_y + 0.2}]
 
 # ports, in the schematic's order
 set index 1

@@ -68,9 +68,9 @@ pfet(1500, y - 100, "MDRBP", "rsel", "rselb", "vsw", body="vsw", W=0.42, L=0.15)
 
 # switch gate rail, two diodes above vss
 y = 3000
-note(-800, y - 80, "vsw reference, eight units into a 1 to 4 pmos mirror; four left vsw up so late at ss_cold that its kick on ntrim broke the 500 ns start-up")
-for index in range(8):
-    nfet(-800 + index % 4 * 60, y + index // 4 * 150, f"MUV{index}", "vref", "ntrim", "vss", **UNIT)
+note(-800, y - 80, "vsw reference, four units into a 1 to 4 pmos mirror, short and small so vref and vsw come up within 100 ns")
+for index in range(4):
+    nfet(-800 + index * 60, y, f"MUV{index}", "vref", "ntrim", "vss", **UNIT)
 pfet(-400, y - 200, "MPREF", "vref", "vref", "vdd", W=0.5, L=1)
 pfet(-300, y - 200, "MPMIR", "vsw", "vref", "vdd", W=2, L=1)
 note(-200, y - 80, "two diodes hold vsw at 1.42 to 1.58 V, and a lower rail starves the drivers' pmos at ss_cold")
@@ -78,6 +78,8 @@ nfet(-200, y - 100, "MDV1", "vsw", "vsw", "vmid", W=1, L=1)
 nfet(-200, y, "MDV2", "vmid", "vmid", "vss", W=1, L=1)
 note(0, y - 80, "gate cap holds vsw when a driver switches")
 nfet(0, y, "MCV", "vss", "vsw", "vss", W=3, L=3)
+note(200, y - 80, "follower lifts vsw to about vdd - 0.9 V with the supply ramp, before ntrim settles, and is off above it")
+nfet(200, y, "MVS", "vdd", "vdd", "vsw", W=0.42, L=1)
 
 # ports
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "outp"), ("iopin", "outn"), ("ipin", "ntrim")]
