@@ -308,7 +308,7 @@ proc switch_drivers {rail slices nmos_base pmos_top} {
     mos nfet_01v8 MCV 3 3 [expr {$rail + 1.45}] 0 {vss vsw vss}
 
     # vsw follower in the gap before the first slice, its drain and gate down to the vdd band
-    mos nfet_01v8 MVS 0.42 1 [expr {$rail + 5.8}] $nmos_base {vsw vdd vdd}
+    mos nfet_01v8 MVS 0.42 1 [expr {$rail + 5.95}] $nmos_base {vsw vdd vdd}
 
     foreach slice $slices {
         lassign $slice bit x
@@ -414,7 +414,7 @@ proc route {} {
 set array_right [expr {$slots * $unit_width}]
 set array_top [expr {$slots * $unit_height}]
 set rail_x [expr {$array_right + 2.7}]
-set first_slice [expr {$rail_x + 8.2}]
+set first_slice [expr {$rail_x + 8.5}]
 set slices {}
 foreach bit {0 1 2 3 4 5 r} {
     lappend slices [list $bit [expr {$first_slice + [llength $slices] * $slice_pitch}]]
