@@ -6,11 +6,11 @@ The bias is drawn by layout/kaytrim_bias.tcl, which places the kit's device gene
 Floorplan
 ---------
 
-The reference diode fills the left half of the cell. Its 57 units MR1 to MR57 stand in three columns of 21 W=1 L=16 devices that share their guard rings. The bottom and top rows hold dummies with every terminal on vss, except the bottom right corner, which holds the sense unit MQS. Each unit's drain strip is bridged to its gate pad in metal1, and a metal2 line over the drain strips of each column carries ntrim to a bus above the array. The sources join the guard ring in local interconnect, and a metal1 strap on every ring bar carries the reference current to vss.
+The reference diode fills the left half of the cell. Its 57 units MR1 to MR57 stand in three columns of 21 W=1 L=16 devices that share their guard rings. The top row holds dummies with every terminal on vss. The bottom row holds the three sense units MQS1 to MQS3, MQS3 in the right corner, and a metal2 line along that row joins their drains to qa. Each sense unit's gate reaches its column's ntrim line. Each unit's drain strip is bridged to its gate pad in metal1, and a metal2 line over the drain strips of each column carries ntrim to a bus above the array. The sources join the guard ring in local interconnect, and a metal1 strap on every ring bar carries the reference current to vss.
 
 The right half holds, from the bottom edge upwards:
 
-- MQL, the precharge load, beside MQS and under the follower MQC, so that qa stays within a few um.
+- MQL, the precharge load, beside MQS3 and under the follower MQC, so that qa stays within a few um.
 - The loop row: MQC, a dummy, MN2a, MN1a, MN1b, MN2b, MN2c, MN1d, MN1c, MN2d, a dummy, MS2 and MS3. The four MN1 units and the four MN2 copies form a common-centroid group (ABBA ABBA) between the dummies, and each series pair of MN1 is joined over the shared ring in metal1.
 - The pmos mirror as one row: a dummy, MP3a, MP1, MP2, MP3b and a dummy, so that MP1 and MP2 sit at the centre and the two trim copies either side. To its right stand MCS and, beside the row, the source resistor RS.
 - MC1, the long pull-up MSU and the sense pfet MS1, each in its own well.
@@ -32,7 +32,7 @@ The cell's origin is the lower left corner of the reference array, and its botto
 Area
 ----
 
-The cell is 5,412.5 um2 (kaytrim_bias.area_um2 of ``signoff run signoff/kaytrim_bias.toml -j 2``), against the plan's budget of 5,000 um2. The array's 63 places (57 units, MQS and five dummies) take 52.29 by 53.97 um (2,822 um2), from the generator's box of 17.43 by 2.57 um a unit, and RV about 35.5 by 28.6 um (1,017 um2 for bars of 27.5 um in a scratch Magic session), so the two leave under 1,200 um2 of the budget for the loop row, the mirror row, RS, RF, MC1, MCS, MSU, MS1 and MQL, which also need 1.27 um between separate n-wells and a gap between guard rings. The reference diode and RV therefore hold the cell above its budget.
+The cell is 5,412.5 um2 (kaytrim_bias.area_um2 of ``signoff run signoff/kaytrim_bias.toml -j 2``), against the plan's budget of 5,000 um2. The array's 63 places (57 units, three sense units and three dummies) take 52.29 by 53.97 um (2,822 um2), from the generator's box of 17.43 by 2.57 um a unit, and RV about 35.5 by 28.6 um (1,017 um2 for bars of 27.5 um in a scratch Magic session), so the two leave under 1,200 um2 of the budget for the loop row, the mirror row, RS, RF, MC1, MCS, MSU, MS1 and MQL, which also need 1.27 um between separate n-wells and a gap between guard rings. The reference diode and RV therefore hold the cell above its budget.
 
 Extracted resistors
 -------------------

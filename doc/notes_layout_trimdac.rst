@@ -41,8 +41,16 @@ lines are single metal2 risers. The gate lines between drivers and switches
 run on two metal3 tracks, and vsw and vmid on two more tracks between the
 driver rows.
 
-The driver inverters, the rail mirror MPREF and MPMIR, the diodes MDV1 and MDV2
-and the capacitor MCV are placed by one procedure, switch_drivers, and only
+The driver pfets stand in an n-well of their own, tied to vsw by a metal1 tap
+rail along the top of the pmos row, which is joined to the first driver's
+source riser. MPREF and MPMIR stand in a second n-well on vdd, 1.3 um to the
+left, whose rail takes vdd from the right edge over a metal3 link 2 um above
+the row. The link is kept clear of the vsw rail, because drawn over it it put
+2.6 fF from vdd on vsw. The follower MVS stands in the nmos row between the
+diodes and the first slice, and its drain and gate go down to the vdd band.
+
+The driver inverters, the rail mirror MPREF and MPMIR, the diodes MDV1 and MDV2,
+the follower MVS and the capacitor MCV are placed by one procedure, switch_drivers, and only
 register their terminals. The tracks are packed left-edge first from the
 terminals, so that block can be redrawn without touching the array, the
 switches or the routing code. The outputs, the cell nodes and the vdd link of
@@ -54,7 +62,7 @@ Ports
 =========  ==========  =====================================================
 Port       Layer       Place
 =========  ==========  =====================================================
-vdd        metal1      pmos row rail
+vdd        metal1      rail over MPREF and MPMIR
 vss        metal1      bottom rail of the array
 outp       metal4      lowest band track
 outn       metal4      second band track
@@ -66,10 +74,12 @@ round      metal2      gate riser of the rounding slice's first inverter
 Results
 -------
 
-``signoff run signoff/kaytrim_trimdac.toml -j 2`` gives zero DRC errors, an
-LVS match of 115 devices and 12 ports, 5605.6 um2 of area against the 6,000 um2
-budget, and 0.93 pF of wiring capacitance. ntrim carries 0.66 pF of it, against
-about 9 pF of gate.
+``signoff run signoff/kaytrim_trimdac.toml -j 2`` at commit 8397600 ends in
+SIGNOFF PASS with zero DRC errors, an LVS match and 5,644.8 um2 of area against
+the 6,000 um2 budget. The extraction holds 0.93 pF of wiring capacitance, of
+which ntrim carries 0.66 pF, against about 9 pF of gate. Before the two wells
+the cell was 5,605.6 um2. The 1.3 um between the wells and the room for MVS
+moved the slices 1.5 um to the right.
 
 The cell's own row is the sigma over 30 mismatch samples of the mid-code step
 of the extracted DAC (benches/trimdac_step.sp). The step is the change of the
@@ -84,17 +94,20 @@ The limit of 0.12 LSB follows from the residual budget. The specification's
 supply bounce and switch injection, and three sigma of the mid-code step error,
 which leaves 0.133 mV of sigma, 0.12 of a 1.1 mV step.
 
-==========  =========================  ========================
-Corner      midstep sigma (LSB)        midstep, nominal (LSB)
-==========  =========================  ========================
-tt          0.076                      1.0046
-ss_cold     0.091                      1.0112
-ff_hot      0.063                      1.0007
-==========  =========================  ========================
+==========  ===================  ===================  ========================
+Corner      sigma, single well   sigma, two wells     midstep, nominal (LSB)
+==========  ===================  ===================  ========================
+tt          0.076                0.091                1.0047
+ss_cold     0.091                0.109                1.0112
+ff_hot      0.063                0.076                1.0007
+==========  ===================  ===================  ========================
 
-The sigmas are from ``signoff run signoff/kaytrim_trimdac.toml -j 2`` and the
-nominal steps from ``signoff sim signoff/kaytrim_trimdac.toml trimdac_step
---corner tt,ss_cold,ff_hot --samples 0``, both on the extracted cell. One
+The sigmas (in LSB) are from ``signoff run signoff/kaytrim_trimdac.toml -j 2``
+and the nominal steps from ``signoff sim signoff/kaytrim_trimdac.toml
+trimdac_step --corner tt,ss_cold,ff_hot --samples 0``, both on the extracted
+cell. The nominal steps did not move with the wells and MVS. The extraction
+lists the devices in another order, so the same seeds draw other dies, and the
+two sigma columns compare two sets of dies. One
 nominal run at tt takes 3.65 s of CPU time with the command's own work
 (``/usr/bin/time signoff sim signoff/kaytrim_trimdac.toml trimdac_step --corner
 tt --samples 0 -j 1``), of which ngspice takes under 1 s.
@@ -132,22 +145,92 @@ calibration time (ns)               1770.6            1770.6            ``--samp
 Start-up at ss_cold
 -------------------
 
-With the extracted DAC the bias start-up row is missed at ss_cold, -20 C and
-1.62 V, where the trim current settles in 517 ns against the row's 500 ns. The
-schematic DAC gives 440 ns there on the same bias. The other points of
-``signoff sim signoff/kaytrim.toml startup --corner ss_cold,ff_hot --at
-vdd=1.62,1.98 --at temp=-20,85 -j 2`` settle in 411 to 462 ns at ss_cold and
-330 to 359 ns at ff_hot. The
-delay is in the switch rail. vsw rises about 60 ns later, because it must
-charge the wiring of the seven gate lines that are high (3 to 5 fF each) and
-of vref. Runs by hand on copies of that run's netlist, with groups of the DAC's
-wiring capacitors deleted, gave 446 ns without the rail and gate-line wiring,
-493 ns without the gate lines alone and 493 ns without vref alone, while the
-wiring from the cell nodes to ntrim and from ntrim to vss moved it by less than
-10 ns, and scaling the gate-line wiring by 0.6 left it at 518 ns. The figure
-moves in steps rather than with the capacitance, so thinner risers would not
-close the gap. The remaining cure lies in the rail itself (its mirror current
-or its capacitor) or in the bias, and is not part of this layout.
+The trim current is the last to settle in the start-up row. The precharge
+follower of the bias lifts ntrim to near its level within about 100 ns of the
+end of the supply ramp. vsw then follows through the mirror MPREF and MPMIR,
+fed by the four MUV units, so it can rise only after ntrim. As vsw lifts the
+switch gates, the cell nodes rise from vss and the units leave triode, which
+gives up gate charge and kicks ntrim up by some 25 mV. The 57-unit reference
+diode brings it back with a time constant near 100 ns. With the drawn DAC the
+rail's wiring and now the driver well delay vsw further. At 1.98 V the
+precharge itself overshoots, because qa stays near vdd for about 30 ns after
+ntrim passes the trip level.
+
+Two changes bring every point of the row under 500 ns:
+
+- MVS, an nfet of W=0.42 L=1 with drain and gate on vdd and source on vsw,
+  holds vsw near vdd less a body-raised threshold during the ramp, so the
+  switch gates and cell nodes are partly up before ntrim settles. Above that
+  level it is off. At the 20 points of the row it moved the final trim current
+  by at most 10 nA against the same design without MVS.
+- In the bias, three sense units MQS1 to MQS3 and MQL at L=4 in place of one
+  unit and L=12 keep the trip ratio of 0.6 of a unit for each sense unit and
+  pull qa down three times faster, so the precharge stops sooner
+  (Kaytrim bias design notes, section Circuit).
+
+Start-up after the changes, ``signoff sim signoff/kaytrim.toml startup
+--corner tt,ss_cold,ff_hot,ff_rhigh,ss_rlow -j 2`` at commit 8397600, with the
+bias and the DAC extracted, in ns after the supply ramp (the worst of tail and
+trim, which is the trim current at every point but ff_hot, 85 C, 1.62 V):
+
+=========  ==========  ==========  ==========  ==========
+Corner     -20 C 1.62  -20 C 1.98  85 C 1.62   85 C 1.98
+=========  ==========  ==========  ==========  ==========
+tt         363         366         317         323
+ss_cold    405         431         388         396
+ff_hot     310         297         243         243
+ff_rhigh   408         392         342         346
+ss_rlow    297         337         256         291
+=========  ==========  ==========  ==========  ==========
+
+The worst point is ss_cold, -20 C, 1.98 V at 431 ns, 69 ns inside the row.
+The same command gave 615 ns at ss_cold, -20 C, 1.62 V with the two wells
+drawn and before the changes (``--at vdd=1.62 --at temp=-20``), and 540 ns
+before the wells were split.
+
+Attempts
+~~~~~~~~
+
+The scratch runs below are ngspice runs by hand on copies of the netlists that
+the start-up command wrote (cells.spice in the run's folder), with devices
+added or changed in the extracted bias or DAC. The figures are settle times in
+ns at ss_cold, -20 C, at 1.62 and 1.98 V. The ripple figures are
+threshold_shift_mv of ``signoff sim signoff/kaytrim.toml ripple_ends --corner
+ss_cold -j 1`` or of that run's deck rerun by hand with the change.
+
+=============================================  ============  ============  ===================================
+Change                                         1.62 V        1.98 V        Outcome
+=============================================  ============  ============  ===================================
+none (two wells drawn)                         615           483
+MCV removed                                    524                         not kept, MCV filters the ripple
+MPMIR doubled (1:8)                            526
+six MUV units                                  485
+eight MUV units (drawn at 1.62 V: 416)         400           500           committed, then dropped: ripple_ends
+                                                                           1.85 mV, 1.80 mV with the vdd link
+                                                                           moved (row at most 1 mV)
+eight MUV units, MPREF and MPMIR doubled       485
+twelve MUV units                               352
+eight MUV units, MDV1 and MDV2 W=2 L=1         406           503
+eight MUV units, diodes W=1 L=0.5                                          ripple_ends 1.65 mV
+eight MUV units, MQC W=1, 1.5, 2, 3            477, 407,     448, 462,     MQC is drawn in the loop row at
+                                               377, 387      471, 489      W=4, whose tracks W=2 can't reach
+eight MUV units, MQL L=16, 20                                537, 579      slower precharge
+eight MUV units, MQL L=8                                     1558          precharge never stops, trip above
+                                                                           the final level
+eight MUV units, two MQS with MQL L=6          399           463
+eight MUV units, three MQS with MQL L=4        402           441           all 20 points 441 worst, then
+                                                                           drawn: 459 worst extracted
+four MUV units, three MQS with MQL L=4         475           440           ripple_ends 0.95 mV
+four MUV units, three MQS, MQL L=4, MVS        408           432           20 points 432 worst
+W=1 L=1
+the same with MVS W=0.42 L=2 or W=2 L=0.5      416, 410      433, 432
+the same with MVS W=0.42 L=1, drawn            405           431           kept, from the start-up command
+=============================================  ============  ============  ===================================
+
+The eight MUV units doubled the rail current, which raised vsw by 36 mV at 1.62
+V and 125 mV at 1.98 V and left MPMIR with less headroom, so vsw followed the
+supply ripple further. MVS adds no current in operation, and only its overlap
+capacitance from vdd to vsw.
 
 Extracted device names
 ----------------------
@@ -180,6 +263,11 @@ outputs coupled 0.5 fF to every gate line   drain risers of the switches ran bes
 bias start-up at ss_cold, -20 C, 1.62 V     vref crossed the whole array from the         reference units beside the drivers, rail
 550 ns                                      ring's corners, and the driver rows were      devices left of the slices, pmos row
                                             14 um apart                                   lowered: 517 ns, still open
+DRC via2.4a and via2.5 at the vdd link      metal2 of via1 and the metal3 line too        metal2 and metal3 0.4 um wide at the via
+                                            narrow for via2
+ripple_ends 1.85 mV with eight MUV units    vdd link over the vsw rail (2.6 fF) and the   link 2 um above the rail, four MUV units
+                                            doubled rail current                          and MVS: 0.75 mV
+DRC diff/tap.3 beside MVS                   guard rings 0.2 um apart                      slices moved 0.3 um right
 LVS found 13 separate n-wells               the rail's x was overwritten by the slice     own variable for the rail position
                                             loop, so the n-well covered one slice
 the bench's code results vanished           each op makes a new plot, and let             results read back as op1.diff to op4.diff
