@@ -10,7 +10,7 @@ nbias is taken from the loop diode through RF (100 kohm) with MC1 (nfet_01v8 W=5
 
 The start-up branch is MS1, MS2, MSU, MCS and MS3. MS1, a quarter-size copy of MP1, lifts su and MS2, a copy of MN1, pulls it down, so su is low only while MN1 carries more than about a quarter of the loop current. In the wanted state RV takes at most about a fifth of the current of MP2, so su sits near 35 to 50 mV and MS3 is off. In any state where RV takes most of that current, su is high and MS3 pulls pg down, which turns on every mirror of the loop at once. MSU, a pfet of W=0.42 L=15 with its gate at vss, lifts su with under 1 uA while the loop carries no current, so the operating point can't rest at zero. MCS, a MOS capacitor of W=6 L=6 with its gate at vdd, couples su up with the supply ramp so that the loop starts during the ramp. MSU replaced the 4 Mohm resistor RS2, which took 5,900 um2 and charged su in microseconds (section Area).
 
-ntrim is precharged by the follower MQC. MQS is a trim unit whose drain qa is loaded by MQL, a pfet copy of the loop carrying about 0.6 of a unit. While ntrim is below the level at which MQS sinks that current, qa is high and MQC charges ntrim. As ntrim passes that level, qa falls to about 0.1 to 0.25 V and MQC is cut off with V_GS near -0.5 V, so the final trim current is set by the reference diode alone. qa can't rise before the loop conducts, because MQL is mirrored from pg.
+ntrim is precharged by the follower MQC. MQS1 to MQS3 are three trim units in parallel whose drain qa is loaded by MQL, a pfet copy of the loop (W=0.42 L=4) carrying about 0.6 of a unit for each of them. While ntrim is below the level at which the sense units sink that current, qa is high and MQC charges ntrim. As ntrim passes that level, qa falls to about 0.1 to 0.25 V and MQC is cut off with V_GS near -0.5 V, so the final trim current is set by the reference diode alone. qa can't rise before the loop conducts, because MQL is mirrored from pg. Three sense units with three times the load current pull qa down three times faster than one unit with MQL at L=12, which cut the precharge overshoot at 1.98 V (Trim DAC layout, section Start-up at ss_cold).
 
 The schematic is written by xschem/gen_bias.py.
 
@@ -249,6 +249,9 @@ MQC W=1 and W=8 (W=4 kept)                  trim 496 ns at ss_cold, -20 C, 1.62 
                                             W=4, 574 ns with W=1 and 520 ns with W=8
 MQL L=8                                     trip above the final level, trim 1544 ns at    MQL L=12 kept
                                             ss_cold, -20 C, 1.98 V, and L=16 554 ns
+one MQS with the drawn trim DAC             ntrim overshot by about 120 mV at ss_cold,     three MQS units, MQL L=4 (441 ns in a
+                                            -20 C, 1.98 V, 500 ns, because qa stayed       scratch run, 431 ns with MVS in the DAC)
+                                            near vdd for 30 ns after the trip
 MS3 W=8 L=0.5                               9 ns gained at ss_cold, -20 C, 1.62 V          W=4 L=0.5 kept
 14 reference units, one W=4 L=2 mirror      trim settled in 960 to 1367 ns at the 12       57 units kept
 pfet                                        points, ntrim overshot to 0.93 V after the

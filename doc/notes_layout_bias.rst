@@ -92,7 +92,7 @@ cal_time_ns, 2 samples                                1770.6          1770.6
 
 The runs are ``signoff sim signoff/kaytrim.toml trim --corner tt -j 2``, ``ripple --corner tt -j 2`` and ``loop --corner tt --samples 2 -j 2``, and for the schematic column the same commands on a copy of signoff/kaytrim.toml without the bias's layout key. The extraction orders the bias's devices differently, so a sample with the same seed is a different die in the two columns, and the mismatch figures can't be compared sample by sample. The nominal figures agree within 0.04 mV. The ripple run's .ic lines on xdut.xbias.pg, nb, su, qa and rs reach the extracted nets, and ngspice reported no unknown node.
 
-The bias's own row, ``signoff run signoff/kaytrim_bias.toml -j 2``, holds the extracted bias on kit devices in place of its loads (eight W=4 L=1 tail units on nbias, 65 W=1 L=16 units on ntrim, drains at vdd) and reads the time to 1 % of the final tail and trim currents after the supply ramp. It settles in 417 ns at tt, 426 ns at ss_cold and 355 ns at ff_hot, against the 500 ns of the macro's start-up row, and the run passes DRC, LVS and the row (SIGNOFF PASS).
+The bias's own row, ``signoff run signoff/kaytrim_bias.toml -j 2``, holds the extracted bias on kit devices in place of its loads (eight W=4 L=1 tail units on nbias, 65 W=1 L=16 units on ntrim, drains at vdd) and reads the time to 1 % of the final tail and trim currents after the supply ramp. With three sense units and MQL at L=4 it settles in 387 ns at tt, 451 ns at ss_cold and 288 ns at ff_hot (417, 426 and 355 ns with one sense unit and MQL at L=12), against the 500 ns of the macro's start-up row, and the run passes DRC, LVS and the row (SIGNOFF PASS, 5,412.5 um2, at commit 82dca2a).
 
 The planted fault startup_sense_gate moves MS2's gate from nb to pg in the schematic generator and in the layout script. On a copy with the patch applied and ``make netlists layout`` run, ``signoff extract signoff/kaytrim_bias.toml kaytrim_bias`` matched the patched schematic, and ``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot -j 2`` read 2800 ns at all 12 points (a dead bias, tail near 0.5 nA) with no simulator error.
 
