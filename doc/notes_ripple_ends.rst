@@ -1,5 +1,5 @@
 Supply ripple at the ends of the trim range
-==========================================
+===========================================
 
 The trim DAC steers each binary cell to prep or pren through a saturated NMOS switch, whose gate is driven to the rail vsw or to vss by two inverters. vsw is fed from vdd by the 1 to 4 mirror MPREF and MPMIR into the diodes MDV1 and MDV2, and sits at 1.42 to 1.58 V over the corners and supplies. The fourteen driver PMOS devices (MDAP0 to MDAP5, MDBP0 to MDBP5, MDRAP and MDRBP) sit in an n-well of their own, tied to vsw, so that a supply edge does not reach the switch gates through the well. Their sources are on vsw, so the bodies add no threshold shift. The drivers and the vsw rail remain one group, apart from the unit array.
 
@@ -124,7 +124,24 @@ The other rows, before and after the fix, with the same commands. The ripple row
 
 No start-up point moved by more than 3 ns. Both loop samples calibrated to the same codes (36 and 29) before and after.
 
-The fix adds no device and no current. The drivers' n-well is tied to vsw instead of vdd, which the DAC's layout must draw as a well of its own, with its own tap on vsw and the well spacing to the vdd well of MPREF and MPMIR. The well's junction to the substrate adds capacitance from vsw to vss, which the schematic does not hold. It slows the rail's start a little and filters it further.
+The fix adds no device and no current. The drivers' n-well is tied to vsw instead of vdd, and the DAC's layout draws it as a well of its own, with its own tap rail on vsw, 1.3 um from the vdd well of MPREF and MPMIR (Trim DAC layout, section Switches and drivers).
+
+Drawn wells
+-----------
+
+With the two wells drawn, and with the start-up mend of the follower MVS in the DAC and three sense units in the bias (Trim DAC layout, section Start-up at ss_cold), the extracted DAC gives the following at ss_cold and 1.8 V. Every figure is from the extracted bias, DAC, input switches, preamplifier and latch, at commit 8397600.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and command
+     - Figure
+   * - ripple_ends, ``signoff sim signoff/kaytrim.toml ripple_ends --corner ss_cold -j 1``
+     - threshold_shift_mv 0.748 (codes 52 and 11, shifts 0.550 and 0.748 mV, quiet thresholds 19.926 and -19.876 mV)
+   * - ripple, ``signoff sim signoff/kaytrim.toml ripple --corner ss_cold --samples 4 -j 2``, threshold_shift_mv of samples 1 to 4
+     - 0.350, 0.100, 0.199, 0.199 (codes 29 to 33), against 0.249, 0.200, 0.350, 0.199 with the schematic DAC on other dies, because the extracted netlists order the devices differently
+
+The row's 1 mV holds, but the drawn DAC shifts more than the schematic's 0.55 mV. Before MVS, eight reference units were tried in its place. The command gave 1.85 mV with them and the DAC's vdd link drawn over the vsw tap rail, where it put 2.6 fF from vdd on vsw, and 1.80 mV with the link moved 2 um above the rail. Reruns of that deck by hand, on copies of its netlist, gave 1.65 mV with the diodes at W=1 L=0.5 and 0.95 mV with four reference units. The extraction now holds 1.9 fF of wiring from vdd to vsw, besides the overlap of MVS. The rest of the difference from the schematic was not located.
 
 Attempts that failed
 --------------------
