@@ -78,7 +78,7 @@ nfet(-200, y - 100, "MDV1", "vsw", "vsw", "vmid", W=1, L=1)
 nfet(-200, y, "MDV2", "vmid", "vmid", "vss", W=1, L=1)
 note(0, y - 80, "gate cap holds vsw when a driver switches")
 nfet(0, y, "MCV", "vss", "vsw", "vss", W=3, L=3)
-note(200, y - 80, "follower lifts vsw to about vdd - 0.9 V with the supply ramp, before ntrim settles, and is off above it")
+note(200, y - 80, "follower lifts vsw to a body-raised threshold below vdd with the supply ramp, before ntrim settles, and is off above that")
 nfet(200, y, "MVS", "vdd", "vdd", "vsw", W=0.42, L=1)
 
 # ports
