@@ -227,6 +227,25 @@ the same with MVS W=0.42 L=2 or W=2 L=0.5      416, 410      433, 432
 the same with MVS W=0.42 L=1, drawn            405           431           kept, from the start-up command
 =============================================  ============  ============  ===================================
 
+The other rows with the mend, all from the extracted cells at commit 8397600:
+
+==============================================================  ==========================================================
+Command                                                         Result
+==============================================================  ==========================================================
+``trim --corner tt,ss_cold,ff_hot -j 2``                        range 30.645, 29.119 and 33.928 mV, and 26.844 mV worst
+                                                                over mismatch (ff_hot, -20 C, sample 5)
+``loop --corner tt --samples 2 -j 2``                           residual 0.9 and 0.3 mV, no wrong decision, idd 85.60
+                                                                and 85.10 uA, calibration 1770.6 ns
+``ripple_ends --corner ss_cold -j 1``                           0.748 mV
+``ripple --corner ss_cold --samples 4 -j 2``                    0.350, 0.100, 0.199 and 0.199 mV
+==============================================================  ==========================================================
+
+Each command is ``signoff sim signoff/kaytrim.toml`` followed by the bench and
+options given. The loop's first sample misses the stretch aim of 0.8 mV (row
+residual_offset_stretch), while the limit of 1.2 mV holds. One start-up run at
+tt (``signoff sim signoff/kaytrim.toml startup --corner tt -j 1``, four points)
+takes 29.5 s of user time.
+
 The eight MUV units doubled the rail current, which raised vsw by 36 mV at 1.62
 V and 125 mV at 1.98 V and left MPMIR with less headroom, so vsw followed the
 supply ripple further. MVS adds no current in operation, and only its overlap
