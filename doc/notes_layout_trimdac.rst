@@ -242,7 +242,9 @@ Command                                                         Result
 
 Each command is ``signoff sim signoff/kaytrim.toml`` followed by the bench and
 options given. The loop's first sample misses the stretch aim of 0.8 mV (row
-residual_offset_stretch), while the limit of 1.2 mV holds. One start-up run at
+residual_offset_stretch), while the limit of 1.2 mV holds. The row's own ten
+samples at tt (``loop --corner tt -j 1``, 703 s of user time) give residuals of
+0.05 to 0.9 mV, no wrong decision and 80.2 to 95.8 uA of supply current. One start-up run at
 tt (``signoff sim signoff/kaytrim.toml startup --corner tt -j 1``, four points)
 takes 29.5 s of user time.
 
