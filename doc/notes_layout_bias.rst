@@ -6,11 +6,11 @@ The bias is drawn by layout/kaytrim_bias.tcl, which places the kit's device gene
 Floorplan
 ---------
 
-The reference diode fills the left half of the cell. Its 57 units MR1 to MR57 stand in three columns of 21 W=1 L=16 devices that share their guard rings. The bottom and top rows hold dummies with every terminal on vss, except the bottom right corner, which holds the sense unit MQS. Each unit's drain strip is bridged to its gate pad in metal1, and a metal2 line over the drain strips of each column carries ntrim to a bus above the array. The sources join the guard ring in local interconnect, and a metal1 strap on every ring bar carries the reference current to vss.
+The reference diode fills the left half of the cell. Its 57 units MR1 to MR57 stand in three columns of 21 W=1 L=16 devices that share their guard rings. The top row holds dummies with every terminal on vss. The bottom row holds the three sense units MQS1 to MQS3, MQS3 in the right corner, and a metal2 line along that row joins their drains to qa. Each sense unit's gate reaches its column's ntrim line. Each unit's drain strip is bridged to its gate pad in metal1, and a metal2 line over the drain strips of each column carries ntrim to a bus above the array. The sources join the guard ring in local interconnect, and a metal1 strap on every ring bar carries the reference current to vss.
 
 The right half holds, from the bottom edge upwards:
 
-- MQL, the precharge load, beside MQS and under the follower MQC, so that qa stays within a few um.
+- MQL, the precharge load, beside MQS3 and under the follower MQC, so that qa stays within a few um.
 - The loop row: MQC, a dummy, MN2a, MN1a, MN1b, MN2b, MN2c, MN1d, MN1c, MN2d, a dummy, MS2 and MS3. The four MN1 units and the four MN2 copies form a common-centroid group (ABBA ABBA) between the dummies, and each series pair of MN1 is joined over the shared ring in metal1.
 - The pmos mirror as one row: a dummy, MP3a, MP1, MP2, MP3b and a dummy, so that MP1 and MP2 sit at the centre and the two trim copies either side. To its right stand MCS and, beside the row, the source resistor RS.
 - MC1, the long pull-up MSU and the sense pfet MS1, each in its own well.
@@ -32,7 +32,7 @@ The cell's origin is the lower left corner of the reference array, and its botto
 Area
 ----
 
-The cell is 5,412.5 um2 (kaytrim_bias.area_um2 of ``signoff run signoff/kaytrim_bias.toml -j 2``), against the plan's budget of 5,000 um2. The array's 63 places (57 units, MQS and five dummies) take 52.29 by 53.97 um (2,822 um2), from the generator's box of 17.43 by 2.57 um a unit, and RV about 35.5 by 28.6 um (1,017 um2 for bars of 27.5 um in a scratch Magic session), so the two leave under 1,200 um2 of the budget for the loop row, the mirror row, RS, RF, MC1, MCS, MSU, MS1 and MQL, which also need 1.27 um between separate n-wells and a gap between guard rings. The reference diode and RV therefore hold the cell above its budget.
+The cell is 5,412.5 um2 (kaytrim_bias.area_um2 of ``signoff run signoff/kaytrim_bias.toml -j 2``), against the plan's budget of 5,000 um2. The array's 63 places (57 units, three sense units and three dummies) take 52.29 by 53.97 um (2,822 um2), from the generator's box of 17.43 by 2.57 um a unit, and RV about 35.5 by 28.6 um (1,017 um2 for bars of 27.5 um in a scratch Magic session), so the two leave under 1,200 um2 of the budget for the loop row, the mirror row, RS, RF, MC1, MCS, MSU, MS1 and MQL, which also need 1.27 um between separate n-wells and a gap between guard rings. The reference diode and RV therefore hold the cell above its budget.
 
 Extracted resistors
 -------------------
@@ -92,7 +92,7 @@ cal_time_ns, 2 samples                                1770.6          1770.6
 
 The runs are ``signoff sim signoff/kaytrim.toml trim --corner tt -j 2``, ``ripple --corner tt -j 2`` and ``loop --corner tt --samples 2 -j 2``, and for the schematic column the same commands on a copy of signoff/kaytrim.toml without the bias's layout key. The extraction orders the bias's devices differently, so a sample with the same seed is a different die in the two columns, and the mismatch figures can't be compared sample by sample. The nominal figures agree within 0.04 mV. The ripple run's .ic lines on xdut.xbias.pg, nb, su, qa and rs reach the extracted nets, and ngspice reported no unknown node.
 
-The bias's own row, ``signoff run signoff/kaytrim_bias.toml -j 2``, holds the extracted bias on kit devices in place of its loads (eight W=4 L=1 tail units on nbias, 65 W=1 L=16 units on ntrim, drains at vdd) and reads the time to 1 % of the final tail and trim currents after the supply ramp. It settles in 417 ns at tt, 426 ns at ss_cold and 355 ns at ff_hot, against the 500 ns of the macro's start-up row, and the run passes DRC, LVS and the row (SIGNOFF PASS).
+The bias's own row, ``signoff run signoff/kaytrim_bias.toml -j 2``, holds the extracted bias on kit devices in place of its loads (eight W=4 L=1 tail units on nbias, 65 W=1 L=16 units on ntrim, drains at vdd) and reads the time to 1 % of the final tail and trim currents after the supply ramp. With three sense units and MQL at L=4 it settles in 387 ns at tt, 451 ns at ss_cold and 288 ns at ff_hot (417, 426 and 355 ns with one sense unit and MQL at L=12), against the 500 ns of the macro's start-up row, and the run passes DRC, LVS and the row (SIGNOFF PASS, 5,412.5 um2, at commit 82dca2a).
 
 The planted fault startup_sense_gate moves MS2's gate from nb to pg in the schematic generator and in the layout script. On a copy with the patch applied and ``make netlists layout`` run, ``signoff extract signoff/kaytrim_bias.toml kaytrim_bias`` matched the patched schematic, and ``signoff sim signoff/kaytrim.toml startup --corner tt,ss_cold,ff_hot -j 2`` read 2800 ns at all 12 points (a dead bias, tail near 0.5 nA) with no simulator error.
 
