@@ -328,6 +328,7 @@ def population(folder, header, header_text, netlist, vdd, comparator, figures):
     report("population_p50_mv", result.percentile_mv(50))
     report("population_p99_mv", result.percentile_mv(99))
     report("population_max_mv", result.largest_mv())
+    report("population_above_1p2mv", int(np.count_nonzero(np.abs(result.after_mv) > 1.2)))
     report("population_saturated", int(np.count_nonzero((result.codes == 0) | (result.codes == 2 ** BITS - 1))))
 
 
