@@ -58,7 +58,7 @@ Times are from the release to the last excursion beyond 1 % of the final current
 Preparation for the drawing
 ---------------------------
 
-RS, RV and RF use the kit's width-named resistors (res_high_po_1p41 and res_high_po_0p35), because Magic extracts a drawn res_high_po under its width name and Netgen does not match it with the generic res_high_po of the same width. The change left bias_op, bias_step, the start-up at ss_cold and the 30 samples of the trim range at ss_cold unchanged to the last printed digit. RV drawn by the kit's generator as one snake of 42 bars of 0.35 by 27.5 um with end dummies and its guard ring is 35.51 by 28.63 um (1,017 um2) and extracts as one resistor of l = 1156.17 um. Netgen run by hand with the kit's setup matched it with a schematic res_high_po_0p35 of L = 1155 um, and did not match it with res_high_po of W = 0.35 um. The bias itself is not drawn yet.
+RS, RV and RF use the kit's width-named resistors (res_high_po_1p41 and res_high_po_0p35), because Magic extracts a drawn res_high_po under its width name and Netgen does not match it with the generic res_high_po of the same width. The change left bias_op, bias_step, the start-up at ss_cold and the 30 samples of the trim range at ss_cold unchanged to the last printed digit. RV drawn by the kit's generator as one snake of 42 bars of 0.35 by 27.5 um with its guard ring is 35.51 by 28.63 um (1,017 um2) and extracts as one resistor of l = 1156.17 um. Netgen run by hand with the kit's setup matched it with a schematic res_high_po_0p35 of L = 1155 um, and did not match it with res_high_po of W = 0.35 um. The generator draws no dummy bars, whatever its dummy setting, so the drawn snakes have none (doc/notes_layout_bias.rst).
 
 Start-up against the size of the reference diode
 -------------------------------------------------
