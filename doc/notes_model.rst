@@ -79,6 +79,9 @@ Design failures
 Sample k was another die than the loop's
    Seed 1 ended on code 36 in the loop and on code 31 in the model bench, so no die of the residual row was modelled. The model's deck first took the loop's kit cells ahead of the core in the loop's order (aggressor, clock, reset and the logic's ten output buffers), and seeds 1 and 2 at tt then ended on codes 36 and 29 in both, but a sample run took 1.49 times the CPU time of the former deck, run side by side, against the 90 s budget. The core now comes first in both decks instead.
 
+Sample run over its CPU budget
+   With the bias and the trim DAC drawn and extracted, one sample run at tt took 115.9 s of CPU against 80.0 s for the deck before this change, run side by side, and against the 90 s budget. The extraction's small wiring capacitors held the time step down at reltol 1e-4. On the same draw (seed 1 at tt), reltol 3e-4 moved the thresholds by at most 0.01 mV and the decision time at 1 mV by 0.01 ns, and took 82.8 s. reltol 1e-3 took 64.4 s but moved the thresholds by up to 0.04 mV and that decision time by 0.036 ns, so the deck runs at 3e-4.
+
 Release measured as a threshold at code 32
    The release was first taken as the threshold at code 32 through the floating plates less the driven one. The plates pass only about 0.93 of a step, so the figure held 7 % of the die's offset at code 32 as well: -0.41 mV on seed 1 at tt, whose offset is -3.86 mV, against -0.13 mV at its final code. The model now reads the charge and the plates' share separately, and the same seed agrees within 0.013 mV.
 

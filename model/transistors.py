@@ -63,7 +63,8 @@ xclock clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 * trim code and rounding unit
 {code_sources}
 
-.options reltol=1e-4 vntol=1e-7
+* reltol 3e-4 moved no threshold by more than 0.01 mV against 1e-4 on one draw, in 0.71 of the CPU time
+.options reltol=3e-4 vntol=1e-7
 .save v(clk) v(outp) v(outn) v(xcore.prep) v(xcore.pren) v(inp) v(inn)
 """
 
