@@ -151,13 +151,13 @@ Area
      - 5412.5
      - drawn
    * - kaytrim_trimdac
-     - TRIMDAC_AREA
+     - 5644.8
      - drawn
    * - kaytrim_cal
      - 1308.8
      - standard cells placed and routed by the stock flow, 107 cells, fill and tap cells left out
    * - macro
-     - MACRO_AREA
+     - 14,547.5
      - sum of the blocks, without the wiring between them
 
 The drawn cells' areas are the sign-off's figures from their own configurations. The core, which places the five analog cells and draws the wiring between them, is not drawn yet, so the macro's area is a sum, not a bounding box.
