@@ -43,7 +43,7 @@ def pfet(x, y, name, drain, gate, source, body="vdd", **size):
 # binary cells of separate units
 for bit in range(6):
     y = bit * 400
-    note(-800, y - 80, f"cell {bit}, {2 ** bit} units of 1 x 16 for 0.6 % unit sigma")
+    note(-800, y - 80, f"cell {bit}, {2 ** bit} units of 1 x 16, near 1.35 % unit sigma as measured")
     for index in range(2 ** bit):
         nfet(-800 + index * 60, y, f"MU{bit}_{index}", f"cell{bit}", "ntrim", "vss", **UNIT)
     note(1200, y - 80, "switch pair, saturated, shields the cell node")
