@@ -3,7 +3,7 @@ Kaytrim datasheet
 
 Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to vcm and searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then opens the inputs, raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
 
-Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit 0d4c1a5, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
+Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit 5854484, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
 
 Pins
 ----
@@ -70,14 +70,14 @@ While rst_n is low the code is 32 with the rounding unit on and the inputs short
 Performance
 -----------
 
-The table gives every row of the sign-off with its worst figure over corners and mismatch samples. The whole-circuit benches simulate the input switches, preamplifier and latch from their C-only extraction, and the bias and trim DAC, which are not drawn, from the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C) and the project's crossings ff_rhigh and ss_rlow (doc/crossings.rst). The noise row is an estimate from .noise, because ngspice has no periodic noise analysis. Stretch rows gate nothing.
+The table gives every row of the sign-off with its worst figure over corners and mismatch samples. The whole-circuit benches simulate each of the five analog cells from its own C-only extraction, composed without the wiring between them, because the core is not drawn yet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C) and the project's crossings ff_rhigh and ss_rlow (doc/crossings.rst). The noise row is an estimate from .noise, because ngspice has no periodic noise analysis. Stretch rows gate nothing.
 
 .. include:: datasheet_rows.rst
 
 Residual over a large population
 --------------------------------
 
-The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision.
+The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's residual is read at the column DAC after the input switches are released, with the release drawn from the spread of the 16 draws.
 
 .. list-table::
    :header-rows: 1
@@ -85,33 +85,41 @@ The model (doc/notes_model.rst) takes its parameters from the transistors at eac
    * - Corner
      - Offset sigma (mV)
      - Unit sigma (%)
+     - Release sigma (mV)
      - Noise (mV rms)
      - Median (mV)
      - 99th percentile (mV)
      - Largest (mV)
+     - Dies above 1.2 mV
    * - tt
-     - 2.87
-     - 1.13
-     - 0.244
-     - 0.239
-     - 0.626
-     - 0.968
-   * - ss_cold
-     - 2.92
-     - 1.39
-     - 0.234
+     - 3.24
+     - 1.16
+     - 0.095
      - 0.224
-     - 0.603
-     - 0.935
+     - 0.258
+     - 0.722
+     - 1.051
+     - 0
+   * - ss_cold
+     - 3.27
+     - 1.43
+     - 0.081
+     - 0.216
+     - 0.244
+     - 0.675
+     - 1.006
+     - 0
    * - ff_hot
-     - 2.83
-     - 0.89
-     - 0.263
-     - 0.261
-     - 0.688
-     - 0.949
+     - 3.22
+     - 0.92
+     - 0.100
+     - 0.240
+     - 0.288
+     - 0.796
+     - 1.266
+     - 1
 
-No die of the population ended on code 0 or 63. The residual magnitudes are from the model, with the transistors' parameters of the extracted core. The population assumes a quiet supply. The threshold shift under supply ripple is held by its own row on the transistors.
+No die of the population ended on code 0 or 63. One die in 100,000 at ff_hot lies beyond 1.2 mV, where the rounding unit's half step, the step error, the noise of the search and the release add up. The residual magnitudes are from the model, with the transistors' parameters of the extracted cells. The population assumes a quiet supply. The threshold shift under supply ripple is held by its own rows on the transistors.
 
 .. image:: datasheet_threshold.png
 
@@ -171,6 +179,6 @@ The drawn cells' areas are the sign-off's figures from their own configurations.
 Limits of these figures
 -----------------------
 
-The bias and trim DAC are not drawn, so every whole-circuit row is met with those two blocks as schematic. The ripple shift grows with the distance of the calibrated code from mid-scale (doc/notes_latch.rst). The model agrees with the transistors to 0.012 mV over the 30 samples of its row, whose dies calibrate within about 10 codes of mid-scale, and its threshold at a trial code lies within 0.12 mV of the transistors' there. A die with an offset near the end of the trim range is outside what it was compared on.
+The core is not drawn, so no figure includes the wiring between the five cells. The threshold shift under supply ripple grows with the distance of the calibrated code from mid-scale, and its own row holds the codes whose thresholds lie 20 mV either side of mid-scale on the nominal die (doc/notes_ripple_ends.rst). The model's weights are linear and measured near mid-scale, so a die with an offset near the end of the trim range is outside what it was compared on. The release of the input switches differs from die to die, and the population draws it from the spread of 16 draws of the core.
 
 The plots are drawn by ``python3 doc/plots/datasheet.py build/signoff/kaytrim/spec doc`` from the same run, and the row table is typed out by doc/plots/datasheet_rows.py.

@@ -91,32 +91,32 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The loop bench and the model's deck placed other cells ahead of the core, so mismatch sample k was a different die in each (seed 1 ended on code 36 in the loop and 31 in the model), and no die of the residual row was modelled. The model's reference kept the input switches open, so it never saw the charge that their release leaves on the floating 1 pF plates (at ff_hot samples 8 and 9 ended on code 34 at +0.725 mV, beyond the 0.52 mV that a noiseless search leaves).
      - serious
      - the core is the first instance of the loop bench (the macro first, its core first) and of the model's deck, so sample k is the same die in both. The model's transistors end their search as calibration does, with the inputs shorted, the switches and the rounding unit released together and the threshold found through the floating plates. The model gains two parameters measured at code 32: the differential input that the release leaves, and the share of a step that the plates pass (0.93 at tt).
-     - model_agreement (10 samples at three corners), on the loop's dies after the release; the population of each corner takes the nominal die's release terms. Seeds 1 and 2 at tt ended on the same codes in the model bench as in the loop (``signoff sim signoff/kaytrim.toml model --corner tt --samples 2`` and the same for loop, at commit 15978f1)
+     - model_agreement (10 samples at three corners), on the loop's dies after the release: at most 0.033 mV at tt and 0.026 mV at ff_hot, but 0.286 mV at ss_cold, where the release read at code 32 misses the transistors' (clean-clone sign-off run at commit 5854484). The population draws each die's release from the spread of 16 draws. Seeds 1 and 2 at tt ended on the same codes in the model bench as in the loop (``signoff sim signoff/kaytrim.toml model --corner tt --samples 2`` and the same for loop, at commit 15978f1)
    * - W2
      - trim_range_mismatch ran at ss_cold for the reason that the step is smallest there, but the smallest range over 30 samples was at ff with -20 C, which no corner of CI reached.
      - moderate
      - the row runs at ss_cold and at ff_hot, both at -20 C, and its reason names both
-     - trim_range_mismatch (10 samples at each)
+     - trim_range_mismatch (10 samples at each): 27.29 mV at ss_cold and 26.84 mV at ff_hot with -20 C in the clean-clone sign-off run at commit 5854484
    * - W3
      - The DAC units match to about 1.35 %, not the 0.6 to 0.9 % of the documents, so three sigma of the mid-code step error is 0.29 mV, not the 0.2 mV of R1's budget.
      - moderate
      - R1 and the sizing note restated from the offset bench's 30 samples (mid-code step 0.903 mV, sigma 0.097 mV, ``signoff sim signoff/kaytrim.toml offset --corner tt --samples 30`` at commit 15978f1, schematic DAC). The budget closes at 1.1 mV.
-     - the project's own row midcode_step_sigma (sigma of the mid-code step over the offset bench's 30 samples at tt, at most 0.12 mV)
+     - the project's own row midcode_step_sigma (sigma of the mid-code step over the offset bench's 30 samples at tt, at most 0.12 mV): 0.097 mV with every cell drawn, in the clean-clone sign-off run at commit 5854484
    * - W4
      - The preamplifier's own gain row biases the tail from an ideal 5 uA unit, 40 uA at every corner, and reads 9.0 at ss_cold, where the core with its own bias gives 6.39, while R5 named that row as its coverage.
      - moderate
      - the gain that the noise bench prints, of the preamplifier with its own bias and its real loads, is held to 6 at every corner. The cell's own row stays as a check of the drawn cell alone under a fixed tail.
-     - the project's own row preamp_gain_core at all five corners (6.39 at ss_cold, 6.72 at ss_rlow, ``signoff sim signoff/kaytrim.toml noise`` at commit 1795092)
+     - the project's own row preamp_gain_core at all five corners (6.36 at ss_cold and 6.70 at ss_rlow in the clean-clone sign-off run at commit 5854484)
    * - W5
      - The decision bench triggered on the core's clock, after the macro's clkbuf_2, which adds about 0.2 ns that a user timing from the pin would see.
      - minor
      - the bench drives the macro's clock buffer from its own and times from the macro's pin
-     - decision_time at all five corners (1.72 ns worst, at ss_cold and ss_rlow, ``signoff sim signoff/kaytrim.toml decision`` at commit 15978f1)
+     - decision_time at all five corners (1.70 ns worst, at ss_cold, in the clean-clone sign-off run at commit 5854484)
    * - W6
      - A die calibrated near an end of the trim range shifts more under the supply ripple (1.30 mV at code 54 at ss_cold on a mismatched die, against 1 mV), while CI's sets calibrate between codes 26 and 41. When a switch gate moves, the cell node follows and its charge flows into the output that the cell feeds, and the charges cancel only at mid-scale. The driver PMOS devices had their n-well on vdd, which carried every supply edge onto the rail vsw and the switch gates.
      - serious
      - the DAC's 14 driver PMOS devices sit in an n-well of their own on vsw, which adds no device and no current. On the nominal die at ss_cold the worst code 20 mV from mid-scale (code 52) shifted 0.90 mV before and 0.55 mV after (``signoff sim signoff/kaytrim.toml ripple_ends --corner ss_cold``, extracted switches, preamplifier and latch, schematic bias and DAC, doc/notes_ripple_ends.rst). The mismatched die of the finding was not rerun.
-     - the project's own row ripple_shift_range_ends (the ripple bench at the two codes whose thresholds lie 20 mV either side of mid-scale, no calibration, no mismatch, three corners)
+     - the project's own row ripple_shift_range_ends (the ripple bench at the two codes whose thresholds lie 20 mV either side of mid-scale, no calibration, no mismatch, three corners): 0.50, 0.75 and 0.35 mV at tt, ss_cold and ff_hot with every cell drawn, in the clean-clone sign-off run at commit 5854484
    * - B1
      - Released from power-down with the supply steady, the start-up of the first cut fired only through the 4 Mohm RS2 (2.7 us to charge its sense node at ss_cold), so the bias would start 1.8 to 3 us late, after the logic's 640 ns wait.
      - serious
@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - B3
      - The area budgets were below the footprints of the devices that the plan kept: the bias without RS2 still had 4,240 um2 of footprint, and the trim DAC's units with a dummy ring 3,680 um2.
      - serious
-     - RS2 is replaced by a long-channel pfet (bias footprint 10,152 to 4,147 um2). The reference diode keeps its 57 units, because with 14, 28 or 42 units the trim current settled in 506 to 1,367 ns at ss_cold against 500 ns (doc/notes_bias.rst). The trim DAC is drawn in 5,605.6 um2 against 6,000 and the bias in 5,412.5 um2 against 5,000, above its budget by the reference array (2,822 um2) and RV (about 1,017 um2).
+     - RS2 is replaced by a long-channel pfet (bias footprint 10,152 to 4,147 um2). The reference diode keeps its 57 units, because with 14, 28 or 42 units the trim current settled in 506 to 1,367 ns at ss_cold against 500 ns (doc/notes_bias.rst). The trim DAC is drawn in 5,644.8 um2 against 6,000 and the bias in 5,412.5 um2 against 5,000, above its budget by the reference array (2,822 um2) and RV (about 1,017 um2).
      - kaytrim_bias.area_um2 and kaytrim_trimdac.area_um2 in their own configurations; the core's 16,000 um2 stands open while the core is not drawn
    * - B4
      - A pd before calibration has finished restarts the 89-cycle search, which a 1 us wake-up can't hold.

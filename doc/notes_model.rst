@@ -62,7 +62,7 @@ In the same transient the transistors run their own search. At each bit the code
 
 Mismatch draws follow the order of instances, so the core is the first instance of this deck, and the loop bench places the macro first and the macro places its core first. Sample k of the model bench is then die k of the residual row. While parameters are measured the plates are shorted by 1 ohm, so the inputs are driven through 1 kohm as before. The model then runs its search without noise on the measured parameters. At a trial where the model's threshold lies within 0.1 mV of zero, it takes the transistors' decision at that code, so that a tie inside the model's resolution does not move the two searches apart. agreement_mv is the magnitude of the signed difference of the two residuals, so a model with the wrong sign or a fixed half step fails it.
 
-The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The bench also prints both codes, the number of trials decided as ties, and the largest difference between the model's threshold and the measured one over the trial codes (trial_error_mv). In the clean-clone sign-off run at commit 0d4c1a5 the two searches ended on the same code in all 30 samples, agreement_mv was at most 0.0125 mV (ss_cold, sample 4), trial_error_mv at most 0.111 mV, and 9 samples had one trial decided as a tie.
+The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The bench also prints both codes, the number of trials decided as ties, and the largest difference between the model's threshold and the measured one over the trial codes (trial_error_mv). In the clean-clone sign-off run at commit 5854484, on the loop's dies and after the release, the two searches ended on the same code in all 30 samples, trial_error_mv was at most 0.158 mV, and 9 samples had one trial decided as a tie. agreement_mv was at most 0.033 mV at tt and 0.026 mV at ff_hot, but up to 0.286 mV at ss_cold (sample 6), where six of the ten samples differ by 0.17 to 0.29 mV with the same code. At ss_cold the release read at code 32 as the differential input in the reset phase does not predict the threshold that the transistors show through the floating plates at the final code, and the cause is not yet found. The row holds there with 0.014 mV to spare, so the release term is the model's weakest part.
 
 The weights are linear and measured near mid-scale, where calibration ends. Far from it the input pair compresses, and the trim bench's thresholds at codes 0 and 63 lie 0.77 to 0.88 mV beyond the model's (same run), so the model is not meant for a die whose offset lies near the end of the trim range.
 

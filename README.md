@@ -47,54 +47,60 @@ The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kay
 
 ## Results
 
-Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit 0d4c1a5, which runs signoff/kaytrim.toml and the three drawn cells' own configurations. The benches simulate the input switches, preamplifier and latch from their C-only extraction, with the bias and trim DAC as schematic, as the specification asks, and the kit's standard cells from the kit's own extracted layout. signoff labels every row of signoff/kaytrim.toml "met on the schematic", because the bias and trim DAC are in every bench. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
+Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit 5854484, which runs signoff/kaytrim.toml and the five cells' own configurations. The benches simulate each of the five analog cells from its own C-only extraction, composed through spice/kaytrim_core.spice without the wiring between them, because the core is not drawn yet, and the kit's standard cells from the kit's own extracted layout. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma and the mid-code step. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| residual offset after calibration | at most 1.2 mV (stretch 0.8 mV) | 0.525 mV at tt, 0.525 mV at ss_cold, 0.725 mV at ff_hot (worst of 10 samples each) | extracted core |
-| wrong decisions on the test sequence | 0 | 0 in all 30 runs | extracted core |
-| calibration time | at most 2000 ns | 1770.6 to 1770.8 ns in all 30 runs | extracted core |
-| supply current at tt | at most 120 uA | 73.8 to 93.1 uA over 10 samples | extracted core |
-| trim range | at least 25 mV | 30.69 (tt), 29.14 (ss_cold), 34.00 (ff_hot), 32.71 (ff_rhigh), 29.92 (ss_rlow) mV | extracted core |
-| trim range over mismatch (the project's own row) | at least 25 mV | 27.32 mV worst of 10 samples at ss_cold | extracted core |
-| offset sigma before trim | at most 6 mV | 2.86 mV over 30 samples at tt | extracted core |
-| decision time at 1 mV | at most 3 ns (stretch 2 ns) | 0.94 (tt), 1.50 (ss_cold), 0.72 (ff_hot), 1.09 (ff_rhigh), 1.51 (ss_rlow) ns | extracted core |
-| threshold shift under supply ripple | at most 1 mV | 0.40 mV at tt, 0.50 mV at ss_cold, 0.35 mV at ff_hot (worst of 4 samples each, vdd 1.8 V) | extracted core |
-| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.244 (tt), 0.234 (ss_cold), 0.263 (ff_hot), 0.265 (ff_rhigh), 0.235 (ss_rlow) mV | extracted core |
-| bias start-up, 1 % settling into the designed state | at most 500 ns | 446 ns worst, at ss_cold, -20 C, 1.98 V (20 points) | schematic bias on extracted loads |
-| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.0051 (tt), 0.0125 (ss_cold), 0.0037 (ff_hot) mV, worst of 10 samples each, with the same final code in all 30 | model on parameters of the extracted core, against the extracted core |
-| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.539 (tt), 0.556 (ss_cold), 0.577 (ff_hot) mV at the nominal die | model on parameters of the extracted core |
+| residual offset after calibration | at most 1.2 mV (stretch 0.8 mV) | 0.90 mV at tt, 0.50 mV at ss_cold, 0.65 mV at ff_hot (worst of 10 samples each); the stretch aim is missed at tt | extracted cells |
+| wrong decisions on the test sequence | 0 | 0 in all 30 runs | extracted cells |
+| calibration time | at most 2000 ns | 1770.6 to 1770.8 ns in all 30 runs | extracted cells |
+| supply current at tt | at most 120 uA | 80.2 to 95.8 uA over 10 samples | extracted cells |
+| trim range | at least 25 mV | 30.65 (tt), 29.12 (ss_cold), 33.93 (ff_hot), 32.67 (ff_rhigh), 29.88 (ss_rlow) mV | extracted cells |
+| trim range over mismatch (the project's own row) | at least 25 mV | 27.29 mV at ss_cold and 26.84 mV at ff_hot with -20 C, worst of 10 samples each | extracted cells |
+| offset sigma before trim | at most 6 mV | 3.22 mV over 30 samples at tt | extracted cells |
+| sigma of the mid-code step (the project's own row) | at most 0.12 mV | 0.097 mV over 30 samples at tt | extracted cells |
+| decision time at 1 mV, from the macro's clock pin | at most 3 ns (stretch 2 ns) | 1.07 (tt), 1.70 (ss_cold), 0.82 (ff_hot), 1.21 (ff_rhigh), 1.70 (ss_rlow) ns | extracted cells |
+| threshold shift under supply ripple | at most 1 mV | 0.35 mV at tt, 0.35 mV at ss_cold, 0.30 mV at ff_hot (worst of 4 samples each, vdd 1.8 V) | extracted cells |
+| threshold shift under supply ripple 20 mV either side of mid-scale (the project's own row) | at most 1 mV | 0.50 mV at tt (codes 51 and 12), 0.75 mV at ss_cold (52 and 11), 0.35 mV at ff_hot (49 and 14), nominal die, vdd 1.8 V | extracted cells |
+| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.224 (tt), 0.216 (ss_cold), 0.240 (ff_hot), 0.241 (ff_rhigh), 0.217 (ss_rlow) mV | extracted cells |
+| preamplifier gain with its own bias (the project's own row) | at least 6 | 7.62 (tt), 6.36 (ss_cold), 8.65 (ff_hot), 7.79 (ff_rhigh), 6.70 (ss_rlow) | extracted cells |
+| bias start-up, 1 % settling into the designed state | at most 500 ns | 243 to 431 ns, worst at ss_cold, -20 C, 1.98 V (20 points) | extracted cells |
+| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.033 (tt), 0.286 (ss_cold), 0.026 (ff_hot) mV, worst of 10 samples each on the loop's dies after the release, with the same final code in all 30 | model on parameters of the extracted cells, against them |
+| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.571 (tt), 0.527 (ss_cold), 0.625 (ff_hot) mV at the nominal die | model on parameters of the extracted cells |
 | the logic's self-checking testbench around the model | 0 failures | 0 of 240 cases | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | RTL in Icarus |
 | routing violations of the calibration logic | 0 | 0 | stock OpenROAD flow, sky130hd |
 | setup and hold slack, 5 % derate | at least 0 ns | setup 2.132 and hold 0.562 ns at the slow corner, setup 4.167 and hold 0.184 ns at the fast corner | stock OpenROAD flow, routed |
-| input switches settling 1 pF (own row) | at most 20 ns | 16.7 (tt), 18.5 (ss_cold), 15.8 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_inswitch.toml` |
-| preamplifier gain (own row) | at least 6 | 7.8 (tt), 9.0 (ss_cold), 6.38 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_preamp.toml` |
+| input switches settling 1 pF (own row) | at most 20 ns | 16.7 (tt), 18.6 (ss_cold), 15.8 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_inswitch.toml` |
+| preamplifier gain under a fixed 40 uA tail (own row) | at least 6 | 7.76 (tt), 9.00 (ss_cold), 6.38 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_preamp.toml` |
 | latch decision time at 8 mV (own row) | at most 2 ns | 0.70 to 1.53 ns, worst at ss_cold | extracted cell, `signoff run signoff/kaytrim_latch.toml` |
+| bias start-up into kit loads (own row) | at most 500 ns | 387 (tt), 451 (ss_cold), 288 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_bias.toml` |
+| sigma of the trim DAC's mid-code current step over 30 samples (own row) | at most 0.12 of a step | 0.091 (tt), 0.109 (ss_cold), 0.076 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_trimdac.toml` |
 
-The run ended in SIGNOFF PASS for signoff/kaytrim.toml and for the three drawn cells, with zero DRC errors and an LVS match each, and signoff/pending empty. All four planted faults were caught. It took 1368 s of wall time on 8 cores, of which the model bench's 33 runs take the largest share (next section).
+The run ended in SIGNOFF PASS for signoff/kaytrim.toml and for the five cells' own configurations, with zero DRC errors and an LVS match each. All four planted faults were caught. It took 1799 s of wall time on 8 cores. signoff/pending holds the core, which is not drawn, and the blanking mode, which is not built.
 
-The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. The ripple shift still grows with the distance of the calibrated code from mid-scale (0.50 mV at code 41 at ss_cold), so a die trimmed far from mid-scale has less margin than the four samples show (doc/notes_latch.rst).
+The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. The model agrees with the transistors to 0.03 mV at tt and ff_hot but only to 0.29 mV at ss_cold, where the release of the input switches read at code 32 does not predict the transistors' threshold through the floating plates (doc/notes_model.rst).
 
 ### CPU time of one run at tt
 
-Measured with `/usr/bin/time` on `signoff sim ... --corner tt --samples 0` (user time, one ngspice run), against the plan's budget, on the extracted core. The model's sample figure is the user time of `--samples 2 -j 2` less that of the nominal run, halved, at commit 0d4c1a5.
+Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corner tt --samples 0 -j 1` (user time of the whole command, which includes the extraction of the five cells, a few seconds), against the plan's budget, at commit 5854484 with every cell drawn, four runs at a time on one machine. The model's sample figure is ngspice's own user time on one sample's deck (seed 1).
 
 | Bench | CPU time | Budget |
 |---|---|---|
-| loop | 81.6 s | 120 s |
-| ripple | 112.9 s | 180 s |
-| trim | 5.0 s | 10 s |
-| offset | 14.5 s | 30 s |
-| decision | 9.6 s | 20 s |
-| noise | 3.5 s | 5 s |
-| startup | 6.5 s a point | 10 s |
-| model, one mismatch sample | 80 s | 90 s |
-| model, nominal die with its population | 200 s | none set |
-| logic | 1.9 s | 10 min with flow |
-| flow | 73 s (65 s of wall time on 2 cores) | 10 min with logic |
+| loop | 77.6 s | 120 s |
+| ripple | 155.6 s | 180 s |
+| ripple_ends | 298.8 s | 180 s |
+| trim | 8.4 s | 10 s |
+| offset | 21.8 s | 30 s |
+| decision | 16.5 s | 20 s |
+| noise | 8.0 s | 5 s |
+| startup | 7.8 s a point (31.1 s for four) | 10 s |
+| model, one mismatch sample | 82.8 s | 90 s |
+| model, nominal die with its population | not measured in this change | none set |
+| logic | 1.9 s (commit 0d4c1a5) | 10 min with flow |
+| flow | 73 s (commit 0d4c1a5) | 10 min with logic |
 
-The model bench's nominal run at each corner also runs the noise bench, a supply step and 16 short mismatch draws of its own for the population's sigmas, and the planted fault trimdac_missing_unit reruns that nominal run at three corners. In the sign-off run the model bench's 30 sample runs and 3 nominal runs, with the fault's 3, come to about 4,000 s of CPU by the figures of this table, somewhat more at ss_cold, the largest share of the run.
+ripple_ends runs the ripple bench's measuring transient twice, once for each end of the range, and is over the 180 s aimed at. The noise bench's own ngspice run took 3.5 s before, and the few seconds of extraction in the whole command put it over its budget as measured here. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
 
 The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
@@ -110,7 +116,7 @@ Run the tests, which build the netlists, the logic and the layouts from source, 
 
     make test
 
-.ci/run installs what is missing, runs `make test` and prints its own wall time.
+.ci/run installs what is missing, runs `make test`, prints signoff/pending and its own wall time.
 
 Three benches are commands rather than decks. model (model/bench.py) measures the model's parameters on the core and compares the model with the transistors' own trim search (doc/notes_model.rst). logic (benches/logic/run.py) runs the calibration logic's self-checking testbench around the model and its reset test in Icarus (doc/notes_logic.rst). flow (flow/run.py, also `make flow`) takes the calibration logic through the kit's stock OpenROAD flow and times it at a slow and a fast corner with a 5 % derate (doc/notes_flow.rst).
 
