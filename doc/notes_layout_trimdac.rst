@@ -112,6 +112,11 @@ nominal run at tt takes 3.65 s of CPU time with the command's own work
 (``/usr/bin/time signoff sim signoff/kaytrim_trimdac.toml trimdac_step --corner
 tt --samples 0 -j 1``), of which ngspice takes under 1 s.
 
+Each operating point of the bench starts dynamic gmin stepping, which completes, in every
+run of the clean-clone sign-off at commit 5854484. This is the DAC drivers' known DC
+convergence fault (doc/notes_bias.rst, open items), whose cause is not found, so the row
+rests on operating points that ngspice reached only through gmin stepping.
+
 Whole comparator before and after
 ---------------------------------
 
