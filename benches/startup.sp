@@ -39,9 +39,9 @@ xloadn outn vss vss vdd vdd loadn sky130_fd_sc_hd__buf_1
 .option method=gear
 
 .control
-save i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su)
+save i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su) v(xdut.qa) v(ntrim)
 tran 1n 3u
-linearize i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su)
+linearize i(vtail) i(vtrim) i(vsupply) i(vbias) v(kelvin) v(xdut.su) v(xdut.qa) v(ntrim)
 let itail = i(vtail)
 let itrim = i(vtrim)
 let last = length(itail) - 1
@@ -89,7 +89,14 @@ let trim_design = 14.24e-6 * kelvin_final / 300.15
 let tail_ratio = tail_final / tail_design
 let trim_ratio = trim_final / trim_design
 let in_window = (tail_ratio ge 0.55) * (tail_ratio le 1.6) * (trim_ratio ge 0.55) * (trim_ratio le 1.6)
-if in_window < 0.5
+
+* precharge follower cut off
+* A follower MQC left conducting holds ntrim 10 to 50 % high, inside the window, so the run is
+* read as settled only with MQC's gate at least 0.3 V below its source. A healthy bias leaves about -0.6 V.
+let qa_v = v(xdut.qa)[last]
+let mqc_vgs_v = qa_v - v(ntrim)[last]
+let precharge_off = mqc_vgs_v lt -0.3
+if in_window * precharge_off < 0.5
   let settle_ns = (time[last] - 200e-9) * 1e9
 end
 let tail_ua = tail_final * 1e6
@@ -97,6 +104,6 @@ let trim_ua = trim_final * 1e6
 let supply_ua = -i(vsupply)[last] * 1e6
 let bias_ua = i(vbias)[last] * 1e6
 let startup_gate_v = v(xdut.su)[last]
-print settle_ns in_window tail_ratio trim_ratio tail_settle_ns trim_settle_ns tail_ua trim_ua bias_ua supply_ua startup_gate_v
+print settle_ns in_window precharge_off tail_ratio trim_ratio tail_settle_ns trim_settle_ns tail_ua trim_ua bias_ua supply_ua startup_gate_v qa_v mqc_vgs_v
 .endc
 .end
