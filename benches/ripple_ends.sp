@@ -1,9 +1,14 @@
-threshold shift under 100 mV square supply ripple at 10 MHz, four clock phases, at the trim codes 20 mV either side of mid-scale
+threshold shift under 100 mV square supply ripple at 10 MHz, four clock phases, at the trim code whose threshold lies 20 mV to one side of mid-scale
 
 .include ../spice/kaytrim_core.spice
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 rnd=1
 .param ramp=1 clock=0 search=0 swing=0 delta=0 centre=0 opening=0.3n
+
+* side of mid-scale, +1 for the code that cancels a 20 mV input and -1 for -20 mV
+* Each side is a run of its own, so that the two run side by side.
+.param side=1
+.csparam end_input={0.02*side}
 .param ic_pg=0 ic_nb=0 ic_nbias=0 ic_ntrim=0 ic_su=0 ic_qa=0 ic_rs=0
 
 * ripple phases in ns after a rising clock edge, segment k at first + k spacing
@@ -147,100 +152,85 @@ alterparam ic_rs=$&rs
 alterparam ramp=0
 alterparam clock=1
 
-foreach centre 0.02 -0.02
+let centre_v = end_input
+set centre = "$&centre_v"
 
-  * trim search against the fixed input, rounding unit on, a majority of three decisions at each bit
-  alterparam centre=$centre
-  alterparam search=1
-  alterparam swing=0
-  alterparam delta=0
-  alterparam opening=0.3n
-  alterparam rnd=1
-  alterparam b0=0
-  alterparam b1=0
-  alterparam b2=0
-  alterparam b3=0
-  alterparam b4=0
-  alterparam b5=0
-  set code = 0
-  set weight = 64
-  foreach bit 5 4 3 2 1 0
-    let next = $weight / 2
-    set weight = "$&next"
-    alterparam b$bit=1
-    reset
-    tran 0.1n 60n 0 5n
-    let difference = v(outp) - v(outn)
-    meas tran vote0 find difference at=19n
-    meas tran vote1 find difference at=39n
-    meas tran vote2 find difference at=59n
-    let votes = (vote0 gt 0) + (vote1 gt 0) + (vote2 gt 0)
-    if votes ge 2
-      let next = $code + $weight
-      set code = "$&next"
-    else
-      alterparam b$bit=0
-    end
-  end
-
-  * searches on a quiet supply, then in the four ripple segments, around the fixed input
-  alterparam rnd=0
-  alterparam swing=0.1
-  alterparam delta=1.6m
-  alterparam opening=60.3n
+* trim search against the fixed input, rounding unit on, a majority of three decisions at each bit
+alterparam centre=$centre
+alterparam search=1
+alterparam swing=0
+alterparam delta=0
+alterparam opening=0.3n
+alterparam rnd=1
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=0
+alterparam b4=0
+alterparam b5=0
+set code = 0
+set weight = 64
+foreach bit 5 4 3 2 1 0
+  let next = $weight / 2
+  set weight = "$&next"
+  alterparam b$bit=1
   reset
-  tran 0.1n 4180n 0 5n
-  let thresholds = vector(25)
-  let segment = 0
-  foreach read 768n 1768n 2568n 3368n 4168n
-    meas tran level0 find v(l0) at=$read
-    meas tran level1 find v(l1) at=$read
-    meas tran level2 find v(l2) at=$read
-    meas tran level3 find v(l3) at=$read
-    meas tran level4 find v(l4) at=$read
-    let thresholds[5*segment] = 1000 * ($centre + level0)
-    let thresholds[5*segment+1] = 1000 * ($centre + level1)
-    let thresholds[5*segment+2] = 1000 * ($centre + level2)
-    let thresholds[5*segment+3] = 1000 * ($centre + level3)
-    let thresholds[5*segment+4] = 1000 * ($centre + level4)
-    let segment = segment + 1
-  end
-  let quiet = thresholds[0,4]
-  let segments = vector(4)
-  let segments[0] = vecmax(abs(thresholds[5,9] - quiet))
-  let segments[1] = vecmax(abs(thresholds[10,14] - quiet))
-  let segments[2] = vecmax(abs(thresholds[15,19] - quiet))
-  let segments[3] = vecmax(abs(thresholds[20,24] - quiet))
-  let worst = vecmax(segments)
-  let quiet_mean = mean(quiet)
-  echo input $centre V, thresholds mV $&thresholds
-  echo input $centre V, segment shifts mV $&segments
-
-  * results kept as variables, because each transient starts a new plot
-  if $centre > 0
-    set code_plus = $code
-    set shift_plus = "$&worst"
-    set quiet_plus = "$&quiet_mean"
+  tran 0.1n 60n 0 5n
+  let difference = v(outp) - v(outn)
+  meas tran vote0 find difference at=19n
+  meas tran vote1 find difference at=39n
+  meas tran vote2 find difference at=59n
+  let votes = (vote0 gt 0) + (vote1 gt 0) + (vote2 gt 0)
+  if votes ge 2
+    let next = $code + $weight
+    set code = "$&next"
   else
-    set code_minus = $code
-    set shift_minus = "$&worst"
-    set quiet_minus = "$&quiet_mean"
+    alterparam b$bit=0
   end
 end
+
+* searches on a quiet supply, then in the four ripple segments, around the fixed input
+alterparam rnd=0
+alterparam swing=0.1
+alterparam delta=1.6m
+alterparam opening=60.3n
+reset
+tran 0.1n 4180n 0 5n
+let thresholds = vector(25)
+let segment = 0
+foreach read 768n 1768n 2568n 3368n 4168n
+  meas tran level0 find v(l0) at=$read
+  meas tran level1 find v(l1) at=$read
+  meas tran level2 find v(l2) at=$read
+  meas tran level3 find v(l3) at=$read
+  meas tran level4 find v(l4) at=$read
+  let thresholds[5*segment] = 1000 * ($centre + level0)
+  let thresholds[5*segment+1] = 1000 * ($centre + level1)
+  let thresholds[5*segment+2] = 1000 * ($centre + level2)
+  let thresholds[5*segment+3] = 1000 * ($centre + level3)
+  let thresholds[5*segment+4] = 1000 * ($centre + level4)
+  let segment = segment + 1
+end
+let quiet = thresholds[0,4]
+let segments = vector(4)
+let segments[0] = vecmax(abs(thresholds[5,9] - quiet))
+let segments[1] = vecmax(abs(thresholds[10,14] - quiet))
+let segments[2] = vecmax(abs(thresholds[15,19] - quiet))
+let segments[3] = vecmax(abs(thresholds[20,24] - quiet))
+let worst = vecmax(segments)
+let quiet_mean = mean(quiet)
+echo input $centre V, thresholds mV $&thresholds
+echo input $centre V, segment shifts mV $&segments
 
 let phase_segment0_ns = phase0
 let phase_segment1_ns = phase1
 let phase_segment2_ns = phase2
 let phase_segment3_ns = phase3
 print phase_segment0_ns phase_segment1_ns phase_segment2_ns phase_segment3_ns
-let code_plus = $code_plus
-let code_minus = $code_minus
-let shift_plus_mv = $shift_plus
-let shift_minus_mv = $shift_minus
-let quiet_plus_mv = $quiet_plus
-let quiet_minus_mv = $quiet_minus
-let threshold_shift_mv = max(shift_plus_mv, shift_minus_mv)
-print code_plus shift_plus_mv quiet_plus_mv code_minus shift_minus_mv quiet_minus_mv
-print threshold_shift_mv
+let end_input_mv = 1000 * end_input
+let code = $code
+let quiet_mv = quiet_mean
+let threshold_shift_mv = worst
+print end_input_mv code quiet_mv threshold_shift_mv
 .endc
 .end
