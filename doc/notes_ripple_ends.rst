@@ -42,7 +42,7 @@ A supply step of 100 mV with 1 ns edges, clock stopped and code 52 at ss_cold an
 Testbench
 ---------
 
-benches/ripple_ends.sp is the ripple bench without calibration and without mismatch. It settles the bias from a supply ramp, then finds the code by the ripple bench's own search (a majority of three decisions for each bit, rounding unit on) against a fixed input difference of +20 mV and then of -20 mV, applied 2 ns after the input switches open. With the code found it releases the rounding unit and runs the ripple bench's measuring transient, whose five interleaved threshold searches are centred on the fixed input. Ripple, phases, feeds, aggressor, buffers and loads are those of the ripple bench.
+benches/ripple_ends.sp is the ripple bench without calibration and without mismatch. It settles the bias from a supply ramp, then finds the code by the ripple bench's own search (a majority of three decisions for each bit, rounding unit on) against a fixed input difference of 20 mV times the parameter side, applied 2 ns after the input switches open. With the code found it releases the rounding unit and runs the ripple bench's measuring transient, whose five interleaved threshold searches are centred on the fixed input. Ripple, phases, feeds, aggressor, buffers and loads are those of the ripple bench. The row ripple_shift_range_ends runs the deck at side -1 and +1, each as a run of its own, and holds both.
 
 .. list-table::
    :header-rows: 1
@@ -50,17 +50,17 @@ benches/ripple_ends.sp is the ripple bench without calibration and without misma
    * - Figure
      - Meaning
    * - threshold_shift_mv
-     - the larger of the two sides' worst shifts, held by the row ripple_shift_range_ends
-   * - code_plus, code_minus
-     - code found against +20 mV and against -20 mV
-   * - shift_plus_mv, shift_minus_mv
-     - worst shift of each side over the four ripple segments
-   * - quiet_plus_mv, quiet_minus_mv
-     - mean of each side's five thresholds on the quiet supply
+     - worst shift over the four ripple segments, held by the row ripple_shift_range_ends
+   * - end_input_mv
+     - the fixed input difference, -20 or +20 mV
+   * - code
+     - code found against the fixed input
+   * - quiet_mv
+     - mean of the five thresholds on the quiet supply
 
-The run log also carries each side's 25 thresholds and four segment shifts.
+The run log also carries the 25 thresholds and four segment shifts.
 
-The bench takes 208 s of CPU time at tt (user time of ``signoff sim signoff/kaytrim.toml ripple_ends --corner tt``), above the aim of 180 s. Each measuring transient takes 85 s, as in the ripple bench, each code search 9 s and the bias settling and model loading the rest. A vntol of 1e-6 in place of 1e-7 gave the same thresholds and saved only 2 %, so it was not taken.
+Both sides ran in one deck at first, and took 298.8 s of CPU at tt with every cell drawn, against the aim of 180 s. Each side is now a run of its own. ``signoff sim signoff/kaytrim.toml ripple_ends --corner tt --at vdd=1.8 --at side=-1,1 -j 2`` at commit 89f4a27 took 292 s of CPU for the two runs together (146 s each) and 151 s of wall time, with codes 12 and 51 and shifts of 0.499 mV on each side, as before (extracted cells). A measuring transient takes about 85 s, as in the ripple bench, a code search 9 s, and the bias settling and model loading the rest. A vntol of 1e-6 in place of 1e-7 gave the same thresholds and saved only 2 %, so it was not taken.
 
 Results
 -------
