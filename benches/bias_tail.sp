@@ -91,9 +91,9 @@ bkelvin kelvin 0 v=temper+273.15
 .option method=gear
 
 .control
-save i(vtail) i(vtrim) v(kelvin)
+save i(vtail) i(vtrim) v(kelvin) v(xdut.qa) v(ntrim)
 tran 1n 2u
-linearize i(vtail) i(vtrim) v(kelvin)
+linearize i(vtail) i(vtrim) v(kelvin) v(xdut.qa) v(ntrim)
 let itail = i(vtail)
 let itrim = i(vtrim)
 let last = length(itail) - 1
@@ -136,11 +136,16 @@ let kelvin_final = v(kelvin)[last]
 let tail_ratio = tail_final / (39.7e-6 * kelvin_final / 300.15)
 let trim_ratio = trim_final / (12.2e-6 * kelvin_final / 300.15)
 let in_window = (tail_ratio ge 0.55) * (tail_ratio le 1.6) * (trim_ratio ge 0.55) * (trim_ratio le 1.6)
-if in_window < 0.5
+
+* the precharge follower MQC must be cut off, as in the macro's start-up bench
+let qa_v = v(xdut.qa)[last]
+let mqc_vgs_v = qa_v - v(ntrim)[last]
+let precharge_off = mqc_vgs_v lt -0.3
+if in_window * precharge_off < 0.5
   let settle_ns = (time[last] - 200e-9) * 1e9
 end
 let tail_ua = tail_final * 1e6
 let trim_ua = trim_final * 1e6
-print settle_ns in_window tail_ratio trim_ratio tail_settle_ns trim_settle_ns tail_ua trim_ua
+print settle_ns in_window precharge_off tail_ratio trim_ratio tail_settle_ns trim_settle_ns tail_ua trim_ua qa_v mqc_vgs_v
 .endc
 .end
