@@ -199,6 +199,10 @@ Start-up with the real loads
 
 benches/startup.sp loads the bias with kaytrim_preamp (inputs at vcm through 1 kohm), the latch in reset and kaytrim_trimdac at code 32 with the rounding unit on, its lines driven by kit buffers. The tail current is taken in the preamplifier's vss and the trim current in the DAC's vss, so the trim current includes the vsw rail. bias_ua is the current into the bias alone. The deck integrates with gear, because with the trapezoidal rule the DAC current alternated between 9.10 and 12.64 uA from one time point to the next, and the final value was read from the last point. All earlier start-up tables that show 2799 ns came from that.
 
+A run counts as settled only when the final tail and trim currents lie within 0.55 to 1.6 of the design currents and the precharge follower MQC is cut off, its gate qa at least 0.3 V below its source ntrim at the end of the run. The window alone passed a follower left conducting, which holds ntrim high by 10 to 50 % and stays inside it. The healthy bias leaves MQC's V_GS near -0.62 V at every point of tt (``signoff sim signoff/kaytrim.toml startup --corner tt`` at commit 8c8136a, extracted cells). The bias's own bench bias_tail applies the same check.
+
+On a scratch copy whose MQL was shortened from L=4 to L=2, so that it holds qa high, ``signoff sim signoff/kaytrim.toml startup --corner tt --schematic`` (the copy's schematic bias and DAC, run by hand, not kept as a planted fault) left qa at 1.34 to 1.48 V and MQC's V_GS at +0.64 to +0.76 V at three of the four points, with the trim current at 0.95 to 1.06 of its design value. The window passed those three points, and the run now reads them as unsettled (2800 ns), so the row fails. With L=1 two points stayed inside the window with the trim current 1.28 times its design value, and both read as unsettled too. The unpatched schematic settles in 231 to 311 ns at the same four points.
+
 After the loop starts, the trim current is held back by the DAC. At tt, -20 C and 1.62 V the precharge carries ntrim to 0.760 V 50 ns after the ramp. Its rise lifts vref above vdd (1.98 V), and its four units pull vref down to 0.55 V 100 ns after the ramp. The brief overshoot of ntrim shortens this, which is why MQC is 4 um wide. vsw then rises from 0.46 to 1.54 V by 250 ns, and the 33 switched cells charge up and lift ntrim from 0.711 to 0.736 V. The reference diode alone brings it back, and the trim current is within 1 % at 410 ns. ss_cold at -20 C and 1.62 V follows the same course about 50 ns later, with the kick reaching 0.749 V. In an earlier run at that point with MQC at W=1, disabling the precharge (gate at vss) left the kick about as large (37 mV against 34 mV) and made vsw rise 200 ns later.
 
 Open items
