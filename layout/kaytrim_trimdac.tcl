@@ -8,8 +8,20 @@ proc grid {value} {
     return [expr {round($value * 200)}]
 }
 
+# The switch block is drawn in its own frame (u along the slices, v up from the switches) and turned
+# a quarter clockwise into place right of the array, so u runs down and v runs right.
+set turned 0
+proc place {u v} {
+    if {!$::turned} {
+        return [list $u $v]
+    }
+    return [list [expr {$::block_x + $v}] [expr {$::block_y - $u}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    lassign [place $x1 $y1] ax ay
+    lassign [place $x2 $y2] bx by
+    box [grid [expr {min($ax, $bx)}]] [grid [expr {min($ay, $by)}]] [grid [expr {max($ax, $bx)}]] [grid [expr {max($ay, $by)}]]
     paint $layer
 }
 
@@ -44,8 +56,21 @@ proc device {generator name x0 y0 settings} {
     }
     box [grid $x0] [grid $y0] [grid $x0] [grid $y0]
     magic::gencell sky130::$generator $name {*}$parameters
-    lassign [cellname property [instance list celldef $name] FIXED_BBOX] left bottom right top
-    return [list [expr {($right - $left) / 200.0}] [expr {($top - $bottom) / 200.0}]]
+    set cell [instance list celldef $name]
+    lassign [cellname property $cell FIXED_BBOX] left bottom right top
+    set width [expr {($right - $left) / 200.0}]
+    set height [expr {($top - $bottom) / 200.0}]
+
+    # in the turned frame the device is placed again, rotated, with its frame on the same place
+    if {$::turned} {
+        select cell $name
+        delete
+        lassign [place [expr {$x0 + $width}] $y0] x y
+        box [grid $x] [grid $y] [grid $x] [grid $y]
+        select cell [getcell $cell 90]
+        identify $name
+    }
+    return [list $width $height]
 }
 
 proc terminal {net x y} {
@@ -53,44 +78,81 @@ proc terminal {net x y} {
 }
 
 # unit array
-# Slots are 10 by 10 units, the outer ring dummies. Each unit has its own guard ring, and abutted units
-# share the ring bars, which carry vss on metal1.
+# Places are 5 across and 24 down. The inner 3 by 22 hold the 63 binary units, MUR and one spare pair,
+# and the outer ring holds dummies and the four vsw reference units. Each unit has its own guard ring,
+# and abutted units share the ring bars, which carry vss on metal1.
+# The left ring column holds dummies of L=2 to keep the cell near the bias's width. Their frames, ring
+# bars and contacts face the edge units as a unit's would, and the right ring column stays at L=16
+# because it holds the reference units.
 set unit_width 17.43
 set unit_height 2.57
-set slots 10
+set side_length 2
+set side_width [expr {$side_length + 1.43}]
+set column_widths [list $side_width $unit_width $unit_width $unit_width $unit_width]
+set columns [llength $column_widths]
+set rows 24
+set inner_columns [expr {$columns - 2}]
+set inner_rows [expr {$rows - 2}]
 
-# The 8 by 8 core holds the 63 binary units and MUR. Every unit has a partner mirrored through the
-# array's centre, so each cell's centroid is the centre.
-# The 32-unit cell takes both diagonals. The 24 other mirrored pairs are sorted by their distance from
-# the centre in um; the nearest pair holds MU0_0 and MUR, and the rest are dealt out one at a time to
-# the cell furthest behind its share (8, 8, 4, 2 and 1 pairs for cells 5 to 1), so every cell reaches
-# from near the centre to the corners.
+set column_x {}
+set x 0.0
+foreach width $column_widths {
+    lappend column_x $x
+    set x [expr {$x + $width}]
+}
+set array_right $x
+set array_top [expr {$rows * $unit_height}]
+
+proc column_centre {c} {
+    return [expr {[lindex $::column_x $c] + [lindex $::column_widths $c] / 2.0}]
+}
+
+# Every inner unit has a partner mirrored through the array's centre, so each cell's centroid is the
+# centre. The 32-unit cell takes the two diagonals of the inner block, one place a row on each. The pair
+# nearest the centre, where the diagonals meet, holds MU0_0 and MUR instead. The other mirrored pairs
+# are sorted by their distance from the centre in um, the furthest is left as dummies, and the rest are
+# dealt out one at a time to the cell furthest behind its share (8, 4, 2 and 1 pairs for cells 4 to 1),
+# so every cell reaches from near the centre to the ends.
+proc mirror {i j} {
+    return [list [expr {$::inner_columns - 1 - $i}] [expr {$::inner_rows - 1 - $j}]]
+}
+
+set owner [dict create]
+for {set j 0} {$j < $inner_rows} {incr j} {
+    set i [expr {round(($inner_columns - 1) * $j / double($inner_rows - 1))}]
+    dict set owner $i,$j 5
+    dict set owner [expr {$inner_columns - 1 - $i}],$j 5
+}
+
 set pairs {}
-for {set j 0} {$j < 4} {incr j} {
-    for {set i 0} {$i < 8} {incr i} {
-        if {$i == $j || $i + $j == 7} {
-            continue
-        }
-        set dx [expr {($i - 3.5) * $unit_width}]
-        set dy [expr {($j - 3.5) * $unit_height}]
+for {set j 0} {$j < $inner_rows / 2} {incr j} {
+    for {set i 0} {$i < $inner_columns} {incr i} {
+        set dx [expr {($i - ($inner_columns - 1) / 2.0) * $unit_width}]
+        set dy [expr {($j - ($inner_rows - 1) / 2.0) * $unit_height}]
         lappend pairs [list [expr {$dx * $dx + $dy * $dy}] $i $j]
     }
 }
 set pairs [lsort -real -index 0 [lsort -integer -index 1 $pairs]]
 
-set owner [dict create]
-for {set i 0} {$i < 8} {incr i} {
-    dict set owner $i,$i 5
-    dict set owner $i,[expr {7 - $i}] 5
-}
 lassign [lindex $pairs 0] distance i j
 dict set owner $i,$j 0
-dict set owner [expr {7 - $i}],[expr {7 - $j}] r
-set shares {5 8 4 8 3 4 2 2 1 1}
-set dealt [dict create 5 0 4 0 3 0 2 0 1 0]
-set count [expr {[llength $pairs] - 1}]
-set position 0
+dict set owner [join [mirror $i $j] ,] r
+set free {}
 foreach pair [lrange $pairs 1 end] {
+    lassign $pair distance i j
+    if {![dict exists $owner $i,$j]} {
+        lappend free $pair
+    }
+}
+lassign [lindex $free end] distance i j
+dict set owner $i,$j spare
+dict set owner [join [mirror $i $j] ,] spare
+
+set shares {4 8 3 4 2 2 1 1}
+set dealt [dict create 4 0 3 0 2 0 1 0]
+set count [expr {[llength $free] - 1}]
+set position 0
+foreach pair [lrange $free 0 end-1] {
     incr position
     set best ""
     foreach {bit share} $shares {
@@ -103,29 +165,28 @@ foreach pair [lrange $pairs 1 end] {
     dict incr dealt $best
     lassign $pair distance i j
     dict set owner $i,$j $best
-    dict set owner [expr {7 - $i}],[expr {7 - $j}] $best
+    dict set owner [join [mirror $i $j] ,] $best
 }
 
 # unit names in row order, bottom row first
 set unit_name [dict create]
 set next [dict create 0 0 1 0 2 0 3 0 4 0 5 0]
-for {set j 0} {$j < 8} {incr j} {
-    for {set i 0} {$i < 8} {incr i} {
+for {set j 0} {$j < $inner_rows} {incr j} {
+    for {set i 0} {$i < $inner_columns} {incr i} {
         set bit [dict get $owner $i,$j]
         set slot [expr {$i + 1}],[expr {$j + 1}]
         if {$bit eq "r"} {
             dict set unit_name $slot [list MUR cellr]
-        } else {
+        } elseif {$bit ne "spare"} {
             dict set unit_name $slot [list MU${bit}_[dict get $next $bit] cell$bit]
             dict incr next $bit
         }
     }
 }
-
-# The vsw reference units stand in the ring beside the drivers, because vref is slow at start-up and a
-# line across the whole array delayed the trim current further.
-foreach slot {9,4 9,5 9,6 9,7} index {0 1 2 3} {
-    dict set unit_name $slot [list MUV$index vref]
+dict for {bit units} $next {
+    if {$units != 1 << $bit} {
+        error "cell $bit has $units units"
+    }
 }
 
 # drain tracks on metal3 over each column, at these offsets from the column centre
@@ -133,15 +194,17 @@ set drain_nets {cell0 cell1 cell2 cell3 cell4 cell5 cellr vref}
 foreach net $drain_nets offset {1.0 1.8 2.6 3.4 4.2 5.0 5.8 6.6} {
     set drain_offset($net) $offset
 }
-set unit_settings {w 1 l 16 viagt 100 viagb 100}
 
 proc unit_array {} {
-    global unit_width unit_height slots unit_name unit_settings
-    for {set c 0} {$c < $slots} {incr c} {
-        for {set r 0} {$r < $slots} {incr r} {
-            set x0 [expr {$c * $unit_width}]
+    global column_widths columns rows unit_width unit_height unit_name array_right array_top
+    for {set c 0} {$c < $columns} {incr c} {
+        set width [lindex $column_widths $c]
+        set half [expr {$width / 2}]
+        set settings [list w 1 l [expr {$width - 1.43}] viagt 100 viagb 100]
+        for {set r 0} {$r < $rows} {incr r} {
+            set x0 [lindex $::column_x $c]
             set y0 [expr {$r * $unit_height}]
-            set cx [expr {$x0 + $unit_width / 2}]
+            set cx [column_centre $c]
             set cy [expr {$y0 + $unit_height / 2}]
             if {[dict exists $unit_name $c,$r]} {
                 lassign [dict get $unit_name $c,$r] name drain
@@ -149,12 +212,15 @@ proc unit_array {} {
                 set name dummy_${c}_$r
                 set drain vss
             }
-            device sky130_fd_pr__nfet_01v8 $name $x0 $y0 $unit_settings
+            lassign [device sky130_fd_pr__nfet_01v8 $name $x0 $y0 $settings] frame_width frame_height
+            if {abs($frame_width - $width) > 0.001 || abs($frame_height - $unit_height) > 0.001} {
+                error "$name frame is $frame_width by $frame_height um"
+            }
 
             # source to the left ring bar in local interconnect
-            rect locali [expr {$cx - 8.7}] [expr {$cy - 0.1}] [expr {$cx - 8.1}] [expr {$cy + 0.1}]
+            rect locali [expr {$cx - $half + 0.015}] [expr {$cy - 0.1}] [expr {$cx - $half + 0.615}] [expr {$cy + 0.1}]
             if {$drain eq "vss"} {
-                rect locali [expr {$cx + 8.1}] [expr {$cy - 0.1}] [expr {$cx + 8.7}] [expr {$cy + 0.1}]
+                rect locali [expr {$cx + $half - 0.615}] [expr {$cy - 0.1}] [expr {$cx + $half - 0.015}] [expr {$cy + 0.1}]
                 rect locali [expr {$cx - 0.1}] [expr {$cy + 0.8}] [expr {$cx + 0.1}] [expr {$cy + 1.25}]
             } else {
                 via1 [expr {$cx - 7.0}] [expr {$cy + 0.83}]
@@ -169,14 +235,12 @@ proc unit_array {} {
     }
 
     # vss rails on the shared ring bars, joined at both ends
-    set right [expr {$slots * $unit_width}]
-    for {set r 0} {$r <= $slots} {incr r} {
+    for {set r 0} {$r <= $rows} {incr r} {
         set y [expr {$r * $unit_height}]
-        rect metal1 0 [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+        rect metal1 0 [expr {$y - 0.115}] $array_right [expr {$y + 0.115}]
     }
-    set top [expr {$slots * $unit_height}]
-    foreach x [list 0 $right] {
-        rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $top
+    foreach x [list 0 $array_right] {
+        rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $array_top
     }
 }
 
@@ -198,24 +262,31 @@ proc ntrim_lines {spine} {
     rect metal3 [expr {$spine - 0.2}] [expr {$low - 0.3}] [expr {$spine + 0.2}] [expr {$high + 0.3}]
 }
 
-# drain tracks down each column to a metal4 bus at the net's height, which runs on to the switches
+# drain tracks along each column to the net's height, then a metal4 bus to the net's line in the band
+# vref has no bus: its track meets a metal3 line from the rail block at its height.
 proc drain_buses {bus_y bus_end} {
-    global unit_width drain_offset
+    global drain_offset
     foreach key [lsort [array names ::drain_points]] {
         lassign [split $key ,] net c
-        set x [expr {($c + 0.5) * $unit_width + $drain_offset($net)}]
+        set x [expr {[column_centre $c] + $drain_offset($net)}]
         set ys [concat $::drain_points($key) [dict get $bus_y $net]]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
         rect metal3 [expr {$x - 0.2}] [expr {$low - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.3}]
-        square via3 $x [dict get $bus_y $net] 0.16
         lappend starts($net) $x
+        if {$net ne "vref"} {
+            square via3 $x [dict get $bus_y $net] 0.16
+        }
     }
     foreach net [array names starts] {
+        if {$net eq "vref"} {
+            continue
+        }
         set y [dict get $bus_y $net]
         set x1 [tcl::mathfunc::min {*}$starts($net)]
         rect metal4 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {[dict get $bus_end $net] + 0.3}] [expr {$y + 0.2}]
     }
+    return $starts(vref)
 }
 
 # periphery devices in the manner of the latch: nmos frames stand on base, pmos frames hang from it.
@@ -411,25 +482,44 @@ proc route {} {
 }
 
 # floorplan
-set array_right [expr {$slots * $unit_width}]
-set array_top [expr {$slots * $unit_height}]
-set rail_x [expr {$array_right + 2.7}]
+# The switch block's own frame has the array's right edge at u = 0. The block stands 0.6 um right of
+# the array with its far end level with the array's bottom, so its near end, the rail devices, comes
+# out 41 um up, and the cell buses climb in steps above it.
+set rail_x 2.7
 set first_slice [expr {$rail_x + 8.5}]
 set slices {}
 foreach bit {0 1 2 3 4 5 r} {
     lappend slices [list $bit [expr {$first_slice + [llength $slices] * $slice_pitch}]]
 }
-
-unit_array
-switch_pairs $slices
 set nmos_base 11.8
 set pmos_top 18.5
-switch_drivers $rail_x $slices $nmos_base $pmos_top
-
-# vss of the driver nmos row comes down at the left, vdd up the right edge
 set vss_x [expr {$rail_x - 1.7}]
 set vdd_x [expr {$first_slice + 6 * $slice_pitch + 3.7}]
 set right_edge [expr {$vdd_x + 0.3}]
+set block_x [expr {$array_right + 0.6}]
+set block_y [expr {$right_edge - 0.21}]
+
+# The vsw reference units stand in the right ring column level with the rail devices, because vref is
+# slow at start-up and a longer line delayed the trim current further.
+set vref_y [expr {$block_y + 0.5}]
+set vref_rows {}
+for {set r 1} {$r < $rows - 1} {incr r} {
+    lappend vref_rows [list [expr {abs(($r + 0.5) * $unit_height - $vref_y)}] $r]
+}
+foreach row [lrange [lsort -real -index 0 $vref_rows] 0 3] {
+    lappend muv_rows [lindex $row 1]
+}
+foreach r [lsort -integer $muv_rows] index {0 1 2 3} {
+    dict set unit_name [expr {$columns - 1}],$r [list MUV$index vref]
+}
+
+unit_array
+
+set turned 1
+switch_pairs $slices
+switch_drivers $rail_x $slices $nmos_base $pmos_top
+
+# vss of the driver nmos row comes down at the rail end, vdd up the far end
 terminal vss $vss_x $nmos_base
 terminal vss $vss_x 0
 via1 $vss_x $nmos_base
@@ -442,19 +532,25 @@ set vsw_tap_x [expr {$first_slice - 0.5}]
 terminal vsw $vsw_tap_x $pmos_top
 via1 $vsw_tap_x $pmos_top
 
-# metal4 band over the switches: the outputs, the cell nodes from the array and the vdd link
+# metal4 band over the switches: the outputs, the cell nodes and the vdd link
 # The outputs run lowest, so that their risers from the switch drains never run beside a gate line,
-# and vdd runs highest, away from the outputs.
+# and vdd runs highest, away from the outputs. Each cell line runs on past the rail end to its own
+# step, where the bus from the array meets it.
 set band_nets {outp outn cell0 cell1 cell2 cell3 cell4 cell5 cellr vdd}
-set bus_y [dict create]
+set band_v [dict create]
+set bus_y [dict create vref $vref_y]
+set bus_end [dict create]
 foreach net $band_nets {
-    set y [expr {1.0 + 0.8 * [dict size $bus_y]}]
-    dict set bus_y $net $y
+    set v [expr {1.0 + 0.8 * [dict size $band_v]}]
+    dict set band_v $net $v
     set xs [lmap point $terminals($net) {lindex $point 0}]
     if {[string match cell* $net]} {
-        lappend xs [expr {$array_right + 0.6}]
+        set rise [expr {[dict size $bus_end] + 1.5}]
+        dict set bus_y $net [expr {$block_y + $rise}]
+        dict set bus_end $net [expr {$block_x + $v - 0.1}]
+        lappend xs [expr {-$rise}]
     }
-    band $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    band $net $v [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # gate lines between the drivers and the switches, then the rail nets over the drivers
@@ -466,21 +562,16 @@ lappend gate_nets rsel rselb
 pack $gate_nets 10.3 0.65 {}
 pack {vsw vmid} 14.9 0.65 {}
 
-# vref on metal4 above the pmos row, so that it never runs beside vsw
+# vref on metal4 above the pmos row, so that it never runs beside vsw, down to metal3 past the rail end
+set vref_v [expr {$pmos_top + 1.0}]
 set xs [lmap point $terminals(vref) {lindex $point 0}]
-dict set bus_y vref [expr {$pmos_top + 1.0}]
-band vref [dict get $bus_y vref] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+band vref $vref_v -0.5 [tcl::mathfunc::max {*}$xs]
+square via3 -0.5 $vref_v 0.16
 
 route
-ntrim_lines [expr {$unit_width / 2 - 6.0}]
-set bus_end [dict create vref [tcl::mathfunc::min {*}$xs]]
-foreach net {cell0 cell1 cell2 cell3 cell4 cell5 cellr} {
-    dict set bus_end $net [expr {$array_right + 0.6}]
-}
-drain_buses $bus_y $bus_end
 
-# rails of the periphery rows
-rect metal1 $array_right -0.115 $right_edge 0.115
+# rails of the block's rows
+rect metal1 0 -0.115 $right_edge 0.115
 lassign $vdd_well vdd_left vdd_right
 lassign $vsw_well vsw_left vsw_right
 rect metal1 $vss_x [expr {$nmos_base - 0.115}] $vsw_right [expr {$nmos_base + 0.115}]
@@ -489,10 +580,10 @@ rect metal1 $vsw_left [expr {$pmos_top - 0.115}] $vsw_right [expr {$pmos_top + 0
 rect nwell $vdd_left [expr {$pmos_top - 3.66}] $vdd_right [expr {$pmos_top + 0.3}]
 rect nwell $vsw_left [expr {$pmos_top - 2.0}] $vsw_right [expr {$pmos_top + 0.3}]
 
-# vdd from the right edge to the mirror's rail on metal3, above the vref band
+# vdd from the far end to the mirror's rail on metal3, above the vref band
 # The link keeps 2 um clear of the vsw tap rail, because run over it, it put 2.6 fF from vdd on vsw,
-# which carried the supply ripple to the switch gates. Its left riser runs between the vref riser and
-# MPMIR's gate riser.
+# which carried the supply ripple to the switch gates. Its rail end riser runs between the vref riser
+# and MPMIR's gate riser.
 set vdd_link_x [expr {$rail_x + 3.3}]
 set vdd_link_y [expr {$pmos_top + 2.0}]
 via1 $vdd_link_x $pmos_top
@@ -502,22 +593,44 @@ foreach x [list $vdd_link_x $vdd_x] {
 }
 rect metal3 [expr {$vdd_link_x - 0.3}] [expr {$vdd_link_y - 0.2}] [expr {$vdd_x + 0.3}] [expr {$vdd_link_y + 0.2}]
 
-# ports, in the schematic's order
-set index 1
 set trim_y [expr {($nmos_base + $pmos_top) / 2}]
-set ports [list \
+set block_ports [list \
     vdd metal1 [expr {$rail_x + 0.6}] $pmos_top \
-    vss metal1 1.0 0 \
-    outp metal4 [expr {$first_slice + 1.0}] [dict get $bus_y outp] \
-    outn metal4 [expr {$first_slice + 3.0}] [dict get $bus_y outn] \
-    ntrim metal3 [expr {$unit_width / 2 - 6.0}] [expr {$array_top / 2}]]
+    outp metal4 [expr {$first_slice + 1.0}] [dict get $band_v outp] \
+    outn metal4 [expr {$first_slice + 3.0}] [dict get $band_v outn]]
 foreach slice $slices {
     lassign $slice bit x
-    lappend ports [expr {$bit eq "r" ? "round" : "trim$bit"}] metal2 $x $trim_y
+    lappend block_ports [expr {$bit eq "r" ? "round" : "trim$bit"}] metal2 $x $trim_y
 }
-foreach {net layer x y} $ports {
+foreach {net layer x y} $block_ports {
+    set port_place($net) [place $x $y]
+    set port_layer($net) $layer
+}
+set turned 0
+
+# array wiring
+set spine [expr {$side_width / 2}]
+ntrim_lines $spine
+set vref_tracks [drain_buses $bus_y $bus_end]
+set vref_x [tcl::mathfunc::min {*}$vref_tracks]
+rect metal3 [expr {$vref_x - 0.2}] [expr {$vref_y - 0.2}] [expr {$block_x + $vref_v + 0.2}] [expr {$vref_y + 0.2}]
+
+# vss of the block joined to the array's row rails
+for {set r 0} {$r * $unit_height < $block_y} {incr r} {
+    set y [expr {$r * $unit_height}]
+    rect metal1 $array_right [expr {$y - 0.115}] $block_x [expr {$y + 0.115}]
+}
+
+# ports, in the schematic's order
+set port_place(vss) {1.0 0}
+set port_layer(vss) metal1
+set port_place(ntrim) [list $spine [expr {$array_top / 2}]]
+set port_layer(ntrim) metal3
+set index 1
+foreach net {vdd vss outp outn ntrim trim0 trim1 trim2 trim3 trim4 trim5 round} {
+    lassign $port_place($net) x y
     box [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
-    label $net c $layer
+    label $net c $port_layer($net)
     port make $index
     incr index
 }
