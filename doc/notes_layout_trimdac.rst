@@ -190,6 +190,8 @@ ripple_shift_range_ends, ss_cold  0.75                          0.798 (code 11) 
 ripple_shift_range_ends, ff_hot   0.35                          0.400 (code 49)              ``ripple_ends --corner ff_hot --at vdd=1.8 -j 1``
 bias_startup (ns)                 243 to 431                    243 to 431                   ``startup -j 2``, all 20 points of the row
 trim range at tt (mV)             30.65                         30.645                       ``trim --corner tt -j 1``
+model_worst_residual at tt (mV)   0.571                         0.574                        ``model --corner tt -j 1``
+model_agreement at tt (mV)        0.033                         0.033                        ``model --corner tt -j 1``, 10 samples
 ================================  ============================  ===========================  =========================================================
 
 Every row is met. The worst start-up point is still ss_cold, -20 C, 1.98 V at
@@ -199,7 +201,9 @@ wire. The ripple shift at the range ends grew by 0.10, 0.05 and 0.05 mV at tt,
 ss_cold and ff_hot, on the side given in brackets, and keeps 0.2 mV to the row
 at ss_cold. The offset run also gives an offset sigma of 3.30 mV (3.15 mV with
 the strip, on other dies), and the trim run's ten samples at tt and -20 C a
-smallest range of 26.92 mV. ``signoff run signoff/kaytrim.toml --only
+smallest range of 26.92 mV. The model run took 1,135 s of user time for its
+ten samples and the nominal die, and every sample ended on the same code in
+the model and the transistors. ``signoff run signoff/kaytrim.toml --only
 spec:bias_startup`` is refused, because --only takes whole groups, so the
 start-up row was run with ``signoff sim`` at its own corners and points.
 
