@@ -6,7 +6,7 @@ at the top with its pins on its bottom edge, the DAC below it, and the
 preamplifier, latch and input switches share the bottom row. ntrim then runs
 only from the bias's bottom edge into the DAC's top row, and the DAC's outputs
 reach the latch and the preamplifier straight down. nbias is the one bias line
-that passes another cell, down the left side of the DAC where the DAC has no
+that passes another cell, down the left part of the DAC where the DAC has no
 metal4. The core's own script is not written yet, so this plan has been checked
 by arithmetic alone, with no DRC, LVS or extraction of the core.
 
@@ -85,15 +85,16 @@ ntrim          metal3, 0.4          from the bias's pin (72.60, 111.36) down int
                                     dummy row, which holds no metal3, and left along it to the    row
                                     top of the DAC's spine (1.93, 106.75)
 nbias          metal4, 0.4          from the bias's pin (53.05, 111.36) left along the bias's     vss metal4 each side, and a vss
-                                    bottom row to x 9, down over the DAC's left dummy column      metal3 line under the run along
-                                    and first unit column, which hold no metal4, and through      the bias's bottom row, where qa
-                                    the left column to the preamplifier's nbias pin               runs on metal2
+                                    bottom row to x 9, down over the DAC's first unit column,     metal3 line under the run along
+                                    whose left part holds no metal4, and through the left         the bias's bottom row, where qa
+                                    column to the preamplifier's nbias pin                        runs on metal2
 clk            metal3, 0.4          up from the core's bottom edge at x 77.56 into the latch's    none; more than 50 um from nbias
                                     clk pin (77.56, 39.37), from below, the side away from the    and ntrim
                                     preamplifier
-vdd, vss       metal5 trunks, 1.6   full height over the bias's reference array, the DAC's first  none
-               each, 1.6 apart      two unit columns and the left half of the preamplifier, with
-                                    metal4 spurs of 0.8 um to each cell's supply pins
+vdd, vss       metal5 trunks, 1.6   full height at x 24.0 (vss) and 27.2 (vdd), over the bias's   none
+               each, 1.6 apart      reference array, the DAC's second unit column and the left
+                                    half of the preamplifier, with metal4 spurs of 0.8 um to
+                                    each cell's supply pins
 =============  ===================  ============================================================  ================================
 
 The supply trunks are sized for about 100 uA. At 0.029 ohm a square, each
