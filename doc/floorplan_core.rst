@@ -5,7 +5,7 @@ The core stacks its cells in one column of the trim DAC's width. The bias is
 at the top with its pins on its bottom edge, the DAC below it, and the
 preamplifier, latch and input switches share the bottom row. ntrim then runs
 only from the bias's bottom edge into the DAC's top row, and the DAC's outputs
-reach the latch and the preamplifier straight down. nbias is the one bias line
+reach the latch straight down. nbias is the one bias line
 that passes another cell, down the left part of the DAC where the DAC has no
 metal4. The core's own script is not written yet, so this plan has been checked
 by arithmetic alone, with no DRC, LVS or extraction of the core.
@@ -51,7 +51,7 @@ to its upper right corner (outp near 49.4, 31.98 and outn near 48.6, 32.98)
 and its nbias pin to its left edge (20.8, 40.86). The turn leaves its common
 centroid unchanged. The latch's inputs (75.06 and 80.06, 38.72) then stand
 under the DAC's outp and outn lines (74.96 and 75.76), whose lower ends are at
-56.40 and 52.00. The space under the latch is kept free for clk.
+56.20 and 51.80. The space under the latch is kept free for clk.
 
 Channels
 --------
