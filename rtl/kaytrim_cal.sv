@@ -62,7 +62,10 @@ module kaytrim_cal (
         end
     end
 
+    // The input switches open as the search starts, so the charge that they leave on the floating
+    // inputs is trimmed out with the offset. Opened after bit 0, where the last decision is always
+    // high, they left its kickback on the inputs.
     assign round = ~done;
-    assign cal   = ~done;
+    assign cal   = ~settled;
 
 endmodule

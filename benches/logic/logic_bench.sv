@@ -173,7 +173,8 @@ module logic_bench;
         cmp <= #1 decision_noise > threshold(trim, round);
     end
 
-    // done and the gated clock
+    // switch release, done and the gated clock
+    int cal_edge;
     int done_edge;
     int gated_edges;
     bit stopped;
@@ -187,6 +188,10 @@ module logic_bench;
     always @(negedge rst_n)
         stopped = 1'b0;
 
+    always @(negedge cal)
+        if (rst_n)
+            cal_edge = edges;
+
     always @(dut.gated_clk)
         if (stopped)
             gated_edges++;
@@ -199,6 +204,7 @@ module logic_bench;
 
     task automatic release_reset();
         edges = 0;
+        cal_edge = -1;
         done_edge = -1;
         gated_edges = 0;
         unknown_seen = 1'b0;
@@ -237,6 +243,9 @@ module logic_bench;
             fail($sformatf("code %0d, model %0d", trim, model_code));
         if (round !== 1'b0 || cal !== 1'b0)
             fail($sformatf("round %b cal %b after the search", round, cal));
+        if (cal_edge != SYNC_EDGES + SETTLE_EDGES)
+            fail($sformatf("input switches opened at edge %0d, not %0d where the search starts",
+                           cal_edge, SYNC_EDGES + SETTLE_EDGES));
         if (gated_edges > 0)
             fail($sformatf("%0d edges of the gated clock after done", gated_edges));
         if (unknown_seen)
