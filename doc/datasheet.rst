@@ -1,7 +1,7 @@
 Kaytrim datasheet
 =================
 
-Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to vcm and searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then opens the inputs, raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
+Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic resets both inputs to vcm, opens them, and searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
 
 Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit 5854484, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
 
@@ -65,7 +65,7 @@ vcm must never lead vdd by more than 0.3 V, so the common-mode line rises with o
 Calibration
 -----------
 
-While rst_n is low the code is 32 with the rounding unit on and the inputs shorted to vcm. After release a two-stage synchroniser and 32 settling cycles let the bias and the inputs settle. Each bit from trim5 down is then set, the first decision after the code changes is discarded and eight are counted. After bit 0 the rounding unit and the input switches are released and cal_done rises, 89 cycles after release (1.78 us at 50 MHz). The rounding unit lowers the threshold by half a step during the search, so the residual lies within half a step of zero rather than up to a whole step on one side.
+While rst_n is low the code is 32 with the rounding unit on and the inputs shorted to vcm. After release a two-stage synchroniser and 32 settling cycles let the bias and the inputs settle. The input switches then open, and the search runs with the inputs floating on the column DAC's plates, so that it trims out the charge that the switches leave there together with the offset. The column DAC must therefore hold its top plates still until cal_done rises. Each bit from trim5 down is set, the first decision after the code changes is discarded and eight are counted. After bit 0 the rounding unit is released and cal_done rises, 89 cycles after release (1.78 us at 50 MHz). The rounding unit lowers the threshold by half a step during the search, so the residual lies within half a step of zero rather than up to a whole step on one side.
 
 Performance
 -----------
@@ -77,7 +77,7 @@ The table gives every row of the sign-off with its worst figure over corners and
 Residual over a large population
 --------------------------------
 
-The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's residual is read at the column DAC after the input switches are released, with the release drawn from the spread of the 16 draws.
+The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's residual is read at the column DAC after the input switches are released, with the release drawn from the spread of the 16 draws. The model's search still decides with the inputs shorted and adds the release after bit 0, as calibration did up to commit 66b9e69, so these figures hold a release spread that the present search trims out.
 
 .. list-table::
    :header-rows: 1

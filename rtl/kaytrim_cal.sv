@@ -63,8 +63,8 @@ module kaytrim_cal (
     end
 
     // The input switches open as the search starts, so the charge that they leave on the floating
-    // inputs is trimmed out with the offset. Opened after bit 0, where the last decision is always
-    // high, they left its kickback on the inputs.
+    // inputs is trimmed out with the offset. Opened after bit 0 they would leave it in the residual,
+    // with the kickback of a decision that is always high there.
     assign round = ~done;
     assign cal   = ~settled;
 
