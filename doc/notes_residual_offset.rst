@@ -151,8 +151,8 @@ A held-out draw at tt (the same commands with ``--seed 2``, samples 20001 to 200
 again on the scratch copy) gave a mean of +0.113 mV and a worst of 0.625 mV before, and a mean
 of -0.133 mV and a worst of 0.500 mV after, with errors = 0. Over both draws the twenty dies
 after the change have a mean of -0.111 mV, 1.8 standard errors from zero, so a remaining
-term of that size is not ruled out by twenty dies. In the first draw every search ended with
-V_th(c, 1) - V_in within one step below zero (loop_release, below).
+term of that size is not ruled out by twenty dies. In the first draw V_th(c, 0) - V_in lay within half a
+step of zero on every die (loop_release, below), so no search there ended on a wrong code.
 
 The logic's own bench is in the Calibration logic notes. ``python3 flow/run.py`` at commit
 bb5a875 routed the logic with route_violations = 0, a setup and hold slack of 2.255 and
