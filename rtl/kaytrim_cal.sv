@@ -62,7 +62,10 @@ module kaytrim_cal (
         end
     end
 
+    // The input switches open as the search starts, so the charge that they leave on the floating
+    // inputs is trimmed out with the offset. Opened after bit 0 they would leave it in the residual,
+    // with the kickback of a decision that is always high there.
     assign round = ~done;
-    assign cal   = ~done;
+    assign cal   = ~settled;
 
 endmodule
