@@ -53,22 +53,24 @@ class Comparator:
 def search(comparator, decide=None, noise_mv=None):
     """Successive approximation over the trim code, as kaytrim_cal runs it.
 
-    decide(code) returns True for a high decision of the noiseless
-    comparator; by default it is the model's own threshold against zero.
+    The input switches open as the search starts, so every trial sees the
+    charge that they leave on the floating inputs (release_mv) on top of the
+    threshold. decide(code) returns True for a high decision of the noiseless
+    comparator; by default it is the model's own level against zero.
     noise_mv, an array of BITS rows (msb trial first) of VOTES draws, adds
     noise to each of the eight decisions of a bit, which then keep the bit
     when five or more are high.
     """
     if decide is None:
         def decide(code):
-            return comparator.threshold(code) < 0.0
+            return trial_level_mv(comparator, code) < 0.0
 
     code = MID_CODE
     for trial, bit in enumerate(reversed(range(BITS))):
         if noise_mv is None:
             keep = decide(code)
         else:
-            level = comparator.threshold(code)
+            level = trial_level_mv(comparator, code)
             keep = np.count_nonzero(np.asarray(noise_mv[trial]) > level) >= MAJORITY
         if not keep:
             code &= ~(1 << bit)
@@ -77,8 +79,13 @@ def search(comparator, decide=None, noise_mv=None):
     return code
 
 
+def trial_level_mv(comparator, code):
+    # threshold of a search trial on the floating inputs, rounding unit on
+    return comparator.threshold(code) + comparator.release_mv
+
+
 def residual_mv(comparator, code):
-    # the search decides with the inputs shorted, the residual is read at the column dac once they float
+    # read at the column dac, through the plates, once the rounding unit is released
     return (comparator.threshold(code, rounding=False) + comparator.release_mv) / comparator.plate_gain
 
 
@@ -153,10 +160,13 @@ class Population:
             level -= weights[:, BITS - 1] * (1 - bits[:, BITS - 1])
             return level if with_round else level + rounding
 
+        # each die's release, drawn ahead of the search, which sees it from the first trial
+        release = self.nominal.release_mv + rng.normal(0.0, self.release_sigma_mv, count)
+
         # search, eight noisy decisions a bit
         codes = np.full(count, MID_CODE, dtype=np.int64)
         for bit in reversed(range(BITS)):
-            level = threshold(codes, True)
+            level = threshold(codes, True) + release
             noise = rng.normal(0.0, self.nominal.noise_mv, (count, VOTES))
             keep = np.count_nonzero(noise > level[:, None], axis=1) >= MAJORITY
             codes = np.where(keep, codes, codes & ~(1 << bit))
@@ -165,8 +175,6 @@ class Population:
 
         self.codes = codes
         self.before_mv = threshold(np.full(count, MID_CODE, dtype=np.int64), False)
-        # each die's release, drawn after the search so that the other draws keep their order
-        release = self.nominal.release_mv + rng.normal(0.0, self.release_sigma_mv, count)
         self.after_mv = (threshold(codes, False) + release) / self.nominal.plate_gain
         return self
 

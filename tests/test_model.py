@@ -65,8 +65,20 @@ class KnownAnswer(unittest.TestCase):
 
     def test_gap_at_mid_scale(self):
         self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5)), 0.5, delta=0.02)
-        self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5, release_mv=0.2)), 0.7, delta=0.02)
+        # the search runs on the floating inputs, so it trims a release out with the offset
+        self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5, release_mv=0.2)), 0.5, delta=0.02)
         self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, (1.0, 2.0, 4.0, 8.0, 15.0, 32.0), 0.5)), 1.5, delta=0.02)
+
+    def test_release_acts_as_offset_in_the_search(self):
+        # a release of +0.3 mV on a die of -6.2 mV searches as a die of -5.9 mV, in both signs
+        for offset, release in ((-6.2, 0.3), (4.1, -0.3)):
+            released = Comparator(offset, BINARY, 0.5, release_mv=release)
+            shifted = Comparator(offset + release, BINARY, 0.5)
+            self.assertEqual(search(released), search(shifted))
+            self.assertAlmostEqual(residual_mv(released, search(released)),
+                                   residual_mv(shifted, search(shifted)), places=9)
+        self.assertNotEqual(search(Comparator(-6.2, BINARY, 0.5, release_mv=0.3)),
+                            search(Comparator(-6.2, BINARY, 0.5, release_mv=-0.3)))
 
     def test_decision_fit(self):
         truth = DecisionTime(0.4, 0.07, 8.0, 0.9)
@@ -99,18 +111,16 @@ class Population_(unittest.TestCase):
         result = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=2000).run()
         self.assertLessEqual(result.largest_mv(), 0.5 + 1e-9)
 
-    def test_release_moves_every_die(self):
+    def test_release_is_trimmed_out(self):
         quiet = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=2000).run()
         moved = Population(Comparator(0.0, BINARY, 0.5, release_mv=0.2), 3.0, 0.0, draws=2000).run()
-        self.assertTrue(np.array_equal(quiet.codes, moved.codes))
-        self.assertTrue(np.allclose(moved.after_mv - quiet.after_mv, 0.2))
+        self.assertFalse(np.array_equal(quiet.codes, moved.codes))
+        self.assertLessEqual(moved.largest_mv(), 0.5 + 1e-9)
 
-    def test_release_spread_moves_no_code(self):
-        quiet = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=4000).run()
-        spread = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=4000,
-                            release_sigma_mv=0.2).run()
-        self.assertTrue(np.array_equal(quiet.codes, spread.codes))
-        self.assertAlmostEqual(float(np.std(spread.after_mv - quiet.after_mv)), 0.2, delta=0.01)
+    def test_release_spread_is_trimmed_out(self):
+        spread = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=4000, release_sigma_mv=0.2).run()
+        self.assertLessEqual(spread.largest_mv(), 0.5 + 1e-9)
+        self.assertGreater(spread.largest_mv(), 0.45)
 
     def test_fixed_seed(self):
         first = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=1000, seed=7).run()
