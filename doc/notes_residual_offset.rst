@@ -147,7 +147,7 @@ The mean at tt fell from +0.275 to -0.090 mV. At ss_cold and ff_hot the means la
 step), so no systematic term shows there. Sample 6 at ss_cold lies on a step boundary and
 ends 0.5 mV away on either side of it.
 
-A held-out draw at tt (the same commands with ``--seed 2``, samples 20001 to 20010, before
+A second draw at tt (the same commands with ``--seed 2``, samples 20001 to 20010, before
 again on the scratch copy) gave a mean of +0.113 mV and a worst of 0.625 mV before, and a mean
 of -0.133 mV and a worst of 0.500 mV after, with errors = 0. Over both draws the twenty dies
 after the change have a mean of -0.111 mV, 1.8 standard errors from zero, so a remaining

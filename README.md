@@ -1,6 +1,6 @@
 # Kaytrim
 
-Kaytrim is the self-calibrating comparator macro of a 10-bit column SAR ADC for a CMOS image sensor, built on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary-weighted current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to the common mode and runs a successive-approximation search over the trim code, keeping a bit when five or more of eight decisions are high, then opens the inputs and stops its own clock. The macro runs from 1.62 to 1.98 V over -20 to 85 C with a 50 MHz clock, and takes inputs at a common mode of 0.95 to 1.05 V from the column DAC's top plates.
+Kaytrim is the self-calibrating comparator macro of a 10-bit column SAR ADC for a CMOS image sensor, built on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary-weighted current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to the common mode, opens them once the bias has settled, and runs a successive-approximation search over the trim code on the floating inputs, keeping a bit when five or more of eight decisions are high, so that the search trims out the charge that the input switches leave on the column DAC's plates together with the offset. It then releases the rounding unit and stops its own clock. The column DAC must hold its top plates still from reset release until cal_done rises. The macro runs from 1.62 to 1.98 V over -20 to 85 C with a 50 MHz clock, and takes inputs at a common mode of 0.95 to 1.05 V from the column DAC's top plates.
 
 The input pair and the trim DAC are sized by Pelgrom area budgeting, as doc/sizing.rst sets out.
 
