@@ -11,10 +11,27 @@ import subprocess
 from pathlib import Path
 
 BITS = 6
+VOTES = 8
+MAJORITY = 5
 PERIOD_NS = 20.0
 READ_NS = 12.0
 CLOCK_START_NS = 1000.0
-SETTLE_EDGES = 4
+SETTLE_EDGES = 2
+# A code change that switches the 16- or 32-unit cell pulls the switch drivers' supply vsw down by
+# about 0.5 V, and at ss_cold it takes some 150 ns to recover, with the threshold 0.25 mV off
+# meanwhile. A threshold is taken only after this many edges at such a code.
+LONG_SETTLE_EDGES = 8
+LARGE_CELLS = 0b110000
+# The logic's trim, round and cal outputs change this long after the clock source's rising edge:
+# the falling edge at 10.1 ns, the clock buffer, then d_cosim's 300 ps and the output bridge, so
+# that cal crosses mid-supply where the loop bench puts it. The calibration sequence updates the
+# code and releases the switches and the rounding unit at this point of the cycle.
+LOGIC_UPDATE_NS = 10.6
+# a trial preceded by a decision this far on the other side, as in the loop bench
+LEAD_MV = 20.0
+# the loop bench's threshold search through the plates: 8 halvings each way from 6.4 mV
+PLATE_WINDOW_MV = 6.4
+PLATE_HALVINGS = 8
 SPICEINIT = """set ng_nomodcheck
 set norefvalue
 set numdgt=10
@@ -97,6 +114,9 @@ class Program:
         self.printed = []
         self.timed = []
         self.edges = 0
+        self.phase_ns = READ_NS
+        # the code that the sources hold, None while it is held in a control variable
+        self.code = 0
 
     def emit(self, *lines):
         self.lines.extend(lines)
@@ -110,10 +130,14 @@ class Program:
         self.tran_line = len(self.lines) - 1
         self.set_code(1 << (BITS - 1))
 
-    def advance(self, edges=1):
+    def advance(self, edges=1, phase_ns=READ_NS):
+        """Runs past this many rising clock edges and stops phase_ns after the last."""
+        if edges < 1 and phase_ns <= self.phase_ns:
+            raise ValueError("a stop must lie after the last one")
         self.edges += edges
+        self.phase_ns = phase_ns
         self.emit(f"let edge = edge + {edges}",
-                  f"let stop_time = {CLOCK_START_NS + READ_NS}n + edge * {PERIOD_NS}n",
+                  f"let stop_time = {CLOCK_START_NS + phase_ns}n + edge * {PERIOD_NS}n",
                   "delete all",
                   "stop when time > $&stop_time",
                   "resume")
@@ -133,27 +157,36 @@ class Program:
             level = self.vdd if code >> bit & 1 else 0.0
             self.emit(f"alter vbit{bit} dc = {level}")
         self.emit(f"alter vround dc = {self.vdd if rounding else 0.0}")
-        self.advance(SETTLE_EDGES)
+        large = self.code is None or (self.code ^ code) & LARGE_CELLS
+        self.code = code
+        self.advance(LONG_SETTLE_EDGES if large else SETTLE_EDGES)
 
-    def set_code_from(self, variable, rounding=True):
+    def set_code_from(self, variable, rounding=True, settle=SETTLE_EDGES):
         # code held in a control variable, for the transistors' own search
+        self.code = None
         for bit in range(BITS):
             self.emit(f"let level = {self.vdd} * (floor({variable} / {1 << bit}) - 2 * floor({variable} / {2 << bit}))",
                       f"alter vbit{bit} dc = $&level")
         self.emit(f"alter vround dc = {self.vdd if rounding else 0.0}")
-        self.advance(SETTLE_EDGES)
+        if settle:
+            self.advance(settle)
 
-    def release(self, code_variable=None, code=None):
-        """Calibration's end at a code: inputs shorted to vcm with the rounding unit on, then the
-        switches opened and the unit released together, leaving the plates floating."""
+    def short_inputs(self):
+        # plates floating, inputs shorted to vcm by the switches
         self.apply("0")
         self.emit("alter rplatep = 1e12", "alter rplaten = 1e12", f"alter vcal dc = {self.vdd}")
-        if code_variable is None:
-            self.set_code(code)
-        else:
-            self.set_code_from(code_variable)
+
+    def open_switches(self):
+        # the switches and the rounding unit released together, one cycle on, as the logic does
+        self.advance(1, LOGIC_UPDATE_NS)
         self.emit("alter vcal dc = 0", "alter vround dc = 0")
         self.advance(SETTLE_EDGES)
+
+    def release(self, code):
+        """Calibration's end at a fixed code, leaving the plates floating."""
+        self.short_inputs()
+        self.set_code(code)
+        self.open_switches()
 
     def read_input(self, name):
         # differential input in mV, in the reset phase
@@ -166,17 +199,28 @@ class Program:
         self.emit("alter rplatep = 1", "alter rplaten = 1")
         self.advance()
 
-    def bisect(self, name, center, half_window_mv, halvings):
-        """Threshold in mV into name, with name_edge set when it hits the window's edge."""
+    def bisect(self, name, center, half_window_mv, halvings, lead=None):
+        """Threshold in mV into name, with name_edge set when it hits the window's edge.
+
+        With lead "low" or "high" every trial follows a decision LEAD_MV below or above it, so that
+        the latch's memory of the last decision is the same at every trial. Without it a trial
+        follows the previous one, whose decision leads the search once the window is narrower
+        than the memory."""
         self.emit(f"let low = ({center}) / 1000 - {half_window_mv * 1e-3}",
                   f"let high = ({center}) / 1000 + {half_window_mv * 1e-3}",
                   "let low_start = low",
                   "let high_start = high",
                   f"repeat {halvings}",
                   "let middle = (low + high) / 2")
+        cycles = 1
+        if lead is not None:
+            sign = {"low": "-", "high": "+"}[lead]
+            self.apply(f"middle {sign} {LEAD_MV * 1e-3}")
+            self.advance()
+            cycles = 2
         self.apply("middle")
         self.advance()
-        self.edges += halvings - 1
+        self.edges += cycles * (halvings - 1)
         self.read("above")
         self.emit("if above",
                   "let high = middle",
@@ -187,6 +231,77 @@ class Program:
                   f"let {name} = 1000 * (low + high) / 2",
                   f"let {name}_edge = ((high_start - high) lt 1e-12) + ((low - low_start) lt 1e-12)")
         self.printed += [name, f"{name}_edge"]
+
+    def calibrate(self):
+        """Calibration as the logic runs it, from code 32 with the input switches closed.
+
+        Each bit is set, one decision is discarded and eight are counted, and five or more high
+        keep it. The code changes LOGIC_UPDATE_NS after a rising edge, and one cycle after the
+        last change the switches and the rounding unit are released together, leaving the plates
+        floating. The code ends in the control variable code, each trial in search<k>_code,
+        search<k>_votes and search<k>_high."""
+        self.short_inputs()
+        self.set_code(1 << (BITS - 1))
+        self.emit(f"let code = {1 << (BITS - 1)}")
+        for trial, bit in enumerate(reversed(range(BITS))):
+            self.emit(f"let search{trial}_code = code", "let votes = 0")
+            self.advance(1, LOGIC_UPDATE_NS)
+            self.emit(f"repeat {VOTES}")
+            self.advance(1, LOGIC_UPDATE_NS)
+            self.edges += VOTES - 1
+            self.read("vote")
+            self.emit("let votes = votes + vote",
+                      "end",
+                      f"let search{trial}_votes = votes",
+                      f"let search{trial}_high = votes ge {MAJORITY}",
+                      f"let code = code - {1 << bit} * (1 - search{trial}_high)")
+            if bit:
+                self.emit(f"let code = code + {1 << (bit - 1)}")
+            self.set_code_from("code", settle=0)
+            self.printed += [f"search{trial}_code", f"search{trial}_votes", f"search{trial}_high"]
+        self.emit("let final_code = code")
+        self.printed.append("final_code")
+        self.open_switches()
+
+    def plate_threshold(self, name):
+        """Threshold through the floating plates as the loop bench finds it, in mV into name.
+
+        Two bisections take turns, one whose trials follow a level LEAD_MV below zero and one
+        whose trials follow a level LEAD_MV above, and the threshold is their mean. name_up and
+        name_down hold the two, name_edge is set when either hits its window's edge."""
+        window = PLATE_WINDOW_MV * 1e-3
+        self.emit(f"let up_low = {-window}", f"let up_high = {window}",
+                  f"let down_low = {-window}", f"let down_high = {window}",
+                  "let trial = 0",
+                  f"repeat {2 * PLATE_HALVINGS}",
+                  "let direction = trial - 2 * floor(trial / 2)",
+                  "if direction = 0",
+                  "let level = (up_low + up_high) / 2",
+                  f"let before = {-LEAD_MV * 1e-3}",
+                  "else",
+                  "let level = (down_low + down_high) / 2",
+                  f"let before = {LEAD_MV * 1e-3}",
+                  "end")
+        self.apply("before")
+        self.advance()
+        self.apply("level")
+        self.advance()
+        self.edges += 2 * (2 * PLATE_HALVINGS - 1)
+        self.read("above")
+        self.emit("if direction = 0",
+                  "if above", "let up_high = level", "else", "let up_low = level", "end",
+                  "else",
+                  "if above", "let down_high = level", "else", "let down_low = level", "end",
+                  "end",
+                  "let trial = trial + 1",
+                  "end",
+                  f"let {name}_up = 500 * (up_low + up_high)",
+                  f"let {name}_down = 500 * (down_low + down_high)",
+                  f"let {name} = ({name}_up + {name}_down) / 2",
+                  f"let {name}_edge = (up_high gt {window * 0.999}) + (up_low lt {-window * 0.999})"
+                  f" + (down_high gt {window * 0.999}) + (down_low lt {-window * 0.999})")
+        self.apply("0")
+        self.printed += [name, f"{name}_up", f"{name}_down", f"{name}_edge"]
 
     def decide(self, name, volts=0.0):
         self.apply(volts)
@@ -205,7 +320,7 @@ class Program:
 
     def finish(self):
         # the run ends 2 ns after the last read
-        end = CLOCK_START_NS + READ_NS + self.edges * PERIOD_NS + 2.0
+        end = CLOCK_START_NS + self.phase_ns + self.edges * PERIOD_NS + 2.0
         self.lines[self.tran_line] = f"tran 0.1n {end}n 0 1n"
         self.emit("delete all", "resume")
         half = self.vdd / 2

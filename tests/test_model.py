@@ -3,10 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bench
+from model import bench, population
 from model.comparator import (Comparator, DecisionTime, Population, residual_mv, search, worst,
                               worst_residual_mv)
-from model.transistors import SimulationError, read_figures, require
+from model.transistors import (BITS, LOGIC_UPDATE_NS, LONG_SETTLE_EDGES, SETTLE_EDGES, VOTES, Program, SimulationError,
+                               read_figures, require)
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 BINARY = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
@@ -80,8 +81,7 @@ class Agreement(unittest.TestCase):
     def test_tie_takes_the_transistors_decision(self):
         # the model puts code 26 at -0.05 mV, inside the tie band, where the transistors decided low
         die = Comparator(5.95, BINARY, 0.5)
-        trials = {32: (False, 5.9), 16: (True, -10.1), 24: (True, -2.1), 28: (False, 1.9),
-                  26: (False, 0.02), 25: (True, -1.0)}
+        trials = {32: False, 16: True, 24: True, 28: False, 26: False, 25: True}
         code, residual, ties = bench.agreement(die, trials)
         self.assertEqual(ties, [26])
         self.assertEqual(code, 25)
@@ -89,12 +89,103 @@ class Agreement(unittest.TestCase):
 
     def test_outside_the_band_the_model_decides(self):
         die = Comparator(5.3, BINARY, 0.5)
-        trials = {26: (False, 0.4)}
+        trials = {26: False}
         code, _, ties = bench.agreement(die, trials)
         self.assertEqual((code, ties), (26, []))
 
 
+class Calibration(unittest.TestCase):
+    def figures(self, name):
+        return read_figures((CASES / f"calibration_{name}.txt").read_text())
+
+    # 32 high, 48 low, 40 low, 36 high, 38 low and 37 high end on 37
+    def test_trials_read(self):
+        trials, code, final = bench.transistor_search(self.figures("good"))
+        self.assertEqual(trials, {32: True, 48: False, 40: False, 36: True, 38: False, 37: True})
+        self.assertEqual(code, 37)
+        self.assertAlmostEqual(final, 0.215, places=9)
+
+    def test_votes_against_the_decision_fail(self):
+        # four votes high read as a kept bit
+        with self.assertRaises(SimulationError):
+            bench.transistor_search(self.figures("votes"))
+
+    def test_final_code_off_the_trials_fails(self):
+        with self.assertRaises(SimulationError):
+            bench.transistor_search(self.figures("code"))
+
+    def test_window_edge_fails(self):
+        with self.assertRaises(SimulationError):
+            bench.transistor_search(self.figures("edge"))
+
+    def test_missing_threshold_fails(self):
+        with self.assertRaises(SimulationError):
+            bench.transistor_search(self.figures("missing"))
+
+
+class Sequence(unittest.TestCase):
+    def stops(self, program):
+        return [line for line in program.lines if line.startswith("let stop_time")]
+
+    def test_lead_before_every_trial(self):
+        plain, led = Program(1.8), Program(1.8)
+        plain.bisect("th", "0", 1.0, 6)
+        led.bisect("th", "0", 1.0, 6, lead="low")
+        self.assertEqual((plain.edges, led.edges), (6, 12))
+        self.assertIn("let half = (middle - 0.02) / 2", led.lines)
+        high = Program(1.8)
+        high.bisect("th", "0", 1.0, 6, lead="high")
+        self.assertIn("let half = (middle + 0.02) / 2", high.lines)
+
+    def test_calibration_cycles(self):
+        # settling at code 32, a discarded decision and eight votes a bit, one cycle to the release
+        program = Program(1.8)
+        program.set_code(32)
+        start = program.edges
+        program.calibrate()
+        self.assertEqual(program.edges - start, SETTLE_EDGES + BITS * (1 + VOTES) + 1 + SETTLE_EDGES)
+        self.assertEqual(program.lines.count(f"repeat {VOTES}"), BITS)
+
+    def test_release_at_the_logic_update(self):
+        program = Program(1.8)
+        program.calibrate()
+        release = program.lines.index("alter vcal dc = 0")
+        self.assertEqual(program.lines[release + 1], "alter vround dc = 0")
+        stop = [line for line in program.lines[:release] if line.startswith("let stop_time")][-1]
+        self.assertIn(f"{1000.0 + LOGIC_UPDATE_NS}n", stop)
+
+    def test_long_settle_after_the_large_cells(self):
+        # 40 to 48 and 48 to 31 switch the 16- and 32-unit cells, 32 to 33 does not
+        program = Program(1.8)
+        program.set_code(40)
+        steps = []
+        for code in (48, 31, 32, 33):
+            start = program.edges
+            program.set_code(code)
+            steps.append(program.edges - start)
+        self.assertEqual(steps, [LONG_SETTLE_EDGES, LONG_SETTLE_EDGES, LONG_SETTLE_EDGES, SETTLE_EDGES])
+
+    def test_stops_move_forward(self):
+        program = Program(1.8)
+        program.advance(1, LOGIC_UPDATE_NS)
+        program.advance(0, 12.0)
+        with self.assertRaises(ValueError):
+            program.advance(0, LOGIC_UPDATE_NS)
+
+    def test_plate_search_both_ways(self):
+        program = Program(1.8)
+        program.plate_threshold("final_mv")
+        self.assertEqual(program.edges, 32)
+        self.assertIn("let final_mv = (final_mv_up + final_mv_down) / 2", program.lines)
+
+
 class Population_(unittest.TestCase):
+    def test_sample_header(self):
+        text = population.sample_header(".param MC_MM_SWITCH=0\n.option seed=3\n.temp 27\n", 1004)
+        self.assertIn(".param MC_MM_SWITCH=1", text)
+        self.assertNotIn("seed=3", text)
+        self.assertTrue(text.rstrip().endswith(".option seed=1004"))
+
     def test_noiseless_population_is_within_half_a_step(self):
         result = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=2000).run()
         self.assertLessEqual(result.largest_mv(), 0.5 + 1e-9)
