@@ -128,12 +128,13 @@ def parameter_checks():
 
 
 def decision_times(program):
-    # decision time against overdrive, previous decision opposite, and the preamplifier gain
+    """Decision time against overdrive and the preamplifier gain. Each timed decision follows one
+    20 mV below, so its overdrive is taken from the threshold after a low decision."""
     program.set_code(MID_CODE)
     for index, overdrive in enumerate(OVERDRIVES_MV):
-        program.apply("th32 / 1000 - 0.02")
+        program.apply("th32_up / 1000 - 0.02")
         program.advance()
-        program.apply(f"th32 / 1000 + {overdrive * 1e-3}")
+        program.apply(f"th32_up / 1000 + {overdrive * 1e-3}")
         program.time_decision(f"decision{index}_ns")
         program.advance()
     program.apply(f"th32 / 1000 + {GAIN_STEP_MV * 1e-3}")
