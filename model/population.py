@@ -31,7 +31,7 @@ def nominal_program(vdd):
     program.set_code(MID_CODE)
     program.emit(f"alter vstep dc = {SUPPLY_STEP_V}")
     program.advance(25)
-    measure(program, "th32_supply", "th32_up", 2.0, 8)
+    measure(program, "th32_supply", "th32_up", 0.6, 9)
 
     unit_currents(program)
     program.finish()
