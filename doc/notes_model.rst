@@ -1,7 +1,7 @@
 Comparator model
 ================
 
-The Python model in model/comparator.py describes the comparator by its input-referred threshold at each trim code, and runs the calibration logic's search on it. Its parameters are measured on the transistors by model/bench.py, the command bench model, at the same corner and mismatch sample, in one paused and resumed transient of the core with the drawn cells extracted and the bias and trim DAC as schematic.
+The Python model in model/comparator.py describes the comparator by its input-referred threshold at each trim code, and runs the calibration logic's search on it. Its parameters are measured on the transistors by model/bench.py, the command bench model, at the same corner and mismatch sample, in one paused and resumed transient of the core with the drawn cells extracted. In the same transient the core then runs calibration's own sequence, which is the reference that the model is compared with. The model's population about the nominal die is the command bench population (model/population.py).
 
 Equations
 ---------
@@ -31,9 +31,9 @@ Parameters
    * - Parameter
      - Measured as
    * - V_32
-     - threshold at code 32, rounding unit on, bisection of 14 trials over 80 mV (5 uV)
+     - mean of two bisections at code 32, one with every trial after a low decision and one after a high decision, each 6 halvings of 1.2 mV (9 uV) after a coarse one over 80 mV
    * - w_0 to w_4
-     - threshold at code 32 + 2^k less V_32, 10 or 11 trials each (2 uV)
+     - threshold at code 32 + 2^k less V_32, 6 to 8 halvings (8 to 12 uV), every trial after a low decision
    * - w_5
      - V_32 less the threshold at code 31, plus w_0 to w_4, so that the mid-code step is the measured one
    * - w_r
@@ -41,40 +41,439 @@ Parameters
    * - A
      - difference of the preamplifier outputs 0.3 ns before the clock edge at V_32 plus and minus 2 mV
    * - t_0, tau
-     - clock edge to outp at 0.2, 0.5, 1, 2, 5 and 10 mV above V_32, each after a decision 20 mV below it
+     - clock edge to outp at 0.2, 0.5, 1, 2, 5 and 10 mV above the threshold at code 32 after a low decision, each after a decision 20 mV below it
    * - noise
-     - the noise bench's .noise estimate, run by the model bench at the nominal die
+     - the noise bench's .noise estimate, run by the population bench at the nominal die
    * - s
-     - V_32 after a 50 mV supply step, at the nominal die
+     - V_32 after a 50 mV supply step, at the nominal die, in the population bench
    * - V_rel
-     - differential input four cycles after the switches and the rounding unit are released at code 32, the plates floating, read in the reset phase
+     - differential input two cycles after the switches and the rounding unit are released at code 32, the plates floating, read in the reset phase
    * - g_p
      - change of the differential input for a 2 mV step at the column DAC, right after V_rel is read
    * - unit sigma
      - spread of the drain currents of the 64 units of one die
 
-Each threshold trial sets the input 12 ns after a rising clock edge, while the SR stage holds the last decision, and reads the decision of the next edge. A bisection that ends at the edge of its window fails the run.
+Each threshold trial sets the input 12 ns after a rising clock edge, while the SR stage holds the last decision, and reads the decision of the next edge. The latch remembers its last decision. A trial that follows a high decision turns high at a lower input than one that follows a low decision, by 0.02 to 0.04 mV at ff_hot, 0.06 to 0.09 mV at tt and 0.13 to 0.19 mV at ss_cold on the ten dies of each (hysteresis_mv at code 32). Each trial is therefore preceded by one cycle 20 mV below its level. V_32 is also found with the cycle 20 mV above, and every other threshold is moved down by half the difference of the two, so that the weights are differences of thresholds taken alike.
 
-Agreement with the transistors
+A code change that switches the 16-unit or the 32-unit cell pulls the switch drivers' supply vsw down by about 0.5 V (section Design failures). After such a change the bench waits 8 cycles before the next threshold, after any other change 2 cycles. A bisection that ends at the edge of its window fails the run.
+
+Calibration on the transistors
 ------------------------------
 
-In the same transient the transistors run their own search. At each bit the code is set, the decision at zero input is read, and the threshold at that trial code is also measured to 4 uV. At the final code the inputs are then shorted to vcm with the rounding unit on, and the switches and the unit are released together, as at the end of calibration. The threshold found through the floating 1 pF plates is the transistors' residual.
+Mismatch draws follow the order of instances, so the core is the first instance of this deck, and the loop bench places the macro first and the macro places its core first. Sample k of the model bench is then die k of the residual row.
 
-Mismatch draws follow the order of instances, so the core is the first instance of this deck, and the loop bench places the macro first and the macro places its core first. Sample k of the model bench is then die k of the residual row. While parameters are measured the plates are shorted by 1 ohm, so the inputs are driven through 1 kohm as before. The model then runs its search without noise on the measured parameters. At a trial where the model's threshold lies within 0.1 mV of zero, it takes the transistors' decision at that code, so that a tie inside the model's resolution does not move the two searches apart. agreement_mv is the magnitude of the signed difference of the two residuals, so a model with the wrong sign or a fixed half step fails it.
+At the end of the transient the core is calibrated as the logic does it. The plates are left floating, the input switches are closed (cal high) and the code is set to 32 with the rounding unit on. For each bit from trim5 down, one decision is discarded and eight are counted, five or more high keep the bit, and the code is changed for the next trial. Decisions are read, and the code is changed, at LOGIC_UPDATE_NS (10.6 ns) after the clock source's rising edge, where the logic's outputs change after its falling clock edge, d_cosim's 300 ps and the output bridge. One cycle after the last change the switches and the rounding unit are released together at the same point of the cycle, as cal and round fall together in the logic. LOGIC_UPDATE_NS in model/transistors.py is the one setting that places the release in the cycle.
 
-The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The bench also prints both codes, the number of trials decided as ties, and the largest difference between the model's threshold and the measured one over the trial codes (trial_error_mv). In the clean-clone sign-off run at commit 5854484, on the loop's dies and after the release, the two searches ended on the same code in all 30 samples, trial_error_mv was at most 0.158 mV, and 9 samples had one trial decided as a tie. agreement_mv was at most 0.033 mV at tt and 0.026 mV at ff_hot, but up to 0.286 mV at ss_cold (sample 6), where six of the ten samples differ by 0.17 to 0.29 mV with the same code. At ss_cold the release read at code 32 as the differential input in the reset phase does not predict the threshold that the transistors show through the floating plates at the final code, and the cause is not yet found. The row holds there with 0.014 mV to spare, so the release term is the model's weakest part.
+The threshold is then found through the floating 1 pF plates as the loop bench finds it. Two bisections of 8 halvings from 6.4 mV take turns, each trial preceded by a cycle at a level 20 mV of the opposite sign, one after a low and one after a high decision, and the threshold is their mean (resolution 0.05 mV). This threshold is the transistors' residual.
 
-The weights are linear and measured near mid-scale, where calibration ends. Far from it the input pair compresses, and the trim bench's thresholds at codes 0 and 63 lie 0.77 to 0.88 mV beyond the model's (same run), so the model is not meant for a die whose offset lies near the end of the trim range.
+The model runs its search without noise on the measured parameters. At a trial where the model's threshold lies within 0.1 mV of zero, it takes the transistors' decision at that code (the majority of eight), so that a tie inside the model's resolution does not move the two searches apart. agreement_mv is the magnitude of the signed difference of the two residuals, so a model with the wrong sign or a fixed half step fails it. The bench fails when a trial's decision does not follow from its count of votes, or when the trials do not lead to the final code.
+
+The logic discards one decision after each code change. After a change of the 16-unit or the 32-unit cell the eight votes are therefore taken while vsw recovers, with the threshold up to 0.25 mV off at ss_cold, and neither the model nor its population includes that. It can move a die's code only where the threshold at that trial code lies within about 0.25 mV of zero.
+
+The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The table gives the 30 dies, with the loop bench's code and threshold (threshold_mv), the model bench's transistor code and threshold (transistor_code, transistor_residual_mv), the model's residual (model_residual_mv) and agreement_mv. All figures come from the extracted leaf cells, composed without the wiring between them. They were made by ``signoff sim signoff/kaytrim.toml loop --corner CORNER --samples 10 -j 1`` at commit 66b9e69, whose loop deck, macro and logic are those of the later commits, and by ``signoff sim signoff/kaytrim.toml model --corner CORNER --samples 10 -j 2`` (-j 1 at ss_cold) at commit b16941b, for CORNER tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Loop code
+     - Loop threshold (mV)
+     - Bench code
+     - Bench threshold (mV)
+     - Model residual (mV)
+     - Agreement (mV)
+   * - tt
+     - 1
+     - 29
+     - 0.900
+     - 29
+     - 0.925
+     - 0.868
+     - 0.057
+   * - tt
+     - 2
+     - 33
+     - 0.300
+     - 33
+     - 0.300
+     - 0.305
+     - 0.005
+   * - tt
+     - 3
+     - 29
+     - 0.650
+     - 29
+     - 0.675
+     - 0.648
+     - 0.027
+   * - tt
+     - 4
+     - 27
+     - 0.100
+     - 27
+     - 0.125
+     - 0.082
+     - 0.043
+   * - tt
+     - 5
+     - 26
+     - -0.325
+     - 26
+     - -0.300
+     - -0.397
+     - 0.097
+   * - tt
+     - 6
+     - 36
+     - -0.050
+     - 36
+     - -0.025
+     - 0.015
+     - 0.040
+   * - tt
+     - 7
+     - 30
+     - -0.150
+     - 30
+     - -0.125
+     - -0.135
+     - 0.010
+   * - tt
+     - 8
+     - 37
+     - 0.175
+     - 37
+     - 0.175
+     - 0.277
+     - 0.102
+   * - tt
+     - 9
+     - 33
+     - 0.700
+     - 33
+     - 0.700
+     - 0.692
+     - 0.008
+   * - tt
+     - 10
+     - 29
+     - 0.450
+     - 29
+     - 0.475
+     - 0.413
+     - 0.062
+   * - ss_cold
+     - 1
+     - 28
+     - 0.350
+     - 28
+     - 0.350
+     - 0.306
+     - 0.044
+   * - ss_cold
+     - 2
+     - 33
+     - 0.375
+     - 33
+     - 0.325
+     - 0.342
+     - 0.017
+   * - ss_cold
+     - 3
+     - 28
+     - -0.125
+     - 28
+     - -0.175
+     - -0.178
+     - 0.003
+   * - ss_cold
+     - 4
+     - 27
+     - 0.450
+     - 27
+     - 0.475
+     - 0.383
+     - 0.092
+   * - ss_cold
+     - 5
+     - 26
+     - 0.050
+     - 26
+     - 0.050
+     - -0.031
+     - 0.081
+   * - ss_cold
+     - 6
+     - 36
+     - -0.500
+     - 36
+     - -0.550
+     - -0.536
+     - 0.014
+   * - ss_cold
+     - 7
+     - 30
+     - -0.025
+     - 30
+     - -0.050
+     - -0.046
+     - 0.004
+   * - ss_cold
+     - 8
+     - 37
+     - -0.175
+     - 37
+     - -0.250
+     - -0.178
+     - 0.072
+   * - ss_cold
+     - 9
+     - 33
+     - 0.450
+     - 33
+     - 0.425
+     - 0.409
+     - 0.016
+   * - ss_cold
+     - 10
+     - 29
+     - 0.450
+     - 29
+     - 0.425
+     - 0.383
+     - 0.042
+   * - ff_hot
+     - 1
+     - 29
+     - 0.425
+     - 29
+     - 0.450
+     - 0.395
+     - 0.055
+   * - ff_hot
+     - 2
+     - 33
+     - 0.350
+     - 33
+     - 0.350
+     - 0.368
+     - 0.018
+   * - ff_hot
+     - 3
+     - 29
+     - 0.400
+     - 29
+     - 0.425
+     - 0.379
+     - 0.046
+   * - ff_hot
+     - 4
+     - 28
+     - 0.650
+     - 28
+     - 0.700
+     - 0.657
+     - 0.043
+   * - ff_hot
+     - 5
+     - 27
+     - 0.050
+     - 27
+     - 0.050
+     - 0.045
+     - 0.005
+   * - ff_hot
+     - 6
+     - 35
+     - -0.550
+     - 35
+     - -0.550
+     - -0.487
+     - 0.063
+   * - ff_hot
+     - 7
+     - 30
+     - -0.325
+     - 30
+     - -0.300
+     - -0.306
+     - 0.006
+   * - ff_hot
+     - 8
+     - 36
+     - -0.300
+     - 36
+     - -0.300
+     - -0.262
+     - 0.038
+   * - ff_hot
+     - 9
+     - 32
+     - -0.175
+     - 32
+     - -0.175
+     - -0.182
+     - 0.007
+   * - ff_hot
+     - 10
+     - 29
+     - 0.300
+     - 29
+     - 0.300
+     - 0.254
+     - 0.046
+
+The model bench's calibration ended on the loop's code on all 30 dies. Its threshold lies 0 to 0.025 mV above the loop's at tt, 0 to 0.05 mV above it at ff_hot, and 0.075 mV below to 0.025 mV above it at ss_cold, where four dies differ by 0.05 mV or more. agreement_mv is at most 0.102 mV at tt (sample 8), 0.092 mV at ss_cold (sample 4) and 0.063 mV at ff_hot (sample 6), and the model's residual lies within 0.102 mV of the loop's own threshold on every die. Eight samples had one trial decided as a tie. The mean threshold of the ten tt dies is +0.275 mV in the loop, +0.29 mV in the model bench's calibration and +0.28 mV in the model.
+
+At ss_cold the threshold through the floating plates moves with the simulator's tolerance by more than the loop's resolution. The calibration sequence and the plate search alone, written by model/transistors.py at commit b16941b into scratch decks on the model runs' headers and cells, gave these thresholds on two ss_cold dies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - reltol 1e-3 (mV)
+     - reltol 3e-4 (mV)
+     - reltol 1e-4 (mV)
+     - Loop bench, reltol 1e-3 (mV)
+   * - 3
+     - -0.075
+     - -0.175
+     - -0.150
+     - -0.125
+   * - 8
+     - -0.250
+     - -0.250
+     - -0.150
+     - -0.175
+
+The loop's ss_cold thresholds thus carry some 0.05 to 0.1 mV of its own tolerance, and the model bench, at 3e-4, can't be held closer to them than that. Adding the loop's own cycles between the release and the search (an idle cycle, its 16-level test sequence and a cycle at zero) moved sample 3 by 0.025 mV and sample 8 not at all, so the bench goes straight from the release to the search after two cycles.
+
+The weights are linear and measured near mid-scale, where calibration ends. Far from it the input pair compresses, and the trim bench's thresholds at codes 0 and 63 lie 0.77 to 0.88 mV beyond the model's (sign-off run at commit 5854484), so the model is not meant for a die whose offset lies near the end of the trim range.
 
 Population
 ----------
 
-At the nominal die of each corner the bench also runs the noise bench, the supply step, and 16 further mismatch draws of its own (seeds 1001 to 1016) that measure only V_32, the units' currents and V_rel. Their spread gives the offset sigma, the unit sigma and the release sigma of the population. The model then draws 100,000 dies at fixed seed, each with its offset, cell weights, rounding unit and release, runs the noisy search, and prints the median, the 99th percentile and the largest residual magnitude at the column DAC, and the count of dies that end on code 0 or 63. The release is centred on the nominal die's V_rel and read through its g_p. The supply term is in the model but not in the population, which assumes a quiet supply.
+The command bench population runs at the nominal die of each corner. It measures the model's parameters as the model bench does, the supply step and the noise bench, and 16 further mismatch draws of its own (seeds 1001 to 1016) that measure only V_32, the units' currents and V_rel. Their spread gives the offset sigma, the unit sigma and the release sigma of the population. The model then draws 100,000 dies at fixed seed, each with its offset, cell weights, rounding unit and release, runs the noisy search, and prints the median, the 99th percentile and the largest residual magnitude at the column DAC, and the count of dies that end on code 0 or 63. The release is centred on the nominal die's V_rel and read through its g_p. The supply term is in the model but not in the population, which assumes a quiet supply. The bench writes population.npz, the datasheet's histogram of the dies.
 
-The project's own row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the specification's 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it.
+The project's own row population_p99_mv holds the 99th percentile to the specification's 1.2 mV at tt, ss_cold and ff_hot. The row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the same 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it. With one unit removed from the 16-unit cell of a scratch copy of the tt run's cells, ``python3 model/bench.py`` at commit d413fed on the nominal tt header read 1.393 mV, its bisection windows holding the gap. The nominal model run keeps what that row needs, and the population runs side by side with the other benches.
+
+The table gives the population's figures from ``signoff sim signoff/kaytrim.toml population --corner CORNER`` at commit 5e030b5 (model, parameters from the extracted leaf cells). No die ended on code 0 or 63. The supply step's threshold is read in steps of 2.3 uV, 0.047 mV/V of coupling, so the 0.023 mV/V at tt and ff_hot means a coupling below one step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Unit sigma (%)
+     - Release sigma (mV)
+     - Noise (mV rms)
+     - Supply (mV/V)
+     - Median (mV)
+     - 99th percentile (mV)
+     - Largest (mV)
+     - Dies above 1.2 mV
+   * - tt
+     - 3.232
+     - 1.16
+     - 0.096
+     - 0.224
+     - 0.023
+     - 0.261
+     - 0.737
+     - 1.089
+     - 0
+   * - ss_cold
+     - 3.281
+     - 1.43
+     - 0.081
+     - 0.216
+     - 0.164
+     - 0.245
+     - 0.677
+     - 0.994
+     - 0
+   * - ff_hot
+     - 3.212
+     - 0.92
+     - 0.101
+     - 0.240
+     - 0.023
+     - 0.290
+     - 0.806
+     - 1.185
+     - 0
+
+CPU time
+--------
+
+One sample run of the model bench must stay within 90 s of CPU at tt. The table compares the benches of commit 66b9e69 (before) and commit b16941b (after), each run as ``python3 model/bench.py`` under /usr/bin/time with the header and cells of one sign-off run at tt, the former from a scratch copy of its model folder, the two side by side. The population bench was run by ``signoff sim signoff/kaytrim.toml population --corner tt`` at commit 5e030b5, whose user and system time includes signoff's own work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (s)
+     - After (s)
+   * - model bench, tt sample 1
+     - 75.5
+     - 78.8
+   * - model bench, tt nominal die
+     - 231.4
+     - 80.8
+   * - population bench, tt
+     - none
+     - 232.7
+
+The sample runs of ``signoff sim signoff/kaytrim.toml model --corner CORNER --samples 10`` at commit b16941b took 84.8 s each at tt and 83.8 s at ff_hot with two runs side by side, and 93.6 s at ss_cold alone, each averaged with the nominal die's run over the eleven.
 
 Design failures
 ---------------
+
+Rounding unit's weight in two groups at ss_cold
+   The model bench took the threshold with the rounding unit released (th32_released) 80 ns after the code moved from 31 to 32, a change that switches every cell's driver. The switch drivers' supply vsw then falls from 1.53 V to 0.97 V and takes about 150 ns to recover at ss_cold, and the threshold lies about 0.25 mV low meanwhile. A bisection whose first trials fell inside that drift ended low, so round_mv was 0.20 to 0.23 mV on six dies and 0.40 to 0.45 mV on four. The latch's memory of the last decision, the first suspect, is 0.13 to 0.19 mV at ss_cold and did not cause the split. With 40 more cycles at code 32 before the same bisection, its trials still following one another, round_mv read 0.488 and 0.490 mV on samples 2 and 6 and 0.457 mV on sample 1. The bench now waits 8 cycles after a change of the 16-unit or the 32-unit cell, and leads every trial with a decision of known sign. The former parameter sequence, written by the model/transistors.py of commit 66b9e69 into scratch decks on the ss_cold runs' headers and cells, gives the split again, and the bench now gives none:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - Former sequence (mV)
+        - Bench at commit b16941b (mV)
+      * - 1
+        - 0.450
+        - 0.465
+      * - 2
+        - 0.234
+        - 0.481
+      * - 3
+        - 0.204
+        - 0.403
+      * - 4
+        - 0.203
+        - 0.434
+      * - 5
+        - 0.403
+        - 0.395
+      * - 6
+        - 0.232
+        - 0.473
+      * - 7
+        - 0.427
+        - 0.442
+      * - 8
+        - 0.231
+        - 0.473
+      * - 9
+        - 0.439
+        - 0.419
+      * - 10
+        - 0.202
+        - 0.434
+
+   On sample 2, the threshold at code 32 taken 80 ns after a change from code 31 read -1.264 mV against -1.007 mV 40 cycles later, while vsw read 1.53 V before the change, 0.97 V 5 ns after it, 1.22 V after 60 ns, 1.40 V after 100 ns and 1.53 V after 200 ns.
+
+Transistor search off the loop's threshold
+   The model bench's own trim search took one decision a bit at zero input with the switches open and the plates driven through 1 kohm, and read the final threshold with one bisection whose trials followed one another. It ended on the loop's code for all 30 dies but read the threshold up to 0.12 mV from the loop's, and against the loop's thresholds the model was 0.313 and 0.330 mV off on ss_cold samples 2 and 6. The bench now runs calibration's own sequence and the loop's threshold search (section Calibration on the transistors).
 
 Sample k was another die than the loop's
    Seed 1 ended on code 36 in the loop and on code 31 in the model bench, so no die of the residual row was modelled. The model's deck first took the loop's kit cells ahead of the core in the loop's order (aggressor, clock, reset and the logic's ten output buffers), and seeds 1 and 2 at tt then ended on codes 36 and 29 in both, but a sample run took 1.49 times the CPU time of the former deck, run side by side, against the 90 s budget. The core now comes first in both decks instead.
@@ -92,4 +491,4 @@ Transient stopped at its first step
    At ff_hot one population draw stopped with a time step too small at 0.3 ps, with the code sources at the supply while the supply was still at zero, and another at 16 fs on the node vcm. The code sources now start low and the code is set when the clock starts, and the supply and common mode ramp from 10 ns instead of from the first time point. The bench fails on any such message in an ngspice log, so a stopped transient can never read as a threshold.
 
 Decision-time fit at ss_cold
-   At tt and ff_hot the fit lies within 10 ps of the transistors at every overdrive. At ss_cold the decision time falls faster than a single time constant at small overdrive (1.85 ns at 0.2 mV, 1.19 ns at 1 mV, 0.82 ns at 10 mV), so the fitted line misses by up to 0.14 ns. The previous decision lies 20 mV on the other side, and its memory in the preamplifier and latch inputs adds to the small overdrives. The datasheet plot shows both.
+   At tt and ff_hot the fit lies within 11 ps of the transistors at every overdrive. At ss_cold the decision time falls faster than a single time constant at small overdrive (1.83 ns at 0.2 mV, 1.17 ns at 1 mV, 0.81 ns at 10 mV), so the fitted line misses by up to 0.13 ns (nominal dies, ``signoff sim signoff/kaytrim.toml model --corner CORNER --samples 0 -j 1`` at commit d413fed). The previous decision lies 20 mV on the other side, and its memory in the preamplifier and latch inputs adds to the small overdrives. While the overdrive was taken from V_32, the mean of the thresholds after low and after high decisions, the small overdrives were short by half the hysteresis and the fit missed by 0.19 ns at ss_cold, so the overdrive is now taken from the threshold after a low decision. The datasheet plot shows both.
