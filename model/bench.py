@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.comparator import (BITS, MID_CODE, Comparator, DecisionTime, residual_mv, search,  # noqa: E402
-                              worst_residual_mv)
+                              trial_level_mv, worst_residual_mv)
 from model.transistors import CLOCK_START_NS, Program, SimulationError, deck, require, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,7 +114,7 @@ def parameters(program):
     program.set_code(MID_CODE, rounding=False)
     measure(program, "th32_released", "th32_up + w0 / 2", 1.0, 7)
 
-    # charge left on the floating inputs by calibration's end, and the plates' share of a step
+    # charge left on the floating inputs where calibration's search starts, and the plates' share of a step
     program.release(MID_CODE)
     program.read_input("release_input")
     program.apply(f"{PLATE_STEP_MV * 1e-3}")
@@ -222,7 +222,7 @@ def agreement(comparator, trials):
     ties = []
 
     def decide(code):
-        level = comparator.threshold(code)
+        level = trial_level_mv(comparator, code)
         if abs(level) < TIE_BAND_MV and code in trials:
             ties.append(code)
             return trials[code]

@@ -177,16 +177,23 @@ class Program:
         self.emit("alter rplatep = 1e12", "alter rplaten = 1e12", f"alter vcal dc = {self.vdd}")
 
     def open_switches(self):
-        # the switches and the rounding unit released together, one cycle on, as the logic does
+        # at a logic update, the rounding unit left on, as where calibration's search starts
         self.advance(1, LOGIC_UPDATE_NS)
-        self.emit("alter vcal dc = 0", "alter vround dc = 0")
+        self.emit("alter vcal dc = 0")
+
+    def release_rounding(self):
+        # one cycle after the last code change, as the logic does
+        self.advance(1, LOGIC_UPDATE_NS)
+        self.emit("alter vround dc = 0")
         self.advance(SETTLE_EDGES)
 
     def release(self, code):
-        """Calibration's end at a fixed code, leaving the plates floating."""
+        """The input switches opened at a fixed code with the rounding unit on, leaving the plates
+        floating, as calibration opens them where its search starts."""
         self.short_inputs()
         self.set_code(code)
         self.open_switches()
+        self.advance(SETTLE_EDGES)
 
     def read_input(self, name):
         # differential input in mV, in the reset phase
@@ -235,13 +242,14 @@ class Program:
     def calibrate(self):
         """Calibration as the logic runs it, from code 32 with the input switches closed.
 
-        Each bit is set, one decision is discarded and eight are counted, and five or more high
-        keep it. The code changes LOGIC_UPDATE_NS after a rising edge, and one cycle after the
-        last change the switches and the rounding unit are released together, leaving the plates
-        floating. The code ends in the control variable code, each trial in search<k>_code,
-        search<k>_votes and search<k>_high."""
+        The switches open at the logic update where the search starts, so every decision is taken
+        on the floating plates. Each bit is set, one decision is discarded and eight are counted,
+        and five or more high keep it. The code changes LOGIC_UPDATE_NS after a rising edge, and
+        one cycle after the last change the rounding unit is released. The code ends in the
+        control variable code, each trial in search<k>_code, search<k>_votes and search<k>_high."""
         self.short_inputs()
         self.set_code(1 << (BITS - 1))
+        self.open_switches()
         self.emit(f"let code = {1 << (BITS - 1)}")
         for trial, bit in enumerate(reversed(range(BITS))):
             self.emit(f"let search{trial}_code = code", "let votes = 0")
@@ -261,7 +269,7 @@ class Program:
             self.printed += [f"search{trial}_code", f"search{trial}_votes", f"search{trial}_high"]
         self.emit("let final_code = code")
         self.printed.append("final_code")
-        self.open_switches()
+        self.release_rounding()
 
     def plate_threshold(self, name):
         """Threshold through the floating plates as the loop bench finds it, in mV into name.

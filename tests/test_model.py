@@ -99,6 +99,14 @@ class Agreement(unittest.TestCase):
         self.assertEqual(code, 25)
         self.assertAlmostEqual(residual, 5.95 - 7 + 0.5, places=9)
 
+    def test_tie_band_holds_the_release(self):
+        # the same die as above with 0.3 mV of its offset left by the switches instead
+        die = Comparator(5.65, BINARY, 0.5, release_mv=0.3)
+        trials = {32: False, 16: True, 24: True, 28: False, 26: False, 25: True}
+        code, residual, ties = bench.agreement(die, trials)
+        self.assertEqual((code, ties), (25, [26]))
+        self.assertAlmostEqual(residual, 5.95 - 7 + 0.5, places=9)
+
     def test_outside_the_band_the_model_decides(self):
         die = Comparator(5.3, BINARY, 0.5)
         trials = {26: False}
@@ -150,21 +158,26 @@ class Sequence(unittest.TestCase):
         self.assertIn("let half = (middle + 0.02) / 2", high.lines)
 
     def test_calibration_cycles(self):
-        # settling at code 32, a discarded decision and eight votes a bit, one cycle to the release
+        # settling at code 32, one cycle to the switches, a discarded decision and eight votes a
+        # bit, one cycle to the rounding unit's release
         program = Program(1.8)
         program.set_code(32)
         start = program.edges
         program.calibrate()
-        self.assertEqual(program.edges - start, SETTLE_EDGES + BITS * (1 + VOTES) + 1 + SETTLE_EDGES)
+        self.assertEqual(program.edges - start, SETTLE_EDGES + 1 + BITS * (1 + VOTES) + 1 + SETTLE_EDGES)
         self.assertEqual(program.lines.count(f"repeat {VOTES}"), BITS)
 
-    def test_release_at_the_logic_update(self):
+    def test_switches_open_before_the_search(self):
         program = Program(1.8)
         program.calibrate()
-        release = program.lines.index("alter vcal dc = 0")
-        self.assertEqual(program.lines[release + 1], "alter vround dc = 0")
-        stop = [line for line in program.lines[:release] if line.startswith("let stop_time")][-1]
-        self.assertIn(f"{1000.0 + LOGIC_UPDATE_NS}n", stop)
+        switches = program.lines.index("alter vcal dc = 0")
+        rounding = program.lines.index("alter vround dc = 0")
+        votes = [index for index, line in enumerate(program.lines) if line == f"repeat {VOTES}"]
+        self.assertLess(switches, votes[0])
+        self.assertGreater(rounding, votes[-1])
+        for released in (switches, rounding):
+            stop = [line for line in program.lines[:released] if line.startswith("let stop_time")][-1]
+            self.assertIn(f"{1000.0 + LOGIC_UPDATE_NS}n", stop)
 
     def test_long_settle_after_the_large_cells(self):
         # 40 to 48 and 48 to 31 switch the 16- and 32-unit cells, 32 to 33 does not
