@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. Rows W1 to W6 come from a review of the landed macro and a run of the ripple bench on dies trimmed near the ends of the range, and rows B1 to B5 from a reading of the plan for the work beyond the specification, in which nothing was simulated.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. Rows W1 to W6 come from a review of the landed macro and a run of the ripple bench on dies trimmed near the ends of the range, rows B1 to B5 from a reading of the plan for the work beyond the specification, in which nothing was simulated, and rows X1 to X6 from a review of the drawn bias and trim DAC, checked against a clean-clone sign-off run's logs and the cells' GDS.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - B3
      - The area budgets were below the footprints of the devices that the plan kept: the bias without RS2 still had 4,240 um2 of footprint, and the trim DAC's units with a dummy ring 3,680 um2.
      - serious
-     - RS2 is replaced by a long-channel pfet (bias footprint 10,152 to 4,147 um2). The reference diode keeps its 57 units, because with 14, 28 or 42 units the trim current settled in 506 to 1,367 ns at ss_cold against 500 ns (doc/notes_bias.rst). The trim DAC is drawn in 5,644.8 um2 against 6,000 and the bias in 5,412.5 um2 against 5,000, above its budget by the reference array (2,822 um2) and RV (about 1,017 um2).
+     - RS2 is replaced by a long-channel pfet (bias footprint 10,152 to 4,147 um2). The reference diode keeps its 57 units, because with 14, 28 or 42 units the trim current settled in 506 to 1,367 ns at ss_cold against 500 ns (doc/notes_bias.rst). The trim DAC was drawn in 5,644.8 um2 against 6,000 as a strip, and in 5,878.4 um2 once reshaped for the core (X1), and the bias in 5,412.5 um2 against 5,000, above its budget by the reference array (2,822 um2) and RV (about 1,017 um2).
      - kaytrim_bias.area_um2 and kaytrim_trimdac.area_um2 in their own configurations; the core's 16,000 um2 stands open while the core is not drawn
    * - B4
      - A pd before calibration has finished restarts the 89-cycle search, which a 1 us wake-up can't hold.
@@ -142,3 +142,33 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - the test of c + 1 is skipped at 63 and no step down is taken at 0
      - not yet built: the logic bench's end-code cases with blanking come with the blanking mode
+   * - X1
+     - The trim DAC was drawn as a strip of 216.11 by 26.12 um and the bias is 94.50 by 57.27 um, so the two alone needed 17,789 um2 side by side or 18,022 um2 stacked, and no arrangement of the five cells fitted the core's 16,000 um2. A comparator 216 um wide is also a poor shape for a column.
+     - serious
+     - the DAC's unit array is 5 places across and 24 down, with the switch block turned beside it, so the cell is 94.66 by 62.10 um (5,878.4 um2) and shares an edge with the bias. The units keep W=1 L=16, each unit is mirrored through the array's centre, and the 32-unit cell takes both diagonals of the inner block. The ring's left column holds dummies of L=2, which keeps the cell inside its budget (doc/notes_layout_trimdac.rst). The core's floorplan (doc/floorplan_core.rst) stacks bias, DAC and the bottom row of preamplifier, latch and switches in a box of 94.66 by 167.97 um, 15,899.6 um2, by arithmetic only.
+     - kaytrim_trimdac.area_um2 and trimdac_midstep_sigma (0.077, 0.092 and 0.064 of a step at tt, ss_cold and ff_hot, ``signoff run signoff/kaytrim_trimdac.toml`` at commit 98e4e88); midcode_step_sigma 0.085 mV, ripple_shift_range_ends 0.599, 0.798 and 0.400 mV and bias_startup 243 to 431 ns on the reshaped extracted DAC (``signoff sim`` of offset, ripple_ends and startup at commit 98e4e88). The core's own area comes with the core's layout.
+   * - X2
+     - The model bench's transistor search read each die's threshold up to 0.12 mV away from the loop's, because it took one decision a bit with the switches open and the plates driven, and against the loop's thresholds the model was 0.313 and 0.330 mV off on ss_cold samples 2 and 6. The rounding unit's weight at ss_cold split into 0.20 to 0.23 mV on six dies and 0.40 to 0.45 mV on four.
+     - serious
+     - the split was the measurement's: the threshold with the unit released was taken 80 ns after the code moved from 31 to 32, while the switch drivers' rail vsw, pulled down by 0.5 V when the 16- and 32-unit cells switch, was still recovering (about 150 ns at ss_cold). The bench now waits 8 cycles after such a change and leads every threshold trial with a decision of known sign, and round_mv reads 0.395 to 0.481 mV at ss_cold. The transistors' reference runs calibration's own sequence (one discard, eight votes a bit, the switches' release at the logic's point of the cycle) and finds the threshold through the plates as the loop does (doc/notes_model.rst).
+     - model_agreement (10 samples at three corners) against that reference, and the table of the 30 dies beside the loop's in doc/notes_model.rst: AGREEMENT_X2
+   * - X3
+     - The ten tt dies ended at a mean threshold of +0.275 mV where a centred search leaves a mean near zero, and sample 1 ended at +0.90 mV, missing the stretch row alone. The logic opened the input switches 0.8 ns after a falling clock edge, while the latch's reset kickback reached the inputs, and after a decision that is high on every die, so a release of -0.145 mV in the mean (sigma 0.147 mV) stayed on the plates.
+     - moderate
+     - the switches open where the search starts, at code 32 with the rounding unit on, so every decision of the search is taken on the floating inputs and the search trims the release out with the offset. The rounding unit is released after bit 0 and the cycle count is unchanged. Opening them only before bit 0 left dies whose higher bits had no room for the release, and a release 5 ns later in the cycle still left sample 1 at 0.80 mV (doc/notes_residual_offset.rst). The specification asks for the search's decisions with the inputs shorted. They are now taken with the inputs floating at the level that the short left on the plates, so the column DAC must hold its plates still until cal_done rises, which the README and datasheet state.
+     - residual_offset at tt (10 dies): mean +0.275 and worst 0.90 mV before, LOOP_X3 after; the logic bench checks that cal falls where the search starts
+   * - X4
+     - Power-down leaves MVS, MDV1 and MDV2 conducting as three diodes from vdd to vss, 0.36 uA at ff_hot and 1.98 V in a scratch deck of the schematic DAC.
+     - moderate
+     - the stack is to be cut in power-down and counted in pd_current
+     - not yet built: pd_current and wake_ns come with the power-down mode
+   * - X5
+     - The start-up row's only state check was the window of 0.55 to 1.6 times the design currents, so a precharge follower MQC left on, holding ntrim 10 to 50 % high, passed.
+     - moderate
+     - the start-up bench (and the bias's own bias_tail bench) reads qa and ntrim at the end, and a run counts as settled only with MQC cut off, its V_GS below -0.3 V. A healthy bias leaves about -0.62 V. On a scratch copy with MQL at L=2 instead of 4, run by hand on the schematic at tt, three of four points had the trim current inside the window with MQC's V_GS at +0.64 to +0.76 V, and all four now read as unsettled (doc/notes_bias.rst).
+     - bias_startup at its 20 points, bias_tail_settle at three corners
+   * - X6
+     - CI took 1644 to 1799 s against the 30-minute aim, with ripple_ends at 298.8 s of CPU against 180 s and each of the model's nominal runs near 240 s of wall time, before the core's extraction and the two modes' benches.
+     - moderate
+     - ripple_ends runs each side of mid-scale as a run of its own (146 s of CPU each at tt), and the model's population, noise and supply step moved to a command bench of its own, population, with the project's row population_p99_mv, so the nominal model run keeps only what model_worst_residual and the planted DAC fault need (231.4 s before, 80.8 s after, at tt). No row, sample count or corner was dropped.
+     - CI wall time, printed by .ci/run, and the CPU table of the README

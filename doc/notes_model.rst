@@ -12,11 +12,11 @@ With b_k the bits of the trim code c and r = 1 while the rounding unit is on, th
 
 V_32 is the threshold at code 32 with the rounding unit on, w_k the threshold shift of bit k's cell, w_r that of the rounding unit and s the threshold shift per volt of supply. Each cell has its own weight, so the unit mismatch and the mid-code step are in the model. A decision is high when the differential input, plus noise, lies above V_th.
 
-The search is the logic's. From code 32 each bit is tried from trim5 down, eight decisions are taken with the inputs shorted, five or more high keep the bit, and the next lower bit is set. After bit 0 the rounding unit and the input switches are released together. The switches leave a differential charge on the floating inputs, and a step at the column DAC reaches the inputs through the 1 pF plates divided by the inputs' own capacitance, so the residual at the column DAC is
+The search is the logic's. The input switches open at code 32 with the rounding unit on, where the search starts, and leave a differential charge V_rel on the floating inputs. From code 32 each bit is then tried from trim5 down, eight decisions are taken on the floating inputs, five or more high keep the bit, and the next lower bit is set. A trial at code c is high when V_th(c, 1) - V_rel lies below zero, so the search trims V_rel out with the offset. After bit 0 the rounding unit is released. A step at the column DAC reaches the inputs through the 1 pF plates divided by the inputs' own capacitance, so the residual at the column DAC is
 
    V_res = (V_th(c, 0) - V_rel) / g_p
 
-with V_rel the differential input that the release leaves and g_p the share of a step that the plates pass. Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
+with g_p the share of a step that the plates pass. Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
 
    t = t_0 + tau ln(dV / (A V_od))
 
@@ -47,7 +47,7 @@ Parameters
    * - s
      - V_32 after a 50 mV supply step, at the nominal die, in the population bench
    * - V_rel
-     - differential input two cycles after the switches and the rounding unit are released at code 32, the plates floating, read in the reset phase
+     - differential input two cycles after the switches open at code 32 with the rounding unit on, the plates floating, read in the reset phase
    * - g_p
      - change of the differential input for a 2 mV step at the column DAC, right after V_rel is read
    * - unit sigma
@@ -62,7 +62,7 @@ Calibration on the transistors
 
 Mismatch draws follow the order of instances, so the core is the first instance of this deck, and the loop bench places the macro first and the macro places its core first. Sample k of the model bench is then die k of the residual row.
 
-At the end of the transient the core is calibrated as the logic does it. The plates are left floating, the input switches are closed (cal high) and the code is set to 32 with the rounding unit on. For each bit from trim5 down, one decision is discarded and eight are counted, five or more high keep the bit, and the code is changed for the next trial. Decisions are read, and the code is changed, at LOGIC_UPDATE_NS (10.6 ns) after the clock source's rising edge, where the logic's outputs change after its falling clock edge, d_cosim's 300 ps and the output bridge. One cycle after the last change the switches and the rounding unit are released together at the same point of the cycle, as cal and round fall together in the logic. LOGIC_UPDATE_NS in model/transistors.py is the one setting that places the release in the cycle.
+At the end of the transient the core is calibrated as the logic does it. The plates are left floating, the input switches are closed (cal high) and the code is set to 32 with the rounding unit on. The switches then open, and for each bit from trim5 down one decision is discarded and eight are counted on the floating inputs, five or more high keep the bit, and the code is changed for the next trial. The switches open, decisions are read and the code is changed at LOGIC_UPDATE_NS (10.6 ns) after the clock source's rising edge, where the logic's outputs change after its falling clock edge, d_cosim's 300 ps and the output bridge. One cycle after the last change the rounding unit is released at the same point of the cycle. LOGIC_UPDATE_NS in model/transistors.py is the one setting that places the switches' release in the cycle.
 
 The threshold is then found through the floating 1 pF plates as the loop bench finds it. Two bisections of 8 halvings from 6.4 mV take turns, each trial preceded by a cycle at a level 20 mV of the opposite sign, one after a low and one after a high decision, and the threshold is their mean (resolution 0.05 mV). This threshold is the transistors' residual.
 

@@ -2,7 +2,7 @@
 
 Arguments: the sign-off run's spec folder and the folder for the pictures. Each model run's
 command.log has the printed figures, parameters.log the transistors' thresholds, and
-population.npz the model's population. The trim bench's run.log has the threshold excursions
+population/CORNER/population.npz the model's population. The trim bench's run.log has the threshold excursions
 at codes 0 and 63.
 """
 
@@ -49,7 +49,7 @@ def comparator(corner):
 # threshold before and after calibration, model population at each corner
 figure, (before, after) = plt.subplots(1, 2, figsize=(8, 3.2))
 for corner in CORNERS:
-    population = np.load(runs / corner / "population.npz")
+    population = np.load(spec / "population" / corner / "population.npz")
     before.hist(population["before_mv"], bins=120, histtype="step", color=COLOURS[corner], label=corner)
     after.hist(population["after_mv"], bins=120, histtype="step", color=COLOURS[corner], label=corner)
 before.set_xlabel("threshold before calibration (mV)")

@@ -28,7 +28,7 @@ def source(name, row):
     bench = row["figure"].split(".")[0]
     if name != "kaytrim":
         return "extracted cell"
-    if bench == "model":
+    if bench in ("model", "population"):
         return "model, parameters from the extracted cells"
     if bench == "logic":
         return "RTL in Icarus"
