@@ -41,7 +41,7 @@ Every block is drawn in Magic by the scripts under layout/, which place the kit'
 | kaytrim_preamp | 1723.8 | | pair as a common-centroid cross quad with end dummies, load resistors interdigitated in four segments each with end dummies, tail row with end dummies |
 | kaytrim_latch | 351.85 | | inp and inn halves mirrored about the tail and clock |
 | kaytrim_bias | 5412.5 | 5,000 | loop diode and its four copies in a common-centroid row between dummies, the PMOS mirror as one row with dummies, the 57 reference units in one array with dummy rows, RS, RF and RV one snake each |
-| kaytrim_trimdac | 5644.8 | 6,000 | the 63 binary units and the rounding unit in an 8 by 8 core with a ring of dummies, each cell's units mirrored through the centre and the 32-unit cell on both diagonals, one ntrim line and one source line |
+| kaytrim_trimdac | 5878.4 | 6,000 | 5 by 24 places of units, the 63 binary units, the rounding unit and two spare dummies in the inner 3 by 22 with a ring of dummies, each unit mirrored through the centre and the 32-unit cell on both diagonals, one ntrim line and one source line; the ring's left column holds dummies of L=2 to keep the cell within its budget at the bias's width |
 
 The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`, in the clean-clone run named under Results. The bias is above its budget by its reference array (2,822 um2) and RV (about 1,017 um2): a reference of fewer units let the trim current settle too slowly at start-up (doc/notes_bias.rst, doc/notes_layout_bias.rst). Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain under a fixed 40 uA tail, the latch's decision time at 8 mV, the bias's start-up into kit loads, the sigma of the trim DAC's mid-code step over 30 samples). signoff/kaytrim.toml simulates every cell from its extraction, with wiring capacitance only, in every bench. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
 
