@@ -77,7 +77,7 @@ The table gives every row of the sign-off with its worst figure over corners and
 Residual over a large population
 --------------------------------
 
-The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's residual is read at the column DAC after the input switches are released, with the release drawn from the spread of the 16 draws. The model's search still decides with the inputs shorted and adds the release after bit 0, as calibration did up to commit 66b9e69, so these figures hold a release spread that the present search trims out.
+The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's release is drawn from the spread of the 16 draws and joins every decision of its search, which runs on the floating inputs, and its residual is read at the column DAC after the rounding unit is released. The figures are from ``signoff sim signoff/kaytrim.toml population --corner tt,ss_cold,ff_hot -j 3`` at commit 9599134, with the trim DAC reshaped for the core.
 
 .. list-table::
    :header-rows: 1
@@ -92,34 +92,34 @@ The model (doc/notes_model.rst) takes its parameters from the transistors at eac
      - Largest (mV)
      - Dies above 1.2 mV
    * - tt
-     - 3.24
-     - 1.16
+     - 2.73
+     - 1.18
      - 0.095
-     - 0.224
+     - 0.223
      - 0.258
-     - 0.722
-     - 1.051
+     - 0.667
+     - 0.946
      - 0
    * - ss_cold
-     - 3.27
-     - 1.43
-     - 0.081
-     - 0.216
+     - 2.68
+     - 1.46
+     - 0.079
+     - 0.215
      - 0.244
-     - 0.675
-     - 1.006
+     - 0.644
+     - 0.924
      - 0
    * - ff_hot
-     - 3.22
-     - 0.92
-     - 0.100
-     - 0.240
-     - 0.288
-     - 0.796
-     - 1.266
-     - 1
+     - 2.76
+     - 0.93
+     - 0.101
+     - 0.239
+     - 0.285
+     - 0.734
+     - 1.032
+     - 0
 
-No die of the population ended on code 0 or 63. One die in 100,000 at ff_hot lies beyond 1.2 mV, where the rounding unit's half step, the step error, the noise of the search and the release add up. The residual magnitudes are from the model, with the transistors' parameters of the extracted cells. The population assumes a quiet supply. The threshold shift under supply ripple is held by its own rows on the transistors.
+No die of the population ended on code 0 or 63, and none lies beyond 1.2 mV. The largest residuals come where the rounding unit's half step, the step error and the noise of the search add up. The residual magnitudes are from the model, with the transistors' parameters of the extracted cells. The population assumes a quiet supply. The threshold shift under supply ripple is held by its own rows on the transistors.
 
 .. image:: datasheet_threshold.png
 
@@ -159,16 +159,16 @@ Area
      - 5412.5
      - drawn
    * - kaytrim_trimdac
-     - 5644.8
-     - drawn
+     - 5878.4
+     - drawn, reshaped for the core (``signoff run signoff/kaytrim_trimdac.toml`` at commit 98e4e88)
    * - kaytrim_cal
      - 1308.8
      - standard cells placed and routed by the stock flow, 107 cells, fill and tap cells left out
    * - macro
-     - 14,547.5
+     - 14,781.1
      - sum of the blocks, without the wiring between them
 
-The drawn cells' areas are the sign-off's figures from their own configurations. The core, which places the five analog cells and draws the wiring between them, is not drawn yet, so the macro's area is a sum, not a bounding box.
+The drawn cells' areas are the sign-off's figures from their own configurations. The core, which places the five analog cells and draws the wiring between them, is not drawn yet, so the macro's area is a sum, not a bounding box. The core's floorplan (doc/floorplan_core.rst) puts the five cells with their straps and shields in a box of 94.66 by 167.97 um, 15,899.6 um2, by arithmetic only.
 
 .. image:: layout_kaytrim_preamp.png
 .. image:: layout_kaytrim_latch.png
@@ -179,6 +179,6 @@ The drawn cells' areas are the sign-off's figures from their own configurations.
 Limits of these figures
 -----------------------
 
-The core is not drawn, so no figure includes the wiring between the five cells. The threshold shift under supply ripple grows with the distance of the calibrated code from mid-scale, and its own row holds the codes whose thresholds lie 20 mV either side of mid-scale on the nominal die (doc/notes_ripple_ends.rst). The model's weights are linear and measured near mid-scale, so a die with an offset near the end of the trim range is outside what it was compared on. The release of the input switches differs from die to die, and the population draws it from the spread of 16 draws of the core.
+The core is not drawn, so no figure includes the wiring between the five cells. The threshold shift under supply ripple grows with the distance of the calibrated code from mid-scale, and its own row holds the codes whose thresholds lie 20 mV either side of mid-scale on the nominal die (doc/notes_ripple_ends.rst). The model's weights are linear and measured near mid-scale, so a die with an offset near the end of the trim range is outside what it was compared on. The release of the input switches differs from die to die, and the population draws it from the spread of 16 draws of the core. Calibration trims it out only while the column DAC holds its plates still from reset release until cal_done rises.
 
 The plots are drawn by ``python3 doc/plots/datasheet.py build/signoff/kaytrim/spec doc`` from the same run, and the row table is typed out by doc/plots/datasheet_rows.py.

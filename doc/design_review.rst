@@ -151,12 +151,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The model bench's transistor search read each die's threshold up to 0.12 mV away from the loop's, because it took one decision a bit with the switches open and the plates driven, and against the loop's thresholds the model was 0.313 and 0.330 mV off on ss_cold samples 2 and 6. The rounding unit's weight at ss_cold split into 0.20 to 0.23 mV on six dies and 0.40 to 0.45 mV on four.
      - serious
      - the split was the measurement's: the threshold with the unit released was taken 80 ns after the code moved from 31 to 32, while the switch drivers' rail vsw, pulled down by 0.5 V when the 16- and 32-unit cells switch, was still recovering (about 150 ns at ss_cold). The bench now waits 8 cycles after such a change and leads every threshold trial with a decision of known sign, and round_mv reads 0.395 to 0.481 mV at ss_cold. The transistors' reference runs calibration's own sequence (one discard, eight votes a bit, the switches' release at the logic's point of the cycle) and finds the threshold through the plates as the loop does (doc/notes_model.rst).
-     - model_agreement (10 samples at three corners) against that reference, and the table of the 30 dies beside the loop's in doc/notes_model.rst: AGREEMENT_X2
+     - model_agreement (10 samples at three corners) against that reference, and the table of the 30 dies beside the loop's in doc/notes_model.rst: the same code on all 30 dies, the bench's threshold within 0.075 mV of the loop's, and agreement_mv at most 0.208, 0.225 and 0.218 mV at tt, ss_cold and ff_hot (``signoff sim`` of loop and model at commit 70dd332, extracted cells with the reshaped DAC)
    * - X3
      - The ten tt dies ended at a mean threshold of +0.275 mV where a centred search leaves a mean near zero, and sample 1 ended at +0.90 mV, missing the stretch row alone. The logic opened the input switches 0.8 ns after a falling clock edge, while the latch's reset kickback reached the inputs, and after a decision that is high on every die, so a release of -0.145 mV in the mean (sigma 0.147 mV) stayed on the plates.
      - moderate
      - the switches open where the search starts, at code 32 with the rounding unit on, so every decision of the search is taken on the floating inputs and the search trims the release out with the offset. The rounding unit is released after bit 0 and the cycle count is unchanged. Opening them only before bit 0 left dies whose higher bits had no room for the release, and a release 5 ns later in the cycle still left sample 1 at 0.80 mV (doc/notes_residual_offset.rst). The specification asks for the search's decisions with the inputs shorted. They are now taken with the inputs floating at the level that the short left on the plates, so the column DAC must hold its plates still until cal_done rises, which the README and datasheet state.
-     - residual_offset at tt (10 dies): mean +0.275 and worst 0.90 mV before, LOOP_X3 after; the logic bench checks that cal falls where the search starts
+     - residual_offset at tt (10 dies): mean +0.275 and worst 0.90 mV before, a mean of -0.090 and a worst of 0.45 mV after on the same dies (commit bb1b1c7), and on the reshaped DAC's dies a mean of +0.030 and a worst of 0.475 mV at tt, 0.40 mV at ss_cold and 0.475 mV at ff_hot (``signoff sim signoff/kaytrim.toml loop`` at commit 70dd332, extracted cells); the logic bench checks that cal falls where the search starts
    * - X4
      - Power-down leaves MVS, MDV1 and MDV2 conducting as three diodes from vdd to vss, 0.36 uA at ff_hot and 1.98 V in a scratch deck of the schematic DAC.
      - moderate

@@ -70,7 +70,7 @@ The model runs its search without noise on the measured parameters. At a trial w
 
 The logic discards one decision after each code change. After a change of the 16-unit or the 32-unit cell the eight votes are therefore taken while vsw recovers, with the threshold up to 0.25 mV off at ss_cold, and neither the model nor its population includes that. It can move a die's code only where the threshold at that trial code lies within about 0.25 mV of zero.
 
-The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The table gives the 30 dies, with the loop bench's code and threshold (threshold_mv), the model bench's transistor code and threshold (transistor_code, transistor_residual_mv), the model's residual (model_residual_mv) and agreement_mv. All figures come from the extracted leaf cells, composed without the wiring between them. They were made by ``signoff sim signoff/kaytrim.toml loop --corner CORNER --samples 10 -j 1`` at commit 66b9e69, whose loop deck, macro and logic are those of the later commits, and by ``signoff sim signoff/kaytrim.toml model --corner CORNER --samples 10 -j 2`` (-j 1 at ss_cold) at commit b16941b, for CORNER tt, ss_cold and ff_hot.
+The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The table gives the 30 dies, with the loop bench's code and threshold (threshold_mv), the model bench's transistor code and threshold (transistor_code, transistor_residual_mv), the model's residual (model_residual_mv) and agreement_mv. All figures come from the extracted leaf cells, composed without the wiring between them, with the trim DAC reshaped for the core and calibration searching on the floating inputs. They were made at commit 70dd332 by ``signoff sim signoff/kaytrim.toml loop --corner tt --samples 10 -j 2``, the same with ``--corner ss_cold,ff_hot``, and ``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot --samples 10 -j 6``. The reshaped DAC's extraction lists its devices in another order, so die k is not the die k of earlier runs.
 
 .. list-table::
    :header-rows: 1
@@ -85,248 +85,250 @@ The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt,
      - Agreement (mV)
    * - tt
      - 1
-     - 29
-     - 0.900
-     - 29
-     - 0.925
-     - 0.868
-     - 0.057
+     - 32
+     - 0.475
+     - 32
+     - 0.500
+     - 0.526
+     - 0.026
    * - tt
      - 2
-     - 33
-     - 0.300
-     - 33
-     - 0.300
-     - 0.305
-     - 0.005
+     - 34
+     - 0.100
+     - 34
+     - 0.125
+     - 0.228
+     - 0.103
    * - tt
      - 3
-     - 29
-     - 0.650
-     - 29
-     - 0.675
-     - 0.648
-     - 0.027
+     - 28
+     - -0.375
+     - 28
+     - -0.375
+     - -0.494
+     - 0.119
    * - tt
      - 4
      - 27
-     - 0.100
+     - -0.225
      - 27
-     - 0.125
-     - 0.082
-     - 0.043
+     - -0.225
+     - -0.394
+     - 0.169
    * - tt
      - 5
-     - 26
-     - -0.325
-     - 26
-     - -0.300
-     - -0.397
-     - 0.097
+     - 28
+     - 0.425
+     - 28
+     - 0.450
+     - 0.335
+     - 0.115
    * - tt
      - 6
-     - 36
-     - -0.050
-     - 36
-     - -0.025
-     - 0.015
-     - 0.040
+     - 37
+     - 0.400
+     - 37
+     - 0.425
+     - 0.585
+     - 0.160
    * - tt
      - 7
-     - 30
-     - -0.150
-     - 30
-     - -0.125
-     - -0.135
-     - 0.010
+     - 31
+     - 0.125
+     - 31
+     - 0.150
+     - 0.147
+     - 0.003
    * - tt
      - 8
-     - 37
-     - 0.175
-     - 37
-     - 0.175
-     - 0.277
-     - 0.102
+     - 36
+     - -0.450
+     - 36
+     - -0.425
+     - -0.258
+     - 0.167
    * - tt
      - 9
-     - 33
-     - 0.700
-     - 33
-     - 0.700
-     - 0.692
-     - 0.008
+     - 32
+     - 0.050
+     - 32
+     - 0.075
+     - 0.086
+     - 0.011
    * - tt
      - 10
-     - 29
-     - 0.450
-     - 29
-     - 0.475
-     - 0.413
-     - 0.062
+     - 26
+     - -0.225
+     - 26
+     - -0.225
+     - -0.433
+     - 0.208
    * - ss_cold
      - 1
-     - 28
-     - 0.350
-     - 28
-     - 0.350
-     - 0.306
+     - 32
+     - 0.100
+     - 32
+     - 0.050
+     - 0.042
+     - 0.008
+   * - ss_cold
+     - 2
+     - 34
+     - -0.025
+     - 34
+     - -0.100
+     - -0.056
      - 0.044
    * - ss_cold
-     - 2
-     - 33
-     - 0.375
-     - 33
-     - 0.325
-     - 0.342
-     - 0.017
-   * - ss_cold
      - 3
      - 28
-     - -0.125
+     - -0.325
      - 28
-     - -0.175
-     - -0.178
-     - 0.003
+     - -0.300
+     - -0.404
+     - 0.104
    * - ss_cold
      - 4
      - 27
-     - 0.450
+     - -0.075
      - 27
-     - 0.475
-     - 0.383
-     - 0.092
+     - -0.025
+     - -0.133
+     - 0.108
    * - ss_cold
      - 5
-     - 26
-     - 0.050
-     - 26
-     - 0.050
-     - -0.031
-     - 0.081
+     - 27
+     - -0.325
+     - 27
+     - -0.325
+     - -0.486
+     - 0.161
    * - ss_cold
      - 6
-     - 36
-     - -0.500
-     - 36
-     - -0.550
-     - -0.536
-     - 0.014
-   * - ss_cold
-     - 7
-     - 30
-     - -0.025
-     - 30
-     - -0.050
-     - -0.046
-     - 0.004
-   * - ss_cold
-     - 8
      - 37
-     - -0.175
+     - -0.225
      - 37
      - -0.250
-     - -0.178
-     - 0.072
+     - -0.138
+     - 0.112
+   * - ss_cold
+     - 7
+     - 31
+     - 0.075
+     - 31
+     - 0.075
+     - 0.075
+     - 0.000
+   * - ss_cold
+     - 8
+     - 37
+     - 0.400
+     - 37
+     - 0.325
+     - 0.438
+     - 0.113
    * - ss_cold
      - 9
-     - 33
-     - 0.450
-     - 33
-     - 0.425
-     - 0.409
-     - 0.016
+     - 32
+     - -0.050
+     - 32
+     - -0.125
+     - -0.108
+     - 0.017
    * - ss_cold
      - 10
-     - 29
-     - 0.450
-     - 29
-     - 0.425
-     - 0.383
-     - 0.042
+     - 26
+     - 0.225
+     - 26
+     - 0.200
+     - -0.025
+     - 0.225
    * - ff_hot
      - 1
-     - 29
-     - 0.425
-     - 29
-     - 0.450
-     - 0.395
-     - 0.055
+     - 31
+     - -0.350
+     - 31
+     - -0.325
+     - -0.371
+     - 0.046
    * - ff_hot
      - 2
-     - 33
-     - 0.350
-     - 33
-     - 0.350
-     - 0.368
-     - 0.018
+     - 34
+     - 0.400
+     - 34
+     - 0.400
+     - 0.494
+     - 0.094
    * - ff_hot
      - 3
      - 29
-     - 0.400
+     - 0.375
      - 29
-     - 0.425
-     - 0.379
-     - 0.046
+     - 0.400
+     - 0.277
+     - 0.123
    * - ff_hot
      - 4
      - 28
-     - 0.650
+     - 0.475
      - 28
-     - 0.700
-     - 0.657
-     - 0.043
+     - 0.475
+     - 0.351
+     - 0.124
    * - ff_hot
      - 5
-     - 27
-     - 0.050
-     - 27
-     - 0.050
-     - 0.045
-     - 0.005
+     - 28
+     - 0.225
+     - 28
+     - 0.225
+     - 0.078
+     - 0.147
    * - ff_hot
      - 6
-     - 35
-     - -0.550
-     - 35
-     - -0.550
-     - -0.487
-     - 0.063
+     - 36
+     - 0.100
+     - 36
+     - 0.100
+     - 0.269
+     - 0.169
    * - ff_hot
      - 7
-     - 30
-     - -0.325
-     - 30
-     - -0.300
-     - -0.306
-     - 0.006
+     - 31
+     - 0.175
+     - 31
+     - 0.175
+     - 0.148
+     - 0.027
    * - ff_hot
      - 8
      - 36
-     - -0.300
+     - 0.025
      - 36
-     - -0.300
-     - -0.262
-     - 0.038
+     - 0.000
+     - 0.218
+     - 0.218
    * - ff_hot
      - 9
      - 32
-     - -0.175
+     - 0.175
      - 32
-     - -0.175
-     - -0.182
-     - 0.007
+     - 0.175
+     - 0.219
+     - 0.044
    * - ff_hot
      - 10
-     - 29
-     - 0.300
-     - 29
-     - 0.300
-     - 0.254
-     - 0.046
+     - 27
+     - 0.150
+     - 27
+     - 0.175
+     - -0.029
+     - 0.204
 
-The model bench's calibration ended on the loop's code on all 30 dies. Its threshold lies 0 to 0.025 mV above the loop's at tt, 0 to 0.05 mV above it at ff_hot, and 0.075 mV below to 0.025 mV above it at ss_cold, where four dies differ by 0.05 mV or more. agreement_mv is at most 0.102 mV at tt (sample 8), 0.092 mV at ss_cold (sample 4) and 0.063 mV at ff_hot (sample 6), and the model's residual lies within 0.102 mV of the loop's own threshold on every die. Eight samples had one trial decided as a tie. The mean threshold of the ten tt dies is +0.275 mV in the loop, +0.29 mV in the model bench's calibration and +0.28 mV in the model.
+The model bench's calibration ended on the loop's code on all 30 dies. Its threshold lies 0 to 0.025 mV above the loop's at tt, within 0.025 mV of it at ff_hot, and 0.075 mV below to 0.05 mV above it at ss_cold. agreement_mv is at most 0.208 mV at tt (sample 10), 0.225 mV at ss_cold (sample 10) and 0.218 mV at ff_hot (sample 8), and the model's residual lies within 0.25 mV of the loop's own threshold on every die. Eight samples had one trial decided as a tie. The mean threshold of the ten dies in the loop is +0.030 mV at tt, -0.023 mV at ss_cold and +0.175 mV at ff_hot.
 
-At ss_cold the threshold through the floating plates moves with the simulator's tolerance by more than the loop's resolution. The calibration sequence and the plate search alone, written by model/transistors.py at commit b16941b into scratch decks on the model runs' headers and cells, gave these thresholds on two ss_cold dies:
+With calibration searching on the floating inputs, the model's residual agrees less closely than it did while the switches opened after bit 0. There, on the dies of the DAC before its reshape, agreement_mv was at most 0.102, 0.092 and 0.063 mV at tt, ss_cold and ff_hot (model bench at commit b16941b against the loop at commit 66b9e69). The model takes the release as a constant V_rel read at code 32, and the remaining difference is not yet located.
+
+At ss_cold the threshold through the floating plates moves with the simulator's tolerance by more than the loop's resolution. The calibration sequence and the plate search alone, written by model/transistors.py at commit b16941b into scratch decks on the model runs' headers and cells, gave these thresholds on two ss_cold dies of the DAC before its reshape:
 
 .. list-table::
    :header-rows: 1
@@ -356,9 +358,9 @@ Population
 
 The command bench population runs at the nominal die of each corner. It measures the model's parameters as the model bench does, the supply step and the noise bench, and 16 further mismatch draws of its own (seeds 1001 to 1016) that measure only V_32, the units' currents and V_rel. Their spread gives the offset sigma, the unit sigma and the release sigma of the population. The model then draws 100,000 dies at fixed seed, each with its offset, cell weights, rounding unit and release, runs the noisy search, and prints the median, the 99th percentile and the largest residual magnitude at the column DAC, and the count of dies that end on code 0 or 63. The release is centred on the nominal die's V_rel and read through its g_p. The supply term is in the model but not in the population, which assumes a quiet supply. The bench writes population.npz, the datasheet's histogram of the dies.
 
-The project's own row population_p99_mv holds the 99th percentile to the specification's 1.2 mV at tt, ss_cold and ff_hot. The row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the same 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it. With one unit removed from the 16-unit cell of a scratch copy of the tt run's cells, ``python3 model/bench.py`` at commit d413fed on the nominal tt header read 1.393 mV, its bisection windows holding the gap. The nominal model run keeps what that row needs, and the population runs side by side with the other benches.
+The project's own row population_p99_mv holds the 99th percentile to the specification's 1.2 mV at tt, ss_cold and ff_hot. The row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the same 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it. On a copy of commit 70dd332 with the fault's patch applied, ``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1`` read 1.426 to 1.663 mV (worst at ff_hot), its bisection windows holding the gap, against 0.521 to 0.606 mV without it. The nominal model run keeps what that row needs, and the population runs side by side with the other benches.
 
-The table gives the population's figures from ``signoff sim signoff/kaytrim.toml population --corner CORNER`` at commit 5e030b5 (model, parameters from the extracted leaf cells). No die ended on code 0 or 63. The supply step's threshold is read in steps of 2.3 uV, 0.047 mV/V of coupling, so the 0.023 mV/V at tt and ff_hot means a coupling below one step.
+The table gives the population's figures from ``signoff sim signoff/kaytrim.toml population --corner tt,ss_cold,ff_hot -j 3`` at commit 9599134 (model, parameters from the extracted leaf cells, calibration searching on the floating inputs, so that each die's release is trimmed out by its search). No die ended on code 0 or 63. The supply step's threshold is read in steps of 2.3 uV, 0.047 mV/V of coupling.
 
 .. list-table::
    :header-rows: 1
@@ -374,34 +376,34 @@ The table gives the population's figures from ``signoff sim signoff/kaytrim.toml
      - Largest (mV)
      - Dies above 1.2 mV
    * - tt
-     - 3.232
-     - 1.16
-     - 0.096
-     - 0.224
-     - 0.023
-     - 0.261
-     - 0.737
-     - 1.089
+     - 2.732
+     - 1.18
+     - 0.095
+     - 0.223
+     - 0.117
+     - 0.258
+     - 0.667
+     - 0.946
      - 0
    * - ss_cold
-     - 3.281
-     - 1.43
-     - 0.081
-     - 0.216
-     - 0.164
-     - 0.245
-     - 0.677
-     - 0.994
+     - 2.681
+     - 1.46
+     - 0.079
+     - 0.215
+     - 0.117
+     - 0.244
+     - 0.644
+     - 0.924
      - 0
    * - ff_hot
-     - 3.212
-     - 0.92
+     - 2.762
+     - 0.93
      - 0.101
-     - 0.240
-     - 0.023
-     - 0.290
-     - 0.806
-     - 1.185
+     - 0.239
+     - 0.070
+     - 0.285
+     - 0.734
+     - 1.032
      - 0
 
 CPU time

@@ -154,6 +154,14 @@ after the change have a mean of -0.111 mV, 1.8 standard errors from zero, so a r
 term of that size is not ruled out by twenty dies. In the first draw V_th(c, 0) - V_in lay within half a
 step of zero on every die (loop_release, below), so no search there ended on a wrong code.
 
+With the trim DAC reshaped for the core, whose extraction lists its devices in another order
+and so draws other dies, ``signoff sim signoff/kaytrim.toml loop --corner tt --samples 10``
+and the same at ss_cold and ff_hot at commit 70dd332 (extracted cells) ended with a mean
+threshold of +0.030, -0.023 and +0.175 mV and a worst of 0.475, 0.400 and 0.475 mV, with
+errors = 0 and a calibration time of 1770.6 to 1770.8 ns. Nine of the ten ff_hot dies ended
+above zero. The twenty tt dies above, on the earlier DAC, leaned the other way, so the sign
+of a remaining term is not settled by these draws.
+
 The logic's own bench is in the Calibration logic notes. ``python3 flow/run.py`` at commit
 bb5a875 routed the logic with route_violations = 0, a setup and hold slack of 2.255 and
 0.572 ns at the slow corner and 4.180 and 0.186 ns at the fast corner.

@@ -83,24 +83,25 @@ The noise figure is an estimate from .noise of the preamplifier loaded by the la
 
 ### CPU time of one run at tt
 
-Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corner tt --samples 0 -j 1` (user time of the whole command, which includes the extraction of the five cells, a few seconds), against the plan's budget, at commit 5854484 with every cell drawn, four runs at a time on one machine. The model's sample figure is ngspice's own user time on one sample's deck (seed 1).
+Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corner tt --samples 0 -j 1` (user time of the whole command, which includes the extraction of the five cells, a few seconds), against the plan's budget, at commit 477310f with the trim DAC reshaped and calibration searching on the floating inputs, two to four runs at a time on one machine with other runs beside them. The model's sample figure is the user time of `python3 model/bench.py` on the header and cells of the tt sample 1 run of commit 70dd332.
 
 | Bench | CPU time | Budget |
 |---|---|---|
-| loop | 77.6 s | 120 s |
-| ripple | 155.6 s | 180 s |
-| ripple_ends | 298.8 s | 180 s |
-| trim | 8.4 s | 10 s |
-| offset | 21.8 s | 30 s |
-| decision | 16.5 s | 20 s |
-| noise | 8.0 s | 5 s |
-| startup | 7.8 s a point (31.1 s for four) | 10 s |
-| model, one mismatch sample | 82.8 s | 90 s |
-| model, nominal die with its population | not measured in this change | none set |
+| loop | 87.5 s | 120 s |
+| ripple | 157.9 s | 180 s |
+| ripple_ends, one side of mid-scale | 146 s (292 s for the two, commit 89f4a27) | 180 s |
+| trim | 7.6 s | 10 s |
+| offset | 21.7 s | 30 s |
+| decision | 17.5 s | 20 s |
+| noise | 8.3 s | 5 s |
+| startup | 7.9 s a point (31.7 s for four) | 10 s |
+| model, one mismatch sample | MODEL_SAMPLE | 90 s |
+| model, nominal die | 94.5 s (commit 70dd332, beside seven other runs); 80.8 s at commit b16941b beside one, against 231.4 s with the population | none set |
+| population, nominal die | 232.7 s (commit 5e030b5) | none set |
 | logic | 1.9 s (commit 0d4c1a5) | 10 min with flow |
 | flow | 73 s (commit 0d4c1a5) | 10 min with logic |
 
-ripple_ends runs the ripple bench's measuring transient twice, once for each end of the range, and is over the 180 s aimed at. The noise bench's own ngspice run took 3.5 s before, and the few seconds of extraction in the whole command put it over its budget as measured here. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
+ripple_ends runs each side of mid-scale as a run of its own, and the two run side by side. The model's population, noise bench and supply step run in the command bench population, apart from the nominal model run that model_worst_residual and the planted DAC fault need. The noise bench's own ngspice run takes about 3.5 s, and the few seconds of extraction in the whole command put it over its budget as measured here. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
 
 The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
