@@ -95,7 +95,7 @@ Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corne
 | decision | 17.5 s | 20 s |
 | noise | 8.3 s | 5 s |
 | startup | 7.9 s a point (31.7 s for four) | 10 s |
-| model, one mismatch sample | MODEL_SAMPLE | 90 s |
+| model, one mismatch sample | 84.6 s (commit 70dd332) | 90 s |
 | model, nominal die | 94.5 s (commit 70dd332, beside seven other runs); 80.8 s at commit b16941b beside one, against 231.4 s with the population | none set |
 | population, nominal die | 232.7 s (commit 5e030b5) | none set |
 | logic | 1.9 s (commit 0d4c1a5) | 10 min with flow |
