@@ -3,7 +3,7 @@ Kaytrim datasheet
 
 Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic resets both inputs to vcm, opens them, and searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
 
-Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit 5854484, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
+Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit 9d9ecd7, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
 
 Pins
 ----

@@ -43,43 +43,44 @@ Every block is drawn in Magic by the scripts under layout/, which place the kit'
 | kaytrim_bias | 5412.5 | 5,000 | loop diode and its four copies in a common-centroid row between dummies, the PMOS mirror as one row with dummies, the 57 reference units in one array with dummy rows, RS, RF and RV one snake each |
 | kaytrim_trimdac | 5878.4 | 6,000 | 5 by 24 places of units, the 63 binary units, the rounding unit and two spare dummies in the inner 3 by 22 with a ring of dummies, each unit mirrored through the centre and the 32-unit cell on both diagonals, one ntrim line and one source line; the ring's left column holds dummies of L=2 to keep the cell within its budget at the bias's width |
 
-The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`, in the clean-clone run named under Results. The bias is above its budget by its reference array (2,822 um2) and RV (about 1,017 um2): a reference of fewer units let the trim current settle too slowly at start-up (doc/notes_bias.rst, doc/notes_layout_bias.rst). Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain under a fixed 40 uA tail, the latch's decision time at 8 mV, the bias's start-up into kit loads, the sigma of the trim DAC's mid-code step over 30 samples). signoff/kaytrim.toml simulates every cell from its extraction, with wiring capacitance only, in every bench. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
+The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`, in the clean-clone run named under Results. The core's floorplan (doc/floorplan_core.rst) stacks the bias, the trim DAC and a bottom row of preamplifier, latch and input switches in 94.66 by 167.97 um (15,899.6 um2 against 16,000), by arithmetic only. The bias is above its budget by its reference array (2,822 um2) and RV (about 1,017 um2): a reference of fewer units let the trim current settle too slowly at start-up (doc/notes_bias.rst, doc/notes_layout_bias.rst). Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain under a fixed 40 uA tail, the latch's decision time at 8 mV, the bias's start-up into kit loads, the sigma of the trim DAC's mid-code step over 30 samples). signoff/kaytrim.toml simulates every cell from its extraction, with wiring capacitance only, in every bench. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
 
 ## Results
 
-Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit 5854484, which runs signoff/kaytrim.toml and the five cells' own configurations. The benches simulate each of the five analog cells from its own C-only extraction, composed through spice/kaytrim_core.spice without the wiring between them, because the core is not drawn yet, and the kit's standard cells from the kit's own extracted layout. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma and the mid-code step. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
+Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit 9d9ecd7, which runs signoff/kaytrim.toml and the five cells' own configurations. The benches simulate each of the five analog cells from its own C-only extraction, composed through spice/kaytrim_core.spice without the wiring between them, because the core is not drawn yet, and the kit's standard cells from the kit's own extracted layout. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma and the mid-code step. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| residual offset after calibration | at most 1.2 mV (stretch 0.8 mV) | 0.90 mV at tt, 0.50 mV at ss_cold, 0.65 mV at ff_hot (worst of 10 samples each); the stretch aim is missed at tt | extracted cells |
+| residual offset after calibration | at most 1.2 mV (stretch 0.8 mV) | 0.475 mV at tt, 0.40 mV at ss_cold, 0.475 mV at ff_hot (worst of 10 samples each); the stretch aim is met at every corner | extracted cells |
 | wrong decisions on the test sequence | 0 | 0 in all 30 runs | extracted cells |
 | calibration time | at most 2000 ns | 1770.6 to 1770.8 ns in all 30 runs | extracted cells |
-| supply current at tt | at most 120 uA | 80.2 to 95.8 uA over 10 samples | extracted cells |
+| supply current at tt | at most 120 uA | 80.4 to 96.1 uA over 10 samples | extracted cells |
 | trim range | at least 25 mV | 30.65 (tt), 29.12 (ss_cold), 33.93 (ff_hot), 32.67 (ff_rhigh), 29.88 (ss_rlow) mV | extracted cells |
-| trim range over mismatch (the project's own row) | at least 25 mV | 27.29 mV at ss_cold and 26.84 mV at ff_hot with -20 C, worst of 10 samples each | extracted cells |
-| offset sigma before trim | at most 6 mV | 3.22 mV over 30 samples at tt | extracted cells |
-| sigma of the mid-code step (the project's own row) | at most 0.12 mV | 0.097 mV over 30 samples at tt | extracted cells |
+| trim range over mismatch (the project's own row) | at least 25 mV | 27.29 mV at ss_cold and 26.86 mV at ff_hot with -20 C, worst of 10 samples each | extracted cells |
+| offset sigma before trim | at most 6 mV | 3.30 mV over 30 samples at tt | extracted cells |
+| sigma of the mid-code step (the project's own row) | at most 0.12 mV | 0.085 mV over 30 samples at tt | extracted cells |
 | decision time at 1 mV, from the macro's clock pin | at most 3 ns (stretch 2 ns) | 1.07 (tt), 1.70 (ss_cold), 0.82 (ff_hot), 1.21 (ff_rhigh), 1.70 (ss_rlow) ns | extracted cells |
-| threshold shift under supply ripple | at most 1 mV | 0.35 mV at tt, 0.35 mV at ss_cold, 0.30 mV at ff_hot (worst of 4 samples each, vdd 1.8 V) | extracted cells |
-| threshold shift under supply ripple 20 mV either side of mid-scale (the project's own row) | at most 1 mV | 0.50 mV at tt (codes 51 and 12), 0.75 mV at ss_cold (52 and 11), 0.35 mV at ff_hot (49 and 14), nominal die, vdd 1.8 V | extracted cells |
-| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.224 (tt), 0.216 (ss_cold), 0.240 (ff_hot), 0.241 (ff_rhigh), 0.217 (ss_rlow) mV | extracted cells |
+| threshold shift under supply ripple | at most 1 mV | 0.25 mV at tt, 0.25 mV at ss_cold, 0.25 mV at ff_hot (worst of 4 samples each, vdd 1.8 V) | extracted cells |
+| threshold shift under supply ripple 20 mV either side of mid-scale (the project's own row) | at most 1 mV | 0.60 mV at tt, 0.80 mV at ss_cold, 0.40 mV at ff_hot, the larger of the two sides, nominal die, vdd 1.8 V | extracted cells |
+| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.223 (tt), 0.215 (ss_cold), 0.239 (ff_hot), 0.241 (ff_rhigh), 0.216 (ss_rlow) mV | extracted cells |
 | preamplifier gain with its own bias (the project's own row) | at least 6 | 7.62 (tt), 6.36 (ss_cold), 8.65 (ff_hot), 7.79 (ff_rhigh), 6.70 (ss_rlow) | extracted cells |
-| bias start-up, 1 % settling into the designed state | at most 500 ns | 243 to 431 ns, worst at ss_cold, -20 C, 1.98 V (20 points) | extracted cells |
-| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.033 (tt), 0.286 (ss_cold), 0.026 (ff_hot) mV, worst of 10 samples each on the loop's dies after the release, with the same final code in all 30 | model on parameters of the extracted cells, against them |
-| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.571 (tt), 0.527 (ss_cold), 0.625 (ff_hot) mV at the nominal die | model on parameters of the extracted cells |
+| bias start-up, 1 % settling into the designed state with the precharge follower cut off | at most 500 ns | 243 to 431 ns, worst at ss_cold, -20 C, 1.98 V (20 points) | extracted cells |
+| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.208 (tt), 0.225 (ss_cold), 0.218 (ff_hot) mV, worst of 10 samples each, against calibration's own sequence on the loop's dies, with the same final code in all 30 | model on parameters of the extracted cells, against them |
+| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.527 (tt), 0.521 (ss_cold), 0.606 (ff_hot) mV at the nominal die | model on parameters of the extracted cells |
+| the model population's 99th percentile residual with noise (the project's own row) | at most 1.2 mV | 0.667 (tt), 0.644 (ss_cold), 0.734 (ff_hot) mV over 100,000 dies | model on parameters of the extracted cells |
 | the logic's self-checking testbench around the model | 0 failures | 0 of 240 cases | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | RTL in Icarus |
 | routing violations of the calibration logic | 0 | 0 | stock OpenROAD flow, sky130hd |
-| setup and hold slack, 5 % derate | at least 0 ns | setup 2.132 and hold 0.562 ns at the slow corner, setup 4.167 and hold 0.184 ns at the fast corner | stock OpenROAD flow, routed |
-| input switches settling 1 pF (own row) | at most 20 ns | 16.7 (tt), 18.6 (ss_cold), 15.8 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_inswitch.toml` |
+| setup and hold slack, 5 % derate | at least 0 ns | setup 2.255 and hold 0.572 ns at the slow corner, setup 4.180 and hold 0.186 ns at the fast corner | stock OpenROAD flow, routed |
+| input switches settling 1 pF (own row) | at most 20 ns | 16.7 (tt), 18.5 (ss_cold), 15.8 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_inswitch.toml` |
 | preamplifier gain under a fixed 40 uA tail (own row) | at least 6 | 7.76 (tt), 9.00 (ss_cold), 6.38 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_preamp.toml` |
 | latch decision time at 8 mV (own row) | at most 2 ns | 0.70 to 1.53 ns, worst at ss_cold | extracted cell, `signoff run signoff/kaytrim_latch.toml` |
-| bias start-up into kit loads (own row) | at most 500 ns | 387 (tt), 451 (ss_cold), 288 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_bias.toml` |
-| sigma of the trim DAC's mid-code current step over 30 samples (own row) | at most 0.12 of a step | 0.091 (tt), 0.109 (ss_cold), 0.076 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_trimdac.toml` |
+| bias start-up into kit loads, precharge follower cut off (own row) | at most 500 ns | 387 (tt), 451 (ss_cold), 288 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_bias.toml` |
+| sigma of the trim DAC's mid-code current step over 30 samples (own row) | at most 0.12 of a step | 0.077 (tt), 0.092 (ss_cold), 0.064 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_trimdac.toml` |
 
-The run ended in SIGNOFF PASS for signoff/kaytrim.toml and for the five cells' own configurations, with zero DRC errors and an LVS match each. All four planted faults were caught. It took 1799 s of wall time on 8 cores. signoff/pending holds the core, which is not drawn, and the blanking mode, which is not built.
+The run ended in SIGNOFF PASS for signoff/kaytrim.toml (25 of 25 rows) and for the five cells' own configurations, with zero DRC errors and an LVS match each. All four planted faults were caught. It took 1650 s of wall time on 8 cores. signoff/pending holds the core, which is not drawn, the power-down and blanking modes, which are not built, and two findings of the model bench that no row misses by.
 
-The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. The model agrees with the transistors to 0.03 mV at tt and ff_hot but only to 0.29 mV at ss_cold, where the release of the input switches read at code 32 does not predict the transistors' threshold through the floating plates (doc/notes_model.rst).
+The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. Calibration now searches on the floating inputs, so the model's search carries the release of the input switches in every trial, and the model agrees with the transistors' own calibration to within 0.23 mV (doc/notes_model.rst).
 
 ### CPU time of one run at tt
 
