@@ -120,7 +120,7 @@ Run the tests, which build the netlists, the logic and the layouts from source, 
 
 .ci/run installs what is missing, runs `make test`, prints signoff/pending and its own wall time.
 
-Three benches are commands rather than decks. model (model/bench.py) measures the model's parameters on the core and compares the model with the transistors' own trim search (doc/notes_model.rst). logic (benches/logic/run.py) runs the calibration logic's self-checking testbench around the model and its reset test in Icarus (doc/notes_logic.rst). flow (flow/run.py, also `make flow`) takes the calibration logic through the kit's stock OpenROAD flow and times it at a slow and a fast corner with a 5 % derate (doc/notes_flow.rst).
+Four benches are commands rather than decks. model (model/bench.py) measures the model's parameters on the core and compares the model with calibration's own sequence run on the transistors (doc/notes_model.rst). population (model/population.py) draws the model's population of 100,000 dies about the nominal die, with the noise and the sigmas measured on the core. logic (benches/logic/run.py) runs the calibration logic's self-checking testbench around the model and its reset test in Icarus (doc/notes_logic.rst). flow (flow/run.py, also `make flow`) takes the calibration logic through the kit's stock OpenROAD flow and times it at a slow and a fast corner with a 5 % derate (doc/notes_flow.rst).
 
 The design decks under benches/design/ are registered in signoff/kaytrim.toml with no row, so `signoff run` does not run them. They are run by hand with `signoff sim signoff/kaytrim.toml DECK --corner tt`.
 
