@@ -171,4 +171,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - CI took 1644 to 1799 s against the 30-minute aim, with ripple_ends at 298.8 s of CPU against 180 s and each of the model's nominal runs near 240 s of wall time, before the core's extraction and the two modes' benches.
      - moderate
      - ripple_ends runs each side of mid-scale as a run of its own (146 s of CPU each at tt), and the model's population, noise and supply step moved to a command bench of its own, population, with the project's row population_p99_mv, so the nominal model run keeps only what model_worst_residual and the planted DAC fault need (231.4 s before, 80.8 s after, at tt). No row, sample count or corner was dropped.
-     - CI wall time, printed by .ci/run, and the CPU table of the README
+     - CI wall time, printed by .ci/run, and the CPU table of the README: the clean-clone run at commit 9d9ecd7 took 1650 s with the new row population_p99_mv and the reshaped DAC, against 1644 s for the run of the review, so the wall time did not fall, and the 30-minute aim has no room yet for the core's extraction and the two modes
