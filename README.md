@@ -102,7 +102,7 @@ Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corne
 | logic | 1.9 s (commit 0d4c1a5) | 10 min with flow |
 | flow | 73 s (commit 0d4c1a5) | 10 min with logic |
 
-ripple_ends runs each side of mid-scale as a run of its own, and the two run side by side. The model's population, noise bench and supply step run in the command bench population, apart from the nominal model run that model_worst_residual and the planted DAC fault need. The noise bench's own ngspice run takes about 3.5 s, and the few seconds of extraction in the whole command put it over its budget as measured here. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
+Run side by side on one machine at tt, the loop bench took 81.2 s of CPU at commit 66b9e69 and 86.2 s at commit 0e11e99, with the trim DAC reshaped and calibration searching on the floating inputs. ripple_ends runs each side of mid-scale as a run of its own, and the two run side by side. The model's population, noise bench and supply step run in the command bench population, apart from the nominal model run that model_worst_residual and the planted DAC fault need. The noise bench's own ngspice run takes about 3.5 s, and the few seconds of extraction in the whole command put it over its budget as measured here. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
 
 The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
