@@ -13,7 +13,7 @@ schematics:
 	@for generator in xschem/gen_*.py; do python3 $$generator || exit 1; done
 
 netlists: schematics
-	$(MAKE) $(NETLISTS)
+	$(MAKE) $(NETLISTS) $(BUILD)/netlists/kaytrim_core.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem
 $(BUILD)/netlists/%.spice: xschem/%.sch
@@ -21,11 +21,18 @@ $(BUILD)/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $<
 	@test -s $@
 
+# the core's netlist for its LVS: each cell's netlist as a subcircuit, then the core that joins them
+$(BUILD)/netlists/kaytrim_core.spice: spice/kaytrim_core.spice $(NETLISTS)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(NETLISTS) $< > $@
+
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/kaytrim_*.tcl)))
 
 # each script writes its cell's .mag and .gds into the folder it runs in
 layout: $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(LAYOUTS)))
+
+# the core places the other cells' .mag files, which their own scripts write beside their GDS
+$(BUILD)/layout/kaytrim_core.gds: $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(filter-out kaytrim_core,$(LAYOUTS))))
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)

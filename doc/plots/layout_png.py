@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CELLS = ["kaytrim_inswitch", "kaytrim_preamp", "kaytrim_latch", "kaytrim_bias", "kaytrim_trimdac"]
+CELLS = ["kaytrim_inswitch", "kaytrim_preamp", "kaytrim_latch", "kaytrim_bias", "kaytrim_trimdac", "kaytrim_core"]
 
 for cell in CELLS:
     gds = ROOT / "build" / "layout" / f"{cell}.gds"
