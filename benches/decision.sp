@@ -1,6 +1,6 @@
 decision time of the comparator at 1 mV overdrive, previous decision opposite
 
-.include ../spice/kaytrim_core.spice
+* kaytrim_core comes from the sign-off's netlist, the flat extraction of the drawn core
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

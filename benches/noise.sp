@@ -1,6 +1,6 @@
 input-referred noise estimate of the preamplifier from .noise, latch held in reset
 * this is an estimate, because ngspice has no periodic noise analysis and its devices make no noise
-* in a transient: the output noise v(prep, pren) from 1 kHz to 10 GHz is divided by the gain at 1 kHz
+* in a transient: the output noise v(xcore.prep, xcore.pren) from 1 kHz to 10 GHz is divided by the gain at 1 kHz
 * the operating point is taken from a transient of 5 us (optran), the state that the bias reaches from power-up
 
 vsupply vdd 0 {vdd}
@@ -12,11 +12,10 @@ vin diff 0 dc 0 ac 1
 einp inp cm diff 0 0.5
 einn inn cm diff 0 -0.5
 
-* bias, preamplifier, trim dac and latch
-xbias vdd vss nbias ntrim kaytrim_bias
-xpre vdd vss inp inn prep pren nbias kaytrim_preamp
-xdac vdd vss prep pren ntrim t0 t1 t2 t3 t4 t5 rnd kaytrim_trimdac
-xlatch vdd vss prep pren clk outp outn kaytrim_latch
+* the drawn core, from the sign-off's netlist, with its input switches open
+xcal vss vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
+xcalb vdd vss vss vdd vdd cal_b sky130_fd_sc_hd__buf_2
+xcore vdd vss inp inn cm clk cal cal_b t0 t1 t2 t3 t4 t5 rnd outp outn kaytrim_core
 cloadp outp vss 10f
 cloadn outn vss 10f
 
@@ -39,7 +38,7 @@ xround high_src vss vss vdd vdd rnd sky130_fd_sc_hd__buf_2
 
 .control
 optran 0 0 0 20n 5u 0
-noise v(prep, pren) vin dec 20 1k 10g
+noise v(xcore.prep, xcore.pren) vin dec 20 1k 10g
 
 * gain from the two spectra at 1 kHz
 setplot noise1

@@ -4,7 +4,7 @@ input-referred offset of the comparator before trim, and the mid-code step of th
 * the inputs are driven through 1 kohm rather than floating on 1 pF, so they settle within the reset phase
 * and the charge injection of the input switches, which calibration never sees, stays out of the offset
 
-.include ../spice/kaytrim_core.spice
+* kaytrim_core comes from the sign-off's netlist, the flat extraction of the drawn core
 
 * supply ramp
 vsupply vdd 0 pwl(0 0 200n {vdd})

@@ -1,6 +1,6 @@
 threshold shift of the calibrated comparator under 100 mV square supply ripple at 10 MHz, four clock phases
 
-.include ../spice/kaytrim_core.spice
+* kaytrim_core comes from the sign-off's netlist, the flat extraction of the drawn core
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 rnd=1
 .param ramp=1 clock=0 search=0 ripple={0.1*search} delta=1.6m
@@ -111,12 +111,12 @@ cloadn outn vss_shared 10f
 
 * The first transient ramps the supply with the clock stopped, so the bias reaches its state as at
 * power-up, and the later ones hold these nodes at its final values while their operating point is solved.
-.ic v(xdut.xbias.pg)={ic_pg} v(xdut.xbias.nb)={ic_nb} v(xdut.nbias)={ic_nbias} v(xdut.ntrim)={ic_ntrim}
-+ v(xdut.xbias.su)={ic_su} v(xdut.xbias.qa)={ic_qa} v(xdut.xbias.rs)={ic_rs}
+.ic v(xdut.xbias_pg)={ic_pg} v(xdut.xbias_nb)={ic_nb} v(xdut.nbias)={ic_nbias} v(xdut.ntrim)={ic_ntrim}
++ v(xdut.xbias_su)={ic_su} v(xdut.xbias_qa)={ic_qa} v(xdut.xbias_rs)={ic_rs}
 
 .options reltol=1e-4 vntol=1e-7
-.save v(outp) v(outn) v(l0) v(l1) v(l2) v(l3) v(l4) v(xdut.xbias.pg) v(xdut.xbias.nb) v(xdut.nbias) v(xdut.ntrim)
-+ v(xdut.xbias.su) v(xdut.xbias.qa) v(xdut.xbias.rs)
+.save v(outp) v(outn) v(l0) v(l1) v(l2) v(l3) v(l4) v(xdut.xbias_pg) v(xdut.xbias_nb) v(xdut.nbias) v(xdut.ntrim)
++ v(xdut.xbias_su) v(xdut.xbias_qa) v(xdut.xbias_rs)
 
 .control
 * bias settled from a supply ramp with the clock stopped
@@ -124,13 +124,13 @@ option reltol=1e-3
 tran 10n 3u 0 100n
 option reltol=1e-4
 let last = length(time) - 1
-let pg = v(xdut.xbias.pg)[last]
-let nb = v(xdut.xbias.nb)[last]
+let pg = v(xdut.xbias_pg)[last]
+let nb = v(xdut.xbias_nb)[last]
 let nbias = v(xdut.nbias)[last]
 let ntrim = v(xdut.ntrim)[last]
-let su = v(xdut.xbias.su)[last]
-let qa = v(xdut.xbias.qa)[last]
-let rs = v(xdut.xbias.rs)[last]
+let su = v(xdut.xbias_su)[last]
+let qa = v(xdut.xbias_qa)[last]
+let rs = v(xdut.xbias_rs)[last]
 meas tran ntrim_before find v(xdut.ntrim) at=2.5u
 let settle_drift_uv = 1e6 * (ntrim - ntrim_before)
 print settle_drift_uv

@@ -23,11 +23,10 @@ vdiff diff 0 pwl(
 einp inp cm diff 0 0.5
 einn inn cm diff 0 -0.5
 
-* comparator without the input switches
-xbias vdd vss nbias ntrim kaytrim_bias
-xpre vdd vss inp inn prep pren nbias kaytrim_preamp
-xdac vdd vss prep pren ntrim t0 t1 t2 t3 t4 t5 rnd kaytrim_trimdac
-xlatch vdd vss prep pren clk outp outn kaytrim_latch
+* the drawn core, from the sign-off's netlist, with its input switches held open
+xcal vss vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
+xcalb vdd vss vss vdd vdd cal_b sky130_fd_sc_hd__buf_2
+xcore vdd vss inp inn cm clk cal cal_b t0 t1 t2 t3 t4 t5 rnd outp outn kaytrim_core
 cloadp outp vss 10f
 cloadn outn vss 10f
 
@@ -48,13 +47,13 @@ xt3 lowin vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
 xt4 lowin vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
 xt5 highin vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
 
-.save v(prep) v(pren) v(diff)
+.save v(xcore.prep) v(xcore.pren) v(diff)
 
 .control
 let segment = 1.3u
 let settle = 300n
 tran 10n 5.2u
-let out = v(prep) - v(pren)
+let out = v(xcore.prep) - v(xcore.pren)
 
 let start = 0
 foreach code 0 31 32 63

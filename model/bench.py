@@ -25,7 +25,7 @@ GAIN_STEP_MV = 2.0
 PLATE_STEP_MV = 2.0
 # a trial whose predicted threshold lies this close to zero takes the transistors' decision
 TIE_BAND_MV = 0.1
-UNIT_DRAIN = re.compile(r"^cell(\d|r)$", re.IGNORECASE)
+UNIT_DRAIN = re.compile(r"^xdac_cell(\d|r)$", re.IGNORECASE)
 UNITS = []
 
 # thresholds at the codes above 32: window half-width in mV and halvings
@@ -52,12 +52,13 @@ def environment():
 
 def find_units(netlist):
     """The trim dac's current units, the binary cells' and the rounding unit, found by their nets:
-    drain on a cell node and gate on ntrim. An extracted dac numbers its devices in drawing order."""
+    drain on a cell node and gate on ntrim, in the core's flat extraction, where the dac's nets carry
+    the prefix xdac_. An extracted layout numbers its devices in drawing order."""
     UNITS.clear()
     inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if [word.lower() for word in words[:2]] == [".subckt", "kaytrim_trimdac"]:
+        if [word.lower() for word in words[:2]] == [".subckt", "kaytrim_core"]:
             inside = True
         elif inside and words[:1] and words[0].lower() == ".ends":
             break
@@ -70,7 +71,7 @@ def find_units(netlist):
 
 
 def unit_current(name):
-    return f"@m.xcore.xdac.{name}.msky130_fd_pr__nfet_01v8[id]"
+    return f"@m.xcore.{name}.msky130_fd_pr__nfet_01v8[id]"
 
 
 def measure(program, name, center, half_window_mv, halvings):
@@ -114,12 +115,15 @@ def parameters(program):
     program.set_code(MID_CODE, rounding=False)
     measure(program, "th32_released", "th32_up + w0 / 2", 1.0, 7)
 
-    # charge left on the floating inputs where calibration's search starts, and the plates' share of a step
+    # charge left on the floating inputs where calibration's search starts, the plates' share of a
+    # step at the column dac, and the share of the 16-unit cell's shift that the floating inputs follow
     program.release(MID_CODE)
     program.read_input("release_input")
     program.apply(f"{PLATE_STEP_MV * 1e-3}")
     program.advance()
     program.read_input("plate_input")
+    program.set_code(MID_CODE + (1 << (BITS - 2)))
+    program.read_input("follow_input")
     program.drive()
 
 
@@ -183,12 +187,16 @@ def comparator_from(figures, noise_mv=0.0, supply_mv_per_v=0.0):
     for bit in range(BITS - 1):
         weights.append(require(figures, [f"th{MID_CODE + (1 << bit)}"])[0] - th32)
     weights.append(th32 - th31 + sum(weights))
-    released, stored, stepped = require(figures, ["th32_released", "release_input", "plate_input"])
+    released, stored, stepped, followed = require(figures, ["th32_released", "release_input", "plate_input",
+                                                            "follow_input"])
     plate_gain = (stepped - stored) / PLATE_STEP_MV
     if not 0.5 < plate_gain <= 1.0:
         raise SimulationError(f"the plates pass {plate_gain:.4g} of a step, outside 0.5 to 1")
+    plate_follow = (followed - stepped) / weights[BITS - 2]
+    if not 0.0 <= plate_follow < 0.1:
+        raise SimulationError(f"the plates follow {plate_follow:.4g} of the dac's shift, outside 0 to 0.1")
     return Comparator(th32, tuple(weights), released - th32, noise_mv, supply_mv_per_v,
-                      release_mv=-stored, plate_gain=plate_gain)
+                      release_mv=-stored, plate_gain=plate_gain, plate_follow=plate_follow)
 
 
 def check_edges(figures, names):
@@ -248,6 +256,7 @@ def report_parameters(comparator, figures):
     report("round_mv", comparator.round_mv)
     report("release_mv", comparator.release_mv)
     report("plate_gain", comparator.plate_gain)
+    report("plate_follow", comparator.plate_follow)
     report("hysteresis_mv", require(figures, ["hysteresis_mv"])[0])
     report("step_mv", comparator.step_mv())
     report("largest_step_mv", comparator.largest_step_mv())

@@ -28,6 +28,10 @@ class Comparator:
     # share of a step at the column dac that reaches the inputs through the 1 pF plates
     release_mv: float = 0.0
     plate_gain: float = 1.0
+    # share of a threshold shift of the trim dac that the floating inputs follow, through the input
+    # pair's gate-drain capacitance and the preamplifier's output lines, from the preamplifier's
+    # outputs back onto the 1 pF plates
+    plate_follow: float = 0.0
 
     def threshold(self, code, rounding=True, supply_step_v=0.0):
         # the offset is taken at code 32 with the rounding unit on, so the
@@ -79,14 +83,22 @@ def search(comparator, decide=None, noise_mv=None):
     return code
 
 
+def on_plates_mv(comparator, code, rounding=True):
+    # threshold against the floating inputs: the release stays on them, and they follow a share of
+    # the dac's shift from code 32, where the release was taken, which takes that share off the shift
+    level = comparator.threshold(code, rounding)
+    follow = comparator.plate_follow * (level - comparator.threshold(MID_CODE))
+    return level + comparator.release_mv - follow
+
+
 def trial_level_mv(comparator, code):
     # threshold of a search trial on the floating inputs, rounding unit on
-    return comparator.threshold(code) + comparator.release_mv
+    return on_plates_mv(comparator, code)
 
 
 def residual_mv(comparator, code):
     # read at the column dac, through the plates, once the rounding unit is released
-    return (comparator.threshold(code, rounding=False) + comparator.release_mv) / comparator.plate_gain
+    return on_plates_mv(comparator, code, rounding=False) / comparator.plate_gain
 
 
 def worst_residual_mv(comparator, points=4001):
@@ -100,7 +112,8 @@ def worst_residual_mv(comparator, points=4001):
     residuals = []
     for offset in np.linspace(-low, high, points):
         die = Comparator(offset, comparator.weights_mv, comparator.round_mv,
-                         release_mv=comparator.release_mv, plate_gain=comparator.plate_gain)
+                         release_mv=comparator.release_mv, plate_gain=comparator.plate_gain,
+                         plate_follow=comparator.plate_follow)
         residuals.append(residual_mv(die, search(die)))
     return abs(worst(residuals))
 
@@ -163,10 +176,17 @@ class Population:
         # each die's release, drawn ahead of the search, which sees it from the first trial
         release = self.nominal.release_mv + rng.normal(0.0, self.release_sigma_mv, count)
 
+        # against the floating inputs, which follow a share of the dac's shift from code 32
+        start = threshold(np.full(count, MID_CODE, dtype=np.int64), True)
+
+        def on_plates(codes, with_round):
+            level = threshold(codes, with_round)
+            return level + release - self.nominal.plate_follow * (level - start)
+
         # search, eight noisy decisions a bit
         codes = np.full(count, MID_CODE, dtype=np.int64)
         for bit in reversed(range(BITS)):
-            level = threshold(codes, True) + release
+            level = on_plates(codes, True)
             noise = rng.normal(0.0, self.nominal.noise_mv, (count, VOTES))
             keep = np.count_nonzero(noise > level[:, None], axis=1) >= MAJORITY
             codes = np.where(keep, codes, codes & ~(1 << bit))
@@ -175,7 +195,7 @@ class Population:
 
         self.codes = codes
         self.before_mv = threshold(np.full(count, MID_CODE, dtype=np.int64), False)
-        self.after_mv = (threshold(codes, False) + release) / self.nominal.plate_gain
+        self.after_mv = on_plates(codes, False) / self.nominal.plate_gain
         return self
 
     def percentile_mv(self, share):

@@ -349,12 +349,10 @@ class Program:
 
 def deck(title, header, netlist, program, vdd):
     body = CIRCUIT.format(start=CLOCK_START_NS, code_sources=code_sources())
-    root = Path(__file__).resolve().parent.parent
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
-        f".include {root}/spice/kaytrim_core.spice",
         body,
         ".control",
         *program.lines,

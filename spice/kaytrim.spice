@@ -1,6 +1,6 @@
 * kaytrim: the comparator macro, its analog core with the calibration logic
 
-.include kaytrim_core.spice
+* kaytrim_core comes from the sign-off's netlist, the flat extraction of the drawn core
 .include kaytrim_logic.spice
 
 .subckt kaytrim vdd vss inp inn vcm clk rst_n outp outn cal_done trim0 trim1 trim2 trim3 trim4 trim5

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from model import bench, population
-from model.comparator import (Comparator, DecisionTime, Population, residual_mv, search, worst,
+from model.comparator import (Comparator, DecisionTime, Population, residual_mv, search, trial_level_mv, worst,
                               worst_residual_mv)
 from model.transistors import (BITS, LOGIC_UPDATE_NS, LONG_SETTLE_EDGES, SETTLE_EDGES, VOTES, Program, SimulationError,
                                read_figures, require)
@@ -69,6 +69,14 @@ class KnownAnswer(unittest.TestCase):
         # the search runs on the floating inputs, so it trims a release out with the offset
         self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5, release_mv=0.2)), 0.5, delta=0.02)
         self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, (1.0, 2.0, 4.0, 8.0, 15.0, 32.0), 0.5)), 1.5, delta=0.02)
+
+    def test_plates_follow_a_share_of_the_shift(self):
+        # the floating inputs follow 2 % of the dac's shift from code 32, so a trial at code 48 sits
+        # 0.98 of the 16-unit weight above the one at code 32, and code 32 itself is unmoved
+        die = Comparator(1.0, BINARY, 0.5, release_mv=0.2, plate_follow=0.02)
+        self.assertAlmostEqual(trial_level_mv(die, 48) - trial_level_mv(die, 32), 0.98 * 16.0, places=9)
+        self.assertAlmostEqual(trial_level_mv(die, 32), 1.2, places=9)
+        self.assertAlmostEqual(residual_mv(die, 32), 1.2 + 0.98 * 0.5, places=9)
 
     def test_release_acts_as_offset_in_the_search(self):
         # a release of +0.3 mV on a die of -6.2 mV searches as a die of -5.9 mV, in both signs
@@ -255,6 +263,13 @@ class SimulationOutput(unittest.TestCase):
         self.assertAlmostEqual(die.round_mv, 0.45262695312 + 0.02197265625, places=9)
         self.assertAlmostEqual(die.release_mv, 0.06, places=9)
         self.assertAlmostEqual(die.plate_gain, 0.92, places=9)
+        self.assertAlmostEqual(die.plate_follow, 0.02, places=9)
+
+    def test_plates_following_too_much_fail(self):
+        figures = read_figures((CASES / "parameters_good.txt").read_text())
+        figures["follow_input"] = figures["plate_input"] + 2.0
+        with self.assertRaises(SimulationError):
+            bench.comparator_from(figures)
 
     def test_plates_passing_too_little_fail(self):
         figures = read_figures((CASES / "parameters_good.txt").read_text())
@@ -275,15 +290,12 @@ class SimulationOutput(unittest.TestCase):
         with self.assertRaises(SimulationError):
             require({"th32": float("nan")}, ["th32"])
 
-    def test_units_by_name(self):
-        self.assertEqual(bench.find_units(CASES / "trimdac_schematic.spice"), ["xmu0_0", "xmu1_0", "xmu1_1", "xmur"])
-
-    def test_units_by_nets_when_extracted(self):
-        self.assertEqual(bench.find_units(CASES / "trimdac_extracted.spice"), ["x1", "x2", "x4"])
+    def test_units_by_nets_in_the_core(self):
+        self.assertEqual(bench.find_units(CASES / "core_extracted.spice"), ["x1", "x2", "x4"])
 
     def test_no_units_fails(self):
         with self.assertRaises(SimulationError):
-            bench.find_units(CASES / "trimdac_none.spice")
+            bench.find_units(CASES / "core_none.spice")
 
     def test_window_edge_fails(self):
         figures = read_figures((CASES / "parameters_good.txt").read_text())
