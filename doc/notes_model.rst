@@ -16,7 +16,7 @@ The search is the logic's. The input switches open at code 32 with the rounding 
 
    V_res = (V_th(c, 0) - V_rel) / g_p
 
-with g_p the share of a step that the plates pass. Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
+with g_p the share of a step that the plates pass. The floating inputs also follow a share f of each shift of the threshold that the trim DAC makes from code 32, where V_rel was left on them: the DAC's step moves the preamplifier's outputs, and they reach back onto the 1 pF plates through the input pair's gate-drain capacitance and the wiring beside the input lines. A trial at code c then sees V_th(c, 1) - V_rel - f (V_th(c, 1) - V_32), and the residual is read the same way with r = 0, divided by g_p. Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
 
    t = t_0 + tau ln(dV / (A V_od))
 
@@ -50,6 +50,8 @@ Parameters
      - differential input two cycles after the switches open at code 32 with the rounding unit on, the plates floating, read in the reset phase
    * - g_p
      - change of the differential input for a 2 mV step at the column DAC, right after V_rel is read
+   * - f
+     - change of the differential input on the floating plates when the code then moves from 32 to 48, 8 cycles later, over w_4
    * - unit sigma
      - spread of the drain currents of the 64 units of one die
 
@@ -326,7 +328,7 @@ The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt,
 
 The model bench's calibration ended on the loop's code on all 30 dies. Its threshold lies 0 to 0.025 mV above the loop's at tt, within 0.025 mV of it at ff_hot, and 0.075 mV below to 0.05 mV above it at ss_cold. agreement_mv is at most 0.208 mV at tt (sample 10), 0.225 mV at ss_cold (sample 10) and 0.218 mV at ff_hot (sample 8), and the model's residual lies within 0.25 mV of the loop's own threshold on every die. Eight samples had one trial decided as a tie. The mean threshold of the ten dies in the loop is +0.030 mV at tt, -0.023 mV at ss_cold and +0.175 mV at ff_hot.
 
-With calibration searching on the floating inputs, the model's residual agrees less closely than it did while the switches opened after bit 0. There, on the dies of the DAC before its reshape, agreement_mv was at most 0.102, 0.092 and 0.063 mV at tt, ss_cold and ff_hot (model bench at commit b16941b against the loop at commit 66b9e69). The model takes the release as a constant V_rel read at code 32, and the remaining difference is not yet located.
+With calibration searching on the floating inputs, the model's residual agrees less closely than it did while the switches opened after bit 0. There, on the dies of the DAC before its reshape, agreement_mv was at most 0.102, 0.092 and 0.063 mV at tt, ss_cold and ff_hot (model bench at commit b16941b against the loop at commit 66b9e69). The model took the release as a constant V_rel read at code 32. On the drawn core the difference was located: the floating inputs follow a share of the DAC's shift (section Design failures).
 
 At ss_cold the threshold through the floating plates moves with the simulator's tolerance by more than the loop's resolution. The calibration sequence and the plate search alone, written by model/transistors.py at commit b16941b into scratch decks on the model runs' headers and cells, gave these thresholds on two ss_cold dies of the DAC before its reshape:
 
@@ -431,6 +433,17 @@ The sample runs of ``signoff sim signoff/kaytrim.toml model --corner CORNER --sa
 
 Design failures
 ---------------
+
+The floating inputs follow the trim DAC on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the benches simulated the drawn core's flat extraction, model_agreement missed at tt sample 1 (0.877 mV, the transistors ending on code 28 and the model on 29) and at ss_cold sample 4 (0.546 mV), and on every die the model's residual at the transistors' code was off in proportion to the code's distance from 32: -0.145 mV at code 28, +0.234 to +0.250 mV at codes 37 and 38 (``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot`` at the commits that drew the core). A scratch copy of the bench's deck for ss_cold sample 8, printing the plates' difference 0.5 ns before each decision of the transistors' search, showed the floating inputs moving with the code: 0.569 mV at code 32, 0.868 at 48, 0.719 at 40, 0.644 at 36, 0.606 at 34 and 0.588 at 33, 1.9 to 2 % of each threshold shift. The model kept V_rel constant through the search.
+
+A first attempt took the latch's memory into the search instead, each decision moving the next threshold by half the hysteresis measured at code 32. It brought tt sample 1 and ss_cold sample 4 into agreement and took ss_cold sample 8 out of it (0.962 mV): there a trial 0.04 mV from zero turned high right after a low decision, where a memory of 0.26 mV would have held it low. The hysteresis is measured with a cycle 20 mV away before each trial, and the search moves its input by far less between decisions, so the figure does not describe the search, and the term was taken out again.
+
+Fix: the bench measures the share f that the plates follow, from the step of the 16-unit cell, and the model, its worst residual and its population take it off every shift from code 32 (section Equations). f reads 0.020 to 0.032 over the 30 dies and the nominal ones. With it, agreement_mv is at most 0.067 mV at tt, 0.152 mV at ss_cold and 0.058 mV at ff_hot, with the same code on all 30 dies (the same command at commit 5b223f9).
+
+The drawn core also raised the latch's hysteresis at code 32: 0.26 to 0.39 mV at tt, 0.51 to 0.58 mV at ss_cold and 0.11 to 0.13 mV at ff_hot on the 30 dies, against 0.06 to 0.09, 0.13 to 0.19 and 0.02 to 0.04 mV on the cells composed without their wiring. The pair's shields and straps add about 15 fF to vss on each of prep and pren (doc/floorplan_core.rst); that they slow the preamplifier's outputs in settling from the latch's kickback is the likely cause, not checked by a run. No row misses by it: the loop bench's test sequence, whose decisions at 1 mV follow decisions 10 mV the other way, had no wrong decision on the drawn core at tt (10 samples).
 
 Rounding unit's weight in two groups at ss_cold
    The model bench took the threshold with the rounding unit released (th32_released) 80 ns after the code moved from 31 to 32, a change that switches every cell's driver. The switch drivers' supply vsw then falls from 1.53 V to 0.97 V and takes about 150 ns to recover at ss_cold, and the threshold lies about 0.25 mV low meanwhile. A bisection whose first trials fell inside that drift ended low, so round_mv was 0.20 to 0.23 mV on six dies and 0.40 to 0.45 mV on four. The latch's memory of the last decision, the first suspect, is 0.13 to 0.19 mV at ss_cold and did not cause the split. With 40 more cycles at code 32 before the same bisection, its trials still following one another, round_mv read 0.488 and 0.490 mV on samples 2 and 6 and 0.457 mV on sample 1. The bench now waits 8 cycles after a change of the 16-unit or the 32-unit cell, and leads every trial with a decision of known sign. The former parameter sequence, written by the model/transistors.py of commit 66b9e69 into scratch decks on the ss_cold runs' headers and cells, gives the split again, and the bench now gives none:
