@@ -10,18 +10,17 @@ their nets, because an extracted layout numbers its devices in drawing order.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model.bench import UNIT_DRAIN, core_devices  # noqa: E402
 from model.transistors import SimulationError, require, run  # noqa: E402
 
 TAIL_UNITS = 8
 TRIM_UNITS = 64
 TAIL_NODE = "xpre_tail"
-CELL_NODE = re.compile(r"^xdac_cell(\d|r)$", re.IGNORECASE)
 
 # The trapezoidal rule leaves the dac current alternating by a third between time points, which
 # made the last sample, taken as the final value, read anywhere in that band; hence gear.
@@ -145,19 +144,11 @@ TRIM_DESIGN_UA = 12.1
 def devices(netlist):
     """The tail units and the dac's binary and rounding units of the core's flat extraction."""
     tail, trim = [], []
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if [word.lower() for word in words[:2]] == [".subckt", "kaytrim_core"]:
-            inside = True
-        elif inside and words[:1] and words[0].lower() == ".ends":
-            break
-        elif inside and len(words) > 4 and words[0][:1] in "xX":
-            drain, gate, source = (word.lower() for word in words[1:4])
-            if gate == "nbias" and TAIL_NODE in (drain, source):
-                tail.append(words[0].lower())
-            elif gate == "ntrim" and CELL_NODE.match(drain):
-                trim.append(words[0].lower())
+    for name, drain, gate, source in core_devices(netlist):
+        if gate == "nbias" and TAIL_NODE in (drain, source):
+            tail.append(name)
+        elif gate == "ntrim" and UNIT_DRAIN.match(drain):
+            trim.append(name)
     if len(tail) != TAIL_UNITS or len(trim) != TRIM_UNITS:
         raise SimulationError(f"found {len(tail)} tail units and {len(trim)} dac units in {netlist}, "
                               f"not {TAIL_UNITS} and {TRIM_UNITS}")

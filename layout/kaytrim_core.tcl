@@ -199,18 +199,16 @@ via4 3.1 107.2
 # metal4 from the core's bottom edge to the preamplifier's input lines, inp to the left of inn and
 # above it, so that they never cross; vcm and cal come down to the bottom edge on metal2, cal_b on
 # metal3
-via1 15.435 8.0
-wire metal2 0.3 {15.435 8.0 12.0 8.0}
-via2 12.0 8.0
-via3 12.0 8.0
-wire metal4 0.4 {12.0 0.2 12.0 37.8 47.8 37.8}
-via3 47.8 37.8 0
-via1 17.655 10.0
-wire metal2 0.3 {17.655 10.0 19.3 10.0}
-via2 19.3 10.0
-via3 19.3 10.0
-wire metal4 0.4 {19.3 0.2 19.3 37.0 47.0 37.0}
-via3 47.0 37.0 0
+proc input_line {strip_x y riser_x top_y line_x} {
+    via1 $strip_x $y
+    wire metal2 0.3 [list $strip_x $y $riser_x $y]
+    via2 $riser_x $y
+    via3 $riser_x $y
+    wire metal4 0.4 [list $riser_x 0.2 $riser_x $top_y $line_x $top_y]
+    via3 $line_x $top_y 0
+}
+input_line 15.435 8.0 12.0 37.8 47.8
+input_line 17.655 10.0 19.3 37.0 47.0
 via1 16.545 3.0
 wire metal2 0.3 {16.545 3.0 16.545 0.15}
 rect metal1 12.85 0.605 15.7 0.835

@@ -50,21 +50,26 @@ def environment():
                float(os.environ["SIGNOFF_VDD"]), header_text, nominal)
 
 
-def find_units(netlist):
-    """The trim dac's current units, the binary cells' and the rounding unit, found by their nets:
-    drain on a cell node and gate on ntrim, in the core's flat extraction, where the dac's nets carry
-    the prefix xdac_. An extracted layout numbers its devices in drawing order."""
-    UNITS.clear()
+def core_devices(netlist):
+    """Each device of the core's flat extraction as (name, drain, gate, source), in lower case.
+    An extracted layout numbers its devices in drawing order, so they are known by their nets."""
     inside = False
     for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if [word.lower() for word in words[:2]] == [".subckt", "kaytrim_core"]:
+        words = [word.lower() for word in line.split()]
+        if words[:2] == [".subckt", "kaytrim_core"]:
             inside = True
-        elif inside and words[:1] and words[0].lower() == ".ends":
-            break
-        elif inside and len(words) > 2 and words[0][:1] in "xX" and UNIT_DRAIN.match(words[1]) \
-                and words[2].lower() == "ntrim":
-            UNITS.append(words[0].lower())
+        elif inside and words[:1] == [".ends"]:
+            return
+        elif inside and len(words) > 4 and words[0][:1] == "x":
+            yield tuple(words[:4])
+
+
+def find_units(netlist):
+    """The trim dac's current units, the binary cells' and the rounding unit, found by their nets:
+    drain on a cell node and gate on ntrim; the dac's nets carry the prefix xdac_ in the core."""
+    UNITS.clear()
+    UNITS.extend(name for name, drain, gate, source in core_devices(netlist)
+                 if UNIT_DRAIN.match(drain) and gate == "ntrim")
     if not UNITS:
         raise SimulationError(f"no trim dac units found in {netlist}")
     return list(UNITS)
