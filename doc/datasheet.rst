@@ -70,7 +70,7 @@ While rst_n is low the code is 32 with the rounding unit on and the inputs short
 Performance
 -----------
 
-The table gives every row of the sign-off with its worst figure over corners and mismatch samples. The whole-circuit benches simulate each of the five analog cells from its own C-only extraction, composed without the wiring between them, because the core is not drawn yet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C) and the project's crossings ff_rhigh and ss_rlow (doc/crossings.rst). The noise row is an estimate from .noise, because ngspice has no periodic noise analysis. Stretch rows gate nothing.
+The table gives every row of the sign-off with its worst figure over corners and mismatch samples. The whole-circuit benches simulate the drawn core's flat C-only extraction, which holds the five analog cells and the straps between them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C), ff_hot (ff, 1.98 V, 85 C) and the project's crossings ff_rhigh and ss_rlow (doc/crossings.rst). The noise row is an estimate from .noise, because ngspice has no periodic noise analysis. Stretch rows gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -161,14 +161,19 @@ Area
    * - kaytrim_trimdac
      - 5878.4
      - drawn, reshaped for the core (``signoff run signoff/kaytrim_trimdac.toml`` at commit 98e4e88)
+   * - kaytrim_core
+     - 15,900
+     - drawn, the five cells above with the straps between them in a box of 94.66 by 167.965 um, against a budget of 16,000 um2
    * - kaytrim_cal
      - 1308.8
      - standard cells placed and routed by the stock flow, 107 cells, fill and tap cells left out
    * - macro
-     - 14,781.1
-     - sum of the blocks, without the wiring between them
+     - 17,208.8
+     - the core's box and the logic's area added, with the clock buffer and the wiring between core and logic left out
 
-The drawn cells' areas are the sign-off's figures from their own configurations. The core, which places the five analog cells and draws the wiring between them, is not drawn yet, so the macro's area is a sum, not a bounding box. The core's floorplan (doc/floorplan_core.rst) puts the five cells with their straps and shields in a box of 94.66 by 167.97 um, 15,899.6 um2, by arithmetic only.
+The drawn cells' areas, the core's among them, are the sign-off's CELL.area_um2 figures from their own configurations (kaytrim_core.area_um2 is the core's bounding box, 94.66 by 167.965 um, rounded). The core and the calibration logic are not drawn together, so the macro's area is a sum, not a bounding box. The core's layout (doc/floorplan_core.rst) stacks the bias, the trim DAC and a bottom row of preamplifier, latch and input switches, and its pins are listed there. The core's LEF is written by Magic from the core's script and checked by the sign-off.
+
+.. image:: layout_kaytrim_core.png
 
 .. image:: layout_kaytrim_preamp.png
 .. image:: layout_kaytrim_latch.png
@@ -179,6 +184,6 @@ The drawn cells' areas are the sign-off's figures from their own configurations.
 Limits of these figures
 -----------------------
 
-The core is not drawn, so no figure includes the wiring between the five cells. The threshold shift under supply ripple grows with the distance of the calibrated code from mid-scale, and its own row holds the codes whose thresholds lie 20 mV either side of mid-scale on the nominal die (doc/notes_ripple_ends.rst). The model's weights are linear and measured near mid-scale, so a die with an offset near the end of the trim range is outside what it was compared on. The release of the input switches differs from die to die, and the population draws it from the spread of 16 draws of the core. Calibration trims it out only while the column DAC holds its plates still from reset release until cal_done rises.
+Every whole-circuit figure includes the straps between the five cells as capacitance; their resistance is not extracted. The threshold shift under supply ripple grows with the distance of the calibrated code from mid-scale, and its own row holds the codes whose thresholds lie 20 mV either side of mid-scale on the nominal die (doc/notes_ripple_ends.rst). The model's weights are linear and measured near mid-scale, so a die with an offset near the end of the trim range is outside what it was compared on. The release of the input switches differs from die to die, and the population draws it from the spread of 16 draws of the core. Calibration trims it out only while the column DAC holds its plates still from reset release until cal_done rises.
 
 The plots are drawn by ``python3 doc/plots/datasheet.py build/signoff/kaytrim/spec doc`` from the same run, and the row table is typed out by doc/plots/datasheet_rows.py.

@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The area budgets were below the footprints of the devices that the plan kept: the bias without RS2 still had 4,240 um2 of footprint, and the trim DAC's units with a dummy ring 3,680 um2.
      - serious
      - RS2 is replaced by a long-channel pfet (bias footprint 10,152 to 4,147 um2). The reference diode keeps its 57 units, because with 14, 28 or 42 units the trim current settled in 506 to 1,367 ns at ss_cold against 500 ns (doc/notes_bias.rst). The trim DAC was drawn in 5,644.8 um2 against 6,000 as a strip, and in 5,878.4 um2 once reshaped for the core (X1), and the bias in 5,412.5 um2 against 5,000, above its budget by the reference array (2,822 um2) and RV (about 1,017 um2).
-     - kaytrim_bias.area_um2 and kaytrim_trimdac.area_um2 in their own configurations; the core's 16,000 um2 stands open while the core is not drawn
+     - kaytrim_bias.area_um2 and kaytrim_trimdac.area_um2 in their own configurations, and kaytrim_core.area_um2 in signoff/kaytrim_core.toml: the drawn core is 94.66 by 167.965 um, 15,900 um2 against its 16,000 (clean-clone run at commit f8c65aa)
    * - B4
      - A pd before calibration has finished restarts the 89-cycle search, which a 1 us wake-up can't hold.
      - minor
@@ -145,8 +145,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - X1
      - The trim DAC was drawn as a strip of 216.11 by 26.12 um and the bias is 94.50 by 57.27 um, so the two alone needed 17,789 um2 side by side or 18,022 um2 stacked, and no arrangement of the five cells fitted the core's 16,000 um2. A comparator 216 um wide is also a poor shape for a column.
      - serious
-     - the DAC's unit array is 5 places across and 24 down, with the switch block turned beside it, so the cell is 94.66 by 62.10 um (5,878.4 um2) and shares an edge with the bias. The units keep W=1 L=16, each unit is mirrored through the array's centre, and the 32-unit cell takes both diagonals of the inner block. The ring's left column holds dummies of L=2, which keeps the cell inside its budget (doc/notes_layout_trimdac.rst). The core's floorplan (doc/floorplan_core.rst) stacks bias, DAC and the bottom row of preamplifier, latch and switches in a box of 94.66 by 167.97 um, 15,899.6 um2, by arithmetic only.
-     - kaytrim_trimdac.area_um2 and trimdac_midstep_sigma (0.077, 0.092 and 0.064 of a step at tt, ss_cold and ff_hot, ``signoff run signoff/kaytrim_trimdac.toml`` at commit 98e4e88); midcode_step_sigma 0.085 mV, ripple_shift_range_ends 0.599, 0.798 and 0.400 mV and bias_startup 243 to 431 ns on the reshaped extracted DAC (``signoff sim`` of offset, ripple_ends and startup at commit 98e4e88). The core's own area comes with the core's layout.
+     - the DAC's unit array is 5 places across and 24 down, with the switch block turned beside it, so the cell is 94.66 by 62.10 um (5,878.4 um2) and shares an edge with the bias. The units keep W=1 L=16, each unit is mirrored through the array's centre, and the 32-unit cell takes both diagonals of the inner block. The ring's left column holds dummies of L=2, which keeps the cell inside its budget (doc/notes_layout_trimdac.rst). The core's script (layout/kaytrim_core.tcl) stacks bias, DAC and the bottom row of preamplifier, latch and switches in a box of 94.66 by 167.965 um, 15,899.6 um2 (doc/floorplan_core.rst).
+     - kaytrim_trimdac.area_um2 and trimdac_midstep_sigma (0.077, 0.092 and 0.064 of a step at tt, ss_cold and ff_hot, ``signoff run signoff/kaytrim_trimdac.toml`` at commit 98e4e88); midcode_step_sigma 0.085 mV, ripple_shift_range_ends 0.599, 0.798 and 0.400 mV and bias_startup 243 to 431 ns on the reshaped extracted DAC (``signoff sim`` of offset, ripple_ends and startup at commit 98e4e88). The drawn core passes DRC and LVS with the reshaped DAC in it, and its area is kaytrim_core.area_um2 (15,900 um2, clean-clone run at commit f8c65aa).
    * - X2
      - The model bench's transistor search read each die's threshold up to 0.12 mV away from the loop's, because it took one decision a bit with the switches open and the plates driven, and against the loop's thresholds the model was 0.313 and 0.330 mV off on ss_cold samples 2 and 6. The rounding unit's weight at ss_cold split into 0.20 to 0.23 mV on six dies and 0.40 to 0.45 mV on four.
      - serious

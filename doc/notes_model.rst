@@ -55,7 +55,7 @@ Parameters
    * - unit sigma
      - spread of the drain currents of the 64 units of one die
 
-Each threshold trial sets the input 12 ns after a rising clock edge, while the SR stage holds the last decision, and reads the decision of the next edge. The latch remembers its last decision. A trial that follows a high decision turns high at a lower input than one that follows a low decision, by 0.02 to 0.04 mV at ff_hot, 0.06 to 0.09 mV at tt and 0.13 to 0.19 mV at ss_cold on the ten dies of each (hysteresis_mv at code 32). Each trial is therefore preceded by one cycle 20 mV below its level. V_32 is also found with the cycle 20 mV above, and every other threshold is moved down by half the difference of the two, so that the weights are differences of thresholds taken alike.
+Each threshold trial sets the input 12 ns after a rising clock edge, while the SR stage holds the last decision, and reads the decision of the next edge. The latch remembers its last decision. A trial that follows a high decision turns high at a lower input than one that follows a low decision, by 0.02 to 0.04 mV at ff_hot, 0.06 to 0.09 mV at tt and 0.13 to 0.19 mV at ss_cold on the ten dies of each (hysteresis_mv at code 32) on the cells composed without their wiring, and by 0.11 to 0.13, 0.26 to 0.39 and 0.51 to 0.58 mV on the drawn core (section Design failures). Each trial is therefore preceded by one cycle 20 mV below its level. V_32 is also found with the cycle 20 mV above, and every other threshold is moved down by half the difference of the two, so that the weights are differences of thresholds taken alike.
 
 A code change that switches the 16-unit or the 32-unit cell pulls the switch drivers' supply vsw down by about 0.5 V (section Design failures). After such a change the bench waits 8 cycles before the next threshold, after any other change 2 cycles. A bisection that ends at the edge of its window fails the run.
 
@@ -72,7 +72,7 @@ The model runs its search without noise on the measured parameters. At a trial w
 
 The logic discards one decision after each code change. After a change of the 16-unit or the 32-unit cell the eight votes are therefore taken while vsw recovers, with the threshold up to 0.25 mV off at ss_cold, and neither the model nor its population includes that. It can move a die's code only where the threshold at that trial code lies within about 0.25 mV of zero.
 
-The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The table gives the 30 dies, with the loop bench's code and threshold (threshold_mv), the model bench's transistor code and threshold (transistor_code, transistor_residual_mv), the model's residual (model_residual_mv) and agreement_mv. All figures come from the extracted leaf cells, composed without the wiring between them, with the trim DAC reshaped for the core and calibration searching on the floating inputs. They were made at commit 70dd332 by ``signoff sim signoff/kaytrim.toml loop --corner tt --samples 10 -j 2``, the same with ``--corner ss_cold,ff_hot``, and ``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot --samples 10 -j 6``. The reshaped DAC's extraction lists its devices in another order, so die k is not the die k of earlier runs.
+The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The table gives the 30 dies, with the loop bench's code and threshold (threshold_mv), the model bench's transistor code and threshold (transistor_code, transistor_residual_mv), the model's residual (model_residual_mv) and agreement_mv. All figures come from the extracted leaf cells, composed without the wiring between them, with the trim DAC reshaped for the core and calibration searching on the floating inputs. They were made at commit 70dd332 by ``signoff sim signoff/kaytrim.toml loop --corner tt --samples 10 -j 2``, the same with ``--corner ss_cold,ff_hot``, and ``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot --samples 10 -j 6``. The reshaped DAC's extraction lists its devices in another order, so die k is not the die k of earlier runs. The drawn core's extraction orders them again differently. On its dies (clean-clone run at commit f8c65aa) the model ended on the code of the bench's own calibration on all 30, and that calibration ended on the loop's code on 28: on ss_cold samples 3 and 8 the loop ended one code lower, at -0.45 mV, where the bench's calibration read +0.50 and +0.45 mV. Both are trials within a fraction of a step of zero, which the loop resolved the other way; whether its reltol of 1e-3 or its supply feeds and neighbouring logic turn them was not run (signoff/pending, loop_reltol).
 
 .. list-table::
    :header-rows: 1
@@ -441,9 +441,9 @@ Once the benches simulated the drawn core's flat extraction, model_agreement mis
 
 A first attempt took the latch's memory into the search instead, each decision moving the next threshold by half the hysteresis measured at code 32. It brought tt sample 1 and ss_cold sample 4 into agreement and took ss_cold sample 8 out of it (0.962 mV): there a trial 0.04 mV from zero turned high right after a low decision, where a memory of 0.26 mV would have held it low. The hysteresis is measured with a cycle 20 mV away before each trial, and the search moves its input by far less between decisions, so the figure does not describe the search, and the term was taken out again.
 
-Fix: the bench measures the share f that the plates follow, from the step of the 16-unit cell, and the model, its worst residual and its population take it off every shift from code 32 (section Equations). f reads 0.020 to 0.032 over the 30 dies and the nominal ones. With it, agreement_mv is at most 0.067 mV at tt, 0.152 mV at ss_cold and 0.058 mV at ff_hot, with the same code on all 30 dies (the same command at commit 5b223f9).
+Fix: the bench measures the share f that the plates follow, from the step of the 16-unit cell, and the model, its worst residual and its population take it off every shift from code 32 (section Equations). f reads 0.020 to 0.032 over the 30 dies and the nominal ones. With it, agreement_mv is at most 0.067 mV at tt, 0.152 mV at ss_cold and 0.058 mV at ff_hot, with the same code on all 30 dies (the same command at commit 5b223f9, and the same figures in the clean-clone sign-off run at commit f8c65aa).
 
-The drawn core also raised the latch's hysteresis at code 32: 0.26 to 0.39 mV at tt, 0.51 to 0.58 mV at ss_cold and 0.11 to 0.13 mV at ff_hot on the 30 dies, against 0.06 to 0.09, 0.13 to 0.19 and 0.02 to 0.04 mV on the cells composed without their wiring. The pair's shields and straps add about 15 fF to vss on each of prep and pren (doc/floorplan_core.rst); that they slow the preamplifier's outputs in settling from the latch's kickback is the likely cause, not checked by a run. No row misses by it: the loop bench's test sequence, whose decisions at 1 mV follow decisions 10 mV the other way, had no wrong decision on the drawn core at tt (10 samples).
+The drawn core also raised the latch's hysteresis at code 32: 0.26 to 0.39 mV at tt, 0.51 to 0.58 mV at ss_cold and 0.11 to 0.13 mV at ff_hot on the 30 dies, against 0.06 to 0.09, 0.13 to 0.19 and 0.02 to 0.04 mV on the cells composed without their wiring. The pair's shields and straps add about 15 fF to vss on each of prep and pren (doc/floorplan_core.rst); that they slow the preamplifier's outputs in settling from the latch's kickback is the likely cause, not checked by a run. No row misses by it: the loop bench's test sequence, whose decisions at 1 mV follow decisions 10 mV the other way, had no wrong decision on the drawn core in any of its 30 runs at tt, ss_cold and ff_hot (clean-clone run at commit f8c65aa).
 
 Rounding unit's weight in two groups at ss_cold
    The model bench took the threshold with the rounding unit released (th32_released) 80 ns after the code moved from 31 to 32, a change that switches every cell's driver. The switch drivers' supply vsw then falls from 1.53 V to 0.97 V and takes about 150 ns to recover at ss_cold, and the threshold lies about 0.25 mV low meanwhile. A bisection whose first trials fell inside that drift ended low, so round_mv was 0.20 to 0.23 mV on six dies and 0.40 to 0.45 mV on four. The latch's memory of the last decision, the first suspect, is 0.13 to 0.19 mV at ss_cold and did not cause the split. With 40 more cycles at code 32 before the same bisection, its trials still following one another, round_mv read 0.488 and 0.490 mV on samples 2 and 6 and 0.457 mV on sample 1. The bench now waits 8 cycles after a change of the 16-unit or the 32-unit cell, and leads every trial with a decision of known sign. The former parameter sequence, written by the model/transistors.py of commit 66b9e69 into scratch decks on the ss_cold runs' headers and cells, gives the split again, and the bench now gives none:

@@ -21,20 +21,23 @@ CONFIGS = {
     "kaytrim_latch": ("signoff/kaytrim_latch.toml",),
     "kaytrim_bias": ("signoff/kaytrim_bias.toml",),
     "kaytrim_trimdac": ("signoff/kaytrim_trimdac.toml",),
+    "kaytrim_core": ("signoff/kaytrim_core.toml",),
 }
 
 
 def source(name, row):
     bench = row["figure"].split(".")[0]
+    if name == "kaytrim_core":
+        return "extracted core, with the straps between its cells"
     if name != "kaytrim":
         return "extracted cell"
     if bench in ("model", "population"):
-        return "model, parameters from the extracted cells"
+        return "model, parameters from the extracted core"
     if bench == "logic":
         return "RTL in Icarus"
     if bench == "flow":
         return "routed logic, stock flow"
-    return "extracted cells, composed without the wiring between them"
+    return "extracted core, with the straps between its cells"
 
 
 def rows(name):

@@ -33,7 +33,7 @@ vcm must never lead vdd by more than 0.3 V, so the common-mode line rises with o
 
 ## Layout
 
-Every block is drawn in Magic by the scripts under layout/, which place the kit's device generators and wire them. `make layout` writes each cell's .mag and .gds under build/layout. The core, which composes the five cells, is not drawn yet, so the benches compose the cells' own extractions through spice/kaytrim_core.spice, without the wiring between them (signoff/pending).
+Every block is drawn in Magic by the scripts under layout/, which place the kit's device generators and wire them. `make layout` writes each cell's .mag and .gds under build/layout. The core, kaytrim_core, is drawn as one layout by layout/kaytrim_core.tcl, which places the five cells' own layouts and draws the straps between them, and writes the core's LEF beside its GDS (doc/floorplan_core.rst). Its box is 94.66 um wide and 167.965 um tall. The benches simulate the core's flat extraction, the cells and the straps together. spice/kaytrim_core.spice is the core's netlist of the five cells, against which LVS matches the drawing.
 
 | Cell | Area (um2) | Budget (um2) | Matching drawn |
 |---|---|---|---|
@@ -42,32 +42,33 @@ Every block is drawn in Magic by the scripts under layout/, which place the kit'
 | kaytrim_latch | 351.85 | | inp and inn halves mirrored about the tail and clock |
 | kaytrim_bias | 5412.5 | 5,000 | loop diode and its four copies in a common-centroid row between dummies, the PMOS mirror as one row with dummies, the 57 reference units in one array with dummy rows, RS, RF and RV one snake each |
 | kaytrim_trimdac | 5878.4 | 6,000 | 5 by 24 places of units, the 63 binary units, the rounding unit and two spare dummies in the inner 3 by 22 with a ring of dummies, each unit mirrored through the centre and the 32-unit cell on both diagonals, one ntrim line and one source line; the ring's left column holds dummies of L=2 to keep the cell within its budget at the bias's width |
+| kaytrim_core | 15,900 | 16,000 | the five cells as drawn, bias at the top, trim DAC below it, preamplifier, latch and input switches in the bottom row; prep and pren as one pair of metal4 lines with a vss line on each side, turned so that neither crosses the other and each with an arm of the same length at the latch; nbias and ntrim shielded on each side; clk from below into the latch, away from the preamplifier, nbias and ntrim |
 
-The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`, in the clean-clone run named under Results. The core's floorplan (doc/floorplan_core.rst) stacks the bias, the trim DAC and a bottom row of preamplifier, latch and input switches in 94.66 by 167.97 um (15,899.6 um2 against 16,000), by arithmetic only. The bias is above its budget by its reference array (2,822 um2) and RV (about 1,017 um2): a reference of fewer units let the trim current settle too slowly at start-up (doc/notes_bias.rst, doc/notes_layout_bias.rst). Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain under a fixed 40 uA tail, the latch's decision time at 8 mV, the bias's start-up into kit loads, the sigma of the trim DAC's mid-code step over 30 samples). signoff/kaytrim.toml simulates every cell from its extraction, with wiring capacitance only, in every bench. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
+The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`, in the clean-clone run named under Results; the core's is its bounding box, 94.66 by 167.965 um (15,899.6 um2). The bias is above its budget by its reference array (2,822 um2) and RV (about 1,017 um2): a reference of fewer units let the trim current settle too slowly at start-up (doc/notes_bias.rst, doc/notes_layout_bias.rst). Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain under a fixed 40 uA tail, the latch's decision time at 8 mV, the bias's start-up into kit loads, the sigma of the trim DAC's mid-code step over 30 samples), and so has the core (DRC, LVS, its LEF, and the decision time at 1 mV through every strap). signoff/kaytrim.toml simulates the core's flat extraction, with wiring capacitance only, in every bench of a row; one bench's run folder (decision, cells.spice) holds the core as one flat subcircuit with the DAC's nets prefixed xdac_, which is how it was checked that the core simulated is the extracted one. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
 
 ## Results
 
-Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit 9d9ecd7, which runs signoff/kaytrim.toml and the five cells' own configurations. The benches simulate each of the five analog cells from its own C-only extraction, composed through spice/kaytrim_core.spice without the wiring between them, because the core is not drawn yet, and the kit's standard cells from the kit's own extracted layout. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma and the mid-code step. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
+Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit f8c65aa, which runs signoff/kaytrim.toml, the core's configuration and the five cells' own. The benches simulate the drawn core's flat C-only extraction, the five cells with the straps between them, and the kit's standard cells from the kit's own extracted layout. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma and the mid-code step. The core's extraction lists its devices in its own order, so die k of these runs is not die k of runs before the core was drawn. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| residual offset after calibration | at most 1.2 mV (stretch 0.8 mV) | 0.475 mV at tt, 0.40 mV at ss_cold, 0.475 mV at ff_hot (worst of 10 samples each); the stretch aim is met at every corner | extracted cells |
-| wrong decisions on the test sequence | 0 | 0 in all 30 runs | extracted cells |
-| calibration time | at most 2000 ns | 1770.6 to 1770.8 ns in all 30 runs | extracted cells |
-| supply current at tt | at most 120 uA | 80.4 to 96.1 uA over 10 samples | extracted cells |
-| trim range | at least 25 mV | 30.65 (tt), 29.12 (ss_cold), 33.93 (ff_hot), 32.67 (ff_rhigh), 29.88 (ss_rlow) mV | extracted cells |
-| trim range over mismatch (the project's own row) | at least 25 mV | 27.29 mV at ss_cold and 26.86 mV at ff_hot with -20 C, worst of 10 samples each | extracted cells |
-| offset sigma before trim | at most 6 mV | 3.30 mV over 30 samples at tt | extracted cells |
-| sigma of the mid-code step (the project's own row) | at most 0.12 mV | 0.085 mV over 30 samples at tt | extracted cells |
-| decision time at 1 mV, from the macro's clock pin | at most 3 ns (stretch 2 ns) | 1.07 (tt), 1.70 (ss_cold), 0.82 (ff_hot), 1.21 (ff_rhigh), 1.70 (ss_rlow) ns | extracted cells |
-| threshold shift under supply ripple | at most 1 mV | 0.25 mV at tt, 0.25 mV at ss_cold, 0.25 mV at ff_hot (worst of 4 samples each, vdd 1.8 V) | extracted cells |
-| threshold shift under supply ripple 20 mV either side of mid-scale (the project's own row) | at most 1 mV | 0.60 mV at tt, 0.80 mV at ss_cold, 0.40 mV at ff_hot, the larger of the two sides, nominal die, vdd 1.8 V | extracted cells |
-| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.223 (tt), 0.215 (ss_cold), 0.239 (ff_hot), 0.241 (ff_rhigh), 0.216 (ss_rlow) mV | extracted cells |
-| preamplifier gain with its own bias (the project's own row) | at least 6 | 7.62 (tt), 6.36 (ss_cold), 8.65 (ff_hot), 7.79 (ff_rhigh), 6.70 (ss_rlow) | extracted cells |
-| bias start-up, 1 % settling into the designed state with the precharge follower cut off | at most 500 ns | 243 to 431 ns, worst at ss_cold, -20 C, 1.98 V (20 points) | extracted cells |
-| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.208 (tt), 0.225 (ss_cold), 0.218 (ff_hot) mV, worst of 10 samples each, against calibration's own sequence on the loop's dies, with the same final code in all 30 | model on parameters of the extracted cells, against them |
-| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.527 (tt), 0.521 (ss_cold), 0.606 (ff_hot) mV at the nominal die | model on parameters of the extracted cells |
-| the model population's 99th percentile residual with noise (the project's own row) | at most 1.2 mV | 0.667 (tt), 0.644 (ss_cold), 0.734 (ff_hot) mV over 100,000 dies | model on parameters of the extracted cells |
+| residual offset after calibration | at most 1.2 mV (stretch 0.8 mV) | 0.40 mV at tt, 0.45 mV at ss_cold, 0.50 mV at ff_hot (worst of 10 samples each); the stretch aim is met at every corner | extracted core |
+| wrong decisions on the test sequence | 0 | 0 in all 30 runs | extracted core |
+| calibration time | at most 2000 ns | 1770.6 to 1770.8 ns in all 30 runs | extracted core |
+| supply current at tt | at most 120 uA | 82.1 to 95.0 uA over 10 samples | extracted core |
+| trim range | at least 25 mV | 30.65 (tt), 29.12 (ss_cold), 33.93 (ff_hot), 32.67 (ff_rhigh), 29.88 (ss_rlow) mV | extracted core |
+| trim range over mismatch (the project's own row) | at least 25 mV | 28.33 mV at ss_cold and 27.37 mV at ff_hot with -20 C, worst of 10 samples each | extracted core |
+| offset sigma before trim | at most 6 mV | 2.91 mV over 30 samples at tt | extracted core |
+| sigma of the mid-code step (the project's own row) | at most 0.12 mV | 0.087 mV over 30 samples at tt | extracted core |
+| decision time at 1 mV, from the macro's clock pin | at most 3 ns (stretch 2 ns) | 1.11 (tt), 1.77 (ss_cold), 0.85 (ff_hot), 1.25 (ff_rhigh), 1.78 (ss_rlow) ns | extracted core |
+| threshold shift under supply ripple | at most 1 mV | 0.25 mV at tt, 0.40 mV at ss_cold, 0.20 mV at ff_hot (worst of 4 samples each, vdd 1.8 V) | extracted core |
+| threshold shift under supply ripple 20 mV either side of mid-scale (the project's own row) | at most 1 mV | 0.55 mV at tt, 0.75 mV at ss_cold, 0.40 mV at ff_hot, the larger of the two sides, nominal die, vdd 1.8 V | extracted core |
+| input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.198 (tt), 0.191 (ss_cold), 0.210 (ff_hot), 0.213 (ff_rhigh), 0.192 (ss_rlow) mV | extracted core |
+| preamplifier gain with its own bias (the project's own row) | at least 6 | 7.62 (tt), 6.36 (ss_cold), 8.65 (ff_hot), 7.79 (ff_rhigh), 6.70 (ss_rlow) | extracted core |
+| bias start-up, 1 % settling into the designed state with the precharge follower cut off | at most 500 ns | 257 to 446 ns, worst at ss_cold, -20 C, 1.98 V (20 points) | extracted core |
+| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.067 (tt), 0.152 (ss_cold), 0.058 (ff_hot) mV, worst of 10 samples each, against calibration's own sequence on the loop's dies, with the same final code in all 30 | model on parameters of the extracted core, against it |
+| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.527 (tt), 0.493 (ss_cold), 0.691 (ff_hot) mV at the nominal die | model on parameters of the extracted core |
+| the model population's 99th percentile residual with noise (the project's own row) | at most 1.2 mV | 0.643 (tt), 0.611 (ss_cold), 0.701 (ff_hot) mV over 100,000 dies | model on parameters of the extracted core |
 | the logic's self-checking testbench around the model | 0 failures | 0 of 240 cases | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | RTL in Icarus |
 | routing violations of the calibration logic | 0 | 0 | stock OpenROAD flow, sky130hd |
@@ -77,32 +78,33 @@ Every figure below is from the whole sign-off run of `.ci/run` on a clean clone 
 | latch decision time at 8 mV (own row) | at most 2 ns | 0.70 to 1.53 ns, worst at ss_cold | extracted cell, `signoff run signoff/kaytrim_latch.toml` |
 | bias start-up into kit loads, precharge follower cut off (own row) | at most 500 ns | 387 (tt), 451 (ss_cold), 288 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_bias.toml` |
 | sigma of the trim DAC's mid-code current step over 30 samples (own row) | at most 0.12 of a step | 0.077 (tt), 0.092 (ss_cold), 0.064 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_trimdac.toml` |
+| the core's decision time at 1 mV through its straps (own row) | at most 3 ns | 1.11 (tt), 1.77 (ss_cold), 0.85 (ff_hot) ns | extracted core, `signoff run signoff/kaytrim_core.toml` |
 
-The run ended in SIGNOFF PASS for signoff/kaytrim.toml (25 of 25 rows) and for the five cells' own configurations, with zero DRC errors and an LVS match each. All four planted faults were caught. It took 1650 s of wall time on 8 cores. signoff/pending holds the core, which is not drawn, the power-down and blanking modes, which are not built, and two findings of the model bench that no row misses by.
+The run ended in SIGNOFF PASS for signoff/kaytrim.toml (25 of 25 rows), for the core's configuration and for the five cells' own, with zero DRC errors and an LVS match each, and the core's LEF passing the lef check. All four planted faults were caught; trimdac_missing_unit read 1.456 to 1.634 mV on model_worst_residual. It took 1592 s of wall time on 8 cores. signoff/pending holds the power-down and blanking modes, which are not built, and two findings of the model bench that no row misses by. The core's extraction holds 1,842.6 fF of wiring capacitance (kaytrim_core.wiring_fF), the cells' own wiring included.
 
-The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. Calibration now searches on the floating inputs, so the model's search carries the release of the input switches in every trial, and the model agrees with the transistors' own calibration to within 0.23 mV (doc/notes_model.rst).
+The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. Calibration searches on the floating inputs, so the model's search carries the release of the input switches in every trial, and on the drawn core the floating inputs follow 2.0 to 3.2 % of each shift that the trim DAC makes from code 32, which the model now measures and carries too (doc/notes_model.rst, section Design failures).
 
 ### CPU time of one run at tt
 
-Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corner tt --samples 0 -j 1` (user time of the whole command, which includes the extraction of the five cells, a few seconds), against the plan's budget, at commit 477310f with the trim DAC reshaped and calibration searching on the floating inputs, two to four runs at a time on one machine with other runs beside them. The model's sample figure is the user time of `python3 model/bench.py` on the header and cells of the tt sample 1 run of commit 70dd332.
+Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corner tt --samples 0 -j 1` (user time of the whole command, which includes the extraction of the core, a few seconds), against the plan's budget, at commit 5b223f9 with every bench on the drawn core's extraction, all ten runs started together on one machine of 8 cores (ripple_ends with `--at side=-1`, startup with `--at vdd=1.62 --at temp=-20`, one point). The model's sample figure is the user time of `python3 model/bench.py` alone on the header and cells of the tt sample 1 run of the clean-clone run at commit f8c65aa.
 
 | Bench | CPU time | Budget |
 |---|---|---|
-| loop | 87.5 s | 120 s |
-| ripple | 157.9 s | 180 s |
-| ripple_ends, one side of mid-scale | 146 s (292 s for the two, commit 89f4a27) | 180 s |
-| trim | 7.6 s | 10 s |
-| offset | 21.7 s | 30 s |
-| decision | 17.5 s | 20 s |
-| noise | 8.3 s | 5 s |
-| startup | 7.9 s a point (31.7 s for four) | 10 s |
-| model, one mismatch sample | 84.6 s (commit 70dd332) | 90 s |
-| model, nominal die | 94.5 s (commit 70dd332, beside seven other runs); 80.8 s at commit b16941b beside one, against 231.4 s with the population | none set |
-| population, nominal die | 232.7 s (commit 5e030b5) | none set |
+| loop | 74.4 s | 120 s |
+| ripple | 154.6 s | 180 s |
+| ripple_ends, one side of mid-scale | 153.0 s | 180 s |
+| trim | 7.3 s | 10 s |
+| offset | 19.8 s | 30 s |
+| decision | 14.6 s | 20 s |
+| noise | 6.3 s | 5 s |
+| startup | 12.3 s for one point, 7.1 s of it the bench's own ngspice run | 10 s |
+| model, one mismatch sample | 93.2 s | 90 s |
+| model, nominal die | 89.8 s | none set |
+| population, nominal die | 224.0 s | none set |
 | logic | 1.9 s (commit 0d4c1a5) | 10 min with flow |
 | flow | 73 s (commit 0d4c1a5) | 10 min with logic |
 
-Run side by side on one machine at tt, the loop bench took 81.2 s of CPU at commit 66b9e69 and 86.2 s at commit 0e11e99, with the trim DAC reshaped and calibration searching on the floating inputs. ripple_ends runs each side of mid-scale as a run of its own, and the two run side by side. The model's population, noise bench and supply step run in the command bench population, apart from the nominal model run that model_worst_residual and the planted DAC fault need. The noise bench's own ngspice run takes about 3.5 s, and the few seconds of extraction in the whole command put it over its budget as measured here. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
+Three benches are over their budgets as measured here. noise and startup run within theirs in ngspice (3.4 s and 7.1 s, each deck of the clean-clone run at commit f8c65aa run alone), and the core's extraction in the whole command puts them over; startup grew from 7.9 s a point on the composed cells, because it now simulates the whole core where it had the bias, the preamplifier, the DAC and the latch. One model sample took 93.2 s against 84.6 s on the composed cells at commit 70dd332; it now also measures how far the floating inputs follow the DAC (8 cycles), and no part of the rise was located further. The whole core's extraction did not slow the loop bench, which took 74.4 s against 87.5 s on the composed cells at commit 477310f (those two figures come from different batches of runs, not side by side). ripple_ends runs each side of mid-scale as a run of its own, and the two run side by side. The model's population, noise bench and supply step run in the command bench population, apart from the nominal model run that model_worst_residual and the planted DAC fault need. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
 
 The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
@@ -120,11 +122,11 @@ Run the tests, which build the netlists, the logic and the layouts from source, 
 
 .ci/run installs what is missing, runs `make test`, prints signoff/pending and its own wall time.
 
-Four benches are commands rather than decks. model (model/bench.py) measures the model's parameters on the core and compares the model with calibration's own sequence run on the transistors (doc/notes_model.rst). population (model/population.py) draws the model's population of 100,000 dies about the nominal die, with the noise and the sigmas measured on the core. logic (benches/logic/run.py) runs the calibration logic's self-checking testbench around the model and its reset test in Icarus (doc/notes_logic.rst). flow (flow/run.py, also `make flow`) takes the calibration logic through the kit's stock OpenROAD flow and times it at a slow and a fast corner with a 5 % derate (doc/notes_flow.rst).
+Five benches are commands rather than decks. startup (benches/startup.py) writes the start-up deck with the core's tail and trim DAC units found by their nets in the core's extraction, whose devices are numbered in drawing order, and sums their currents. model (model/bench.py) measures the model's parameters on the core and compares the model with calibration's own sequence run on the transistors (doc/notes_model.rst). population (model/population.py) draws the model's population of 100,000 dies about the nominal die, with the noise and the sigmas measured on the core. logic (benches/logic/run.py) runs the calibration logic's self-checking testbench around the model and its reset test in Icarus (doc/notes_logic.rst). flow (flow/run.py, also `make flow`) takes the calibration logic through the kit's stock OpenROAD flow and times it at a slow and a fast corner with a 5 % derate (doc/notes_flow.rst).
 
 The design decks under benches/design/ are registered in signoff/kaytrim.toml with no row, so `signoff run` does not run them. They are run by hand with `signoff sim signoff/kaytrim.toml DECK --corner tt`.
 
-Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_inswitch.toml, kaytrim_preamp.toml, kaytrim_latch.toml, kaytrim_bias.toml and kaytrim_trimdac.toml), which `make test` runs after signoff/kaytrim.toml. The planted faults are patches under tests/faults/ that the sign-off applies to a copy of the project:
+Each drawn cell, and the core, also has its own configuration of kind analog (signoff/kaytrim_inswitch.toml, kaytrim_preamp.toml, kaytrim_latch.toml, kaytrim_bias.toml, kaytrim_trimdac.toml and kaytrim_core.toml), which `make test` runs after signoff/kaytrim.toml. The planted faults are patches under tests/faults/ that the sign-off applies to a copy of the project:
 
 | Fault | Slip | Must fail |
 |---|---|---|
@@ -138,13 +140,13 @@ Each drawn cell also has its own configuration of kind analog (signoff/kaytrim_i
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and the scripts that type out the regular ones |
-| spice/ | kaytrim_core and the macro top kaytrim, with the logic's co-simulation wrapper |
+| spice/ | kaytrim_core's netlist for its LVS and the macro top kaytrim, with the logic's co-simulation wrapper |
 | rtl/ | kaytrim_cal, the calibration logic, and its clock gate kaytrim_clock_gate |
 | model/ | the Python model of the comparator and its search, and the model bench |
 | benches/ | ngspice testbenches of the specification's rows and of each drawn cell's own row |
 | benches/logic/ | the calibration logic's SystemVerilog testbenches and the script that runs them |
 | benches/design/ | design decks that hold no row, such as the pair and unit mismatch deck |
-| layout/ | Magic scripts of the five analog cells |
+| layout/ | Magic scripts of the five analog cells and of the core that places them |
 | flow/ | the stock OpenROAD flow's configuration, constraints and script for the calibration logic |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | tests of the scripts (model, logic cases, flow reports), with their inputs in tests/cases/ |
