@@ -3,7 +3,7 @@ Kaytrim datasheet
 
 Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic resets both inputs to vcm, opens them, and searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
 
-Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit 9d9ecd7, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
+Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit f8c65aa, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
 
 Pins
 ----
@@ -77,7 +77,7 @@ The table gives every row of the sign-off with its worst figure over corners and
 Residual over a large population
 --------------------------------
 
-The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's release is drawn from the spread of the 16 draws and joins every decision of its search, which runs on the floating inputs, and its residual is read at the column DAC after the rounding unit is released. The figures are from ``signoff sim signoff/kaytrim.toml population --corner tt,ss_cold,ff_hot -j 3`` at commit 9599134, with the trim DAC reshaped for the core.
+The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's release is drawn from the spread of the 16 draws and joins every decision of its search, which runs on the floating inputs, and its residual is read at the column DAC after the rounding unit is released. The figures are from the population bench of the clean-clone sign-off run at commit f8c65aa, on the drawn core's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -92,34 +92,34 @@ The model (doc/notes_model.rst) takes its parameters from the transistors at eac
      - Largest (mV)
      - Dies above 1.2 mV
    * - tt
-     - 2.73
-     - 1.18
-     - 0.095
-     - 0.223
-     - 0.258
-     - 0.667
-     - 0.946
+     - 3.19
+     - 1.15
+     - 0.115
+     - 0.198
+     - 0.253
+     - 0.643
+     - 0.956
      - 0
    * - ss_cold
-     - 2.68
-     - 1.46
-     - 0.079
-     - 0.215
-     - 0.244
-     - 0.644
-     - 0.924
+     - 3.31
+     - 1.42
+     - 0.100
+     - 0.191
+     - 0.240
+     - 0.611
+     - 0.914
      - 0
    * - ff_hot
-     - 2.76
-     - 0.93
-     - 0.101
-     - 0.239
-     - 0.285
-     - 0.734
-     - 1.032
+     - 3.10
+     - 0.91
+     - 0.122
+     - 0.210
+     - 0.283
+     - 0.701
+     - 0.951
      - 0
 
-No die of the population ended on code 0 or 63, and none lies beyond 1.2 mV. The largest residuals come where the rounding unit's half step, the step error and the noise of the search add up. The residual magnitudes are from the model, with the transistors' parameters of the extracted cells. The population assumes a quiet supply. The threshold shift under supply ripple is held by its own rows on the transistors.
+No die of the population ended on code 0 or 63, and none lies beyond 1.2 mV. The largest residuals come where the rounding unit's half step, the step error and the noise of the search add up. The residual magnitudes are from the model, with the transistors' parameters of the extracted core. The population assumes a quiet supply. The threshold shift under supply ripple is held by its own rows on the transistors.
 
 .. image:: datasheet_threshold.png
 
@@ -133,7 +133,7 @@ Decision time is measured from the clock edge to the SR output crossing half the
 Trim transfer
 -------------
 
-The threshold against the code, with the rounding unit on as during the search. The lines are the model on each corner's measured weights, the filled points the transistors' thresholds near mid-scale (model bench), and the open squares the trim bench's thresholds at codes 0 and 63, where the preamplifier outputs cross with the latch in reset, placed about the model's threshold at zero net trim current. The model's weights are measured near mid-scale, where calibration ends, and the ends of the range lie 0.77 to 0.88 mV beyond its lines, because the input pair compresses at 30 mV.
+The threshold against the code, with the rounding unit on as during the search. The lines are the model on each corner's measured weights, the filled points the transistors' thresholds near mid-scale (model bench), and the open squares the trim bench's thresholds at codes 0 and 63, where the preamplifier outputs cross with the latch in reset, placed about the model's threshold at zero net trim current. The model's weights are measured near mid-scale, where calibration ends, and the ends of the range lay 0.77 to 0.88 mV beyond its lines in the sign-off run at commit 5854484, because the input pair compresses at 30 mV.
 
 .. image:: datasheet_trim.png
 

@@ -362,7 +362,7 @@ The command bench population runs at the nominal die of each corner. It measures
 
 The project's own row population_p99_mv holds the 99th percentile to the specification's 1.2 mV at tt, ss_cold and ff_hot. The row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the same 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it. On a copy of commit 70dd332 with the fault's patch applied, ``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1`` read 1.426 to 1.663 mV (worst at ff_hot), its bisection windows holding the gap, against 0.521 to 0.606 mV without it. The nominal model run keeps what that row needs, and the population runs side by side with the other benches.
 
-The table gives the population's figures from ``signoff sim signoff/kaytrim.toml population --corner tt,ss_cold,ff_hot -j 3`` at commit 9599134 (model, parameters from the extracted leaf cells, calibration searching on the floating inputs, so that each die's release is trimmed out by its search). No die ended on code 0 or 63. The supply step's threshold is read in steps of 2.3 uV, 0.047 mV/V of coupling.
+The table gives the population's figures from the population bench of the clean-clone sign-off run at commit f8c65aa (model, parameters from the drawn core's extraction, calibration searching on the floating inputs, so that each die's release is trimmed out by its search, and the plates following the DAC by the share f). No die ended on code 0 or 63. The supply step's threshold is read in steps of 2.3 uV, 0.047 mV/V of coupling. On the drawn core the supply coupling at the nominal die is 0.73 to 0.96 mV/V, against 0.117 mV/V at tt on the cells composed without their wiring (commit 9599134). The extraction is capacitance only, so the rise comes from the straps' capacitance; the metal5 vdd spur and plate that cross the preamplifier and the pair are the likely path, not checked by a run. The population assumes a quiet supply, and the ripple rows hold the coupling on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -378,34 +378,34 @@ The table gives the population's figures from ``signoff sim signoff/kaytrim.toml
      - Largest (mV)
      - Dies above 1.2 mV
    * - tt
-     - 2.732
-     - 1.18
-     - 0.095
-     - 0.223
-     - 0.117
-     - 0.258
-     - 0.667
-     - 0.946
+     - 3.188
+     - 1.15
+     - 0.115
+     - 0.198
+     - 0.914
+     - 0.253
+     - 0.643
+     - 0.956
      - 0
    * - ss_cold
-     - 2.681
-     - 1.46
-     - 0.079
-     - 0.215
-     - 0.117
-     - 0.244
-     - 0.644
-     - 0.924
+     - 3.311
+     - 1.42
+     - 0.100
+     - 0.191
+     - 0.727
+     - 0.240
+     - 0.611
+     - 0.914
      - 0
    * - ff_hot
-     - 2.762
-     - 0.93
-     - 0.101
-     - 0.239
-     - 0.070
-     - 0.285
-     - 0.734
-     - 1.032
+     - 3.102
+     - 0.91
+     - 0.122
+     - 0.210
+     - 0.961
+     - 0.283
+     - 0.701
+     - 0.951
      - 0
 
 CPU time
