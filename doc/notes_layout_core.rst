@@ -30,3 +30,12 @@ Metal5 notches at the spur ends
 The first supply spurs ended at the via4 centres, so the via's own 1.44 um of metal5 stood out of
 the 1.6 um spur in a notch, 14 width errors in Magic's DRC. Fix: each spur runs 0.8 um past its end
 vias.
+
+Magic's own DRC count in the script
+-----------------------------------
+
+The script ends with Magic's interactive DRC of the whole hierarchy, which prints 200 errors of
+mcon.spacing, the same count that the trim DAC's own script prints for the DAC alone. The sign-off's
+DRC of the flattened core (the kit's KLayout deck and Magic's full rules) passes with zero errors in
+signoff/kaytrim_core.toml, as it does for the DAC in signoff/kaytrim_trimdac.toml. The count was not
+traced further.

@@ -94,8 +94,9 @@ place kaytrim_bias xbias 0 0.21 110.955
 
 # Supplies. Two metal5 trunks of the core's full height, vss on the left edge and vdd on the right,
 # so that every spur of one net runs away from the other net's trunk and no two cross. No cell holds
-# metal5, so the spurs run straight over the cells. The core draws about 0.1 mA, so the widths are
-# the kit's least metal5 widths and not the current's.
+# metal5, so the spurs run straight over the cells. The core draws about 0.1 mA, so the spurs take
+# the kit's least metal5 width, 1.6 um, and the trunks twice that, room for the via4s of the ntrim
+# shields' ties side by side; the current sets neither.
 set vss_x 2.4
 set vdd_x 92.26
 rect metal5 [expr {$vss_x - 1.6}] 0 [expr {$vss_x + 1.6}] 167.965
@@ -169,8 +170,8 @@ via4 55.0 22.0
 spur 22.0 $vss_x 55.0
 
 # clk on metal4 from the core's bottom edge straight up into the latch's clk track, from below and
-# from the side away from the preamplifier, 7 um from pren's turn into the latch and over 50 um from
-# nbias and ntrim
+# from the side away from the preamplifier, 3.1 um from the end of pren's arm at the latch, with the
+# outer shield between them, and over 60 um from nbias and ntrim
 wire metal4 0.4 {83.6 0.2 83.6 39.365}
 via3 83.6 39.365 0
 
