@@ -135,8 +135,8 @@ let startup_gate_v = v(xcore.xbias_su)[last]
 FIGURES = ["settle_ns", "in_window", "precharge_off", "tail_ratio", "trim_ratio", "tail_settle_ns",
            "trim_settle_ns", "tail_ua", "trim_ua", "supply_ua", "startup_gate_v", "qa_v", "mqc_vgs_v"]
 
-# The 64 units carry 11.73 uA at code 32, tt, 1.8 V and 27 C on the extracted core (this bench at
-# that condition, by hand). The centre stands 3 % above, where the former bench's centre stood
+# The 64 units carry 11.73 uA at code 32, tt, 1.8 V and 27 C on the extracted core (this bench by
+# `signoff sim signoff/kaytrim.toml startup --corner tt --at temp=27 --at vdd=1.8` at commit b55f820). The centre stands 3 % above, where the former bench's centre stood
 # against its own figure for the whole dac (14.24 against 13.8 uA).
 TRIM_DESIGN_UA = 12.1
 

@@ -13,7 +13,7 @@ doc/plots/layout_png.py.
 Cells
 -----
 
-Each size is the bounding box of the cell's GDS from ``make layout``, read with the klayout module,
+Each size is the bounding box of the cell's GDS from ``make layout`` at commit 33ae13b, read with the klayout module,
 and includes the guard rings and wells that stand out of the device frames.
 
 =================  =========  ==========  ===========
@@ -88,8 +88,8 @@ current's. The benches extract capacitance only, so the straps' resistance is in
 Extracted couplings
 -------------------
 
-From the core's extraction by ``signoff extract signoff/kaytrim_core.toml kaytrim_core`` at the commit
-that drew the arms (capacitance only):
+From the core's extracted layout, by ``signoff extract signoff/kaytrim_core.toml kaytrim_core`` at
+commit 33ae13b (capacitance only; the later commits leave the core's GDS unchanged):
 
 =====================  ===========  =====================================================
 Between                fF           Note

@@ -199,7 +199,7 @@ Start-up with the real loads
 
 benches/startup.sp loads the bias with kaytrim_preamp (inputs at vcm through 1 kohm), the latch in reset and kaytrim_trimdac at code 32 with the rounding unit on, its lines driven by kit buffers. The tail current is taken in the preamplifier's vss and the trim current in the DAC's vss, so the trim current includes the vsw rail. bias_ua is the current into the bias alone. The deck integrates with gear, because with the trapezoidal rule the DAC current alternated between 9.10 and 12.64 uA from one time point to the next, and the final value was read from the last point. All earlier start-up tables that show 2799 ns came from that.
 
-Once the core was drawn, the start-up row moved to the core's flat extraction, where the preamplifier and the DAC share vss with the rest of the core and no source can stand in either lead. The bench became the command benches/startup.py, which writes the same deck around the core and finds the core's eight tail units (gate nbias, a side on the tail node) and the DAC's 64 binary and rounding units (gate ntrim, drain on a cell node) by their nets, because the extraction numbers devices in drawing order. The tail current is the sum of the eight, and the trim current the sum of the 64 units, which leaves out the vsw rail and the diode units; at code 32, tt, 1.8 V and 27 C the units carry 11.73 uA, so the trim window is centred on 12.1 uA, 3 % above, as the former centre stood against its own figure (14.24 against 13.8 uA). bias_ua, the current into the bias alone, has no lead of its own in the core and is no longer printed.
+Once the core was drawn, the start-up row moved to the core's flat extraction, where the preamplifier and the DAC share vss with the rest of the core and no source can stand in either lead. The bench became the command benches/startup.py, which writes the same deck around the core and finds the core's eight tail units (gate nbias, a side on the tail node) and the DAC's 64 binary and rounding units (gate ntrim, drain on a cell node) by their nets, because the extraction numbers devices in drawing order. The tail current is the sum of the eight, and the trim current the sum of the 64 units, which leaves out the vsw rail and the diode units; at code 32, tt, 1.8 V and 27 C the units carry 11.73 uA on the extracted core (``signoff sim signoff/kaytrim.toml startup --corner tt --at temp=27 --at vdd=1.8`` at commit b55f820), so the trim window is centred on 12.1 uA, 3 % above, as the former centre stood against its own figure (14.24 against 13.8 uA). bias_ua, the current into the bias alone, has no lead of its own in the core and is no longer printed.
 
 A run counts as settled only when the final tail and trim currents lie within 0.55 to 1.6 of the design currents and the precharge follower MQC is cut off, its gate qa at least 0.3 V below its source ntrim at the end of the run. The window alone passed a follower left conducting, which holds ntrim high by 10 to 50 % and stays inside it. The healthy bias leaves MQC's V_GS near -0.62 V at every point of tt (``signoff sim signoff/kaytrim.toml startup --corner tt`` at commit 8c8136a, extracted cells). The bias's own bench bias_tail applies the same check.
 
