@@ -1,6 +1,9 @@
 whole comparator calibrating itself from supply ramp and reset, then a test sequence and two threshold searches
 * timing: clk rises at 10 ns + k 20 ns, inputs move 2 ns after each falling edge,
 * test decisions are read 1 ns before the falling edge that follows their rising edge
+* The threshold is read at the comparator's own pins, inp less inn, because the next conversion's
+* sampling clears whatever charge the input switches left on the plates, and a threshold read at
+* the column dac's sources would carry that charge.
 
 .include ../spice/kaytrim.spice
 
@@ -49,7 +52,7 @@ cinn inn_dac inn 1p
 
 * reltol 1e-3 gave the same code and residual as 1e-4 on ten mismatch samples at tt, in less than half the time
 .options reltol=1e-3 vntol=1e-6
-.save v(half) v(rst_n) v(cal_done) v(outp) v(inp) v(inn) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.save v(half) v(rst_n) v(cal_done) v(outp) v(inp) v(inn) v(xdut.clk_core) i(vidd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 .control
 * tran takes its print step as the largest step unless told, so the largest step is given as 2 ns
@@ -60,11 +63,17 @@ tran 0.2n 3020n 0 2n
 
 * threshold from both directions, previous decision opposite
 * Each trial is two cycles, a 20 mV level of the opposite sign and then the trial level, read 2 ns
-* after the falling edge that ends the trial's cycle. Eight halvings from 6.4 mV give 0.05 mV.
+* after the falling edge that ends the trial's cycle. Eight halvings from 6.4 mV give 0.05 mV at
+* the sources. The bounds at the pins start at the window's own edges, which a threshold beyond
+* the window keeps.
 let up_low = -0.0064
 let up_high = 0.0064
 let down_low = -0.0064
 let down_high = 0.0064
+let up_low_pins = up_low
+let up_high_pins = up_high
+let down_low_pins = down_low
+let down_high_pins = down_high
 let trial = 0
 repeat 16
   let direction = trial - 2 * floor(trial / 2)
@@ -85,23 +94,40 @@ repeat 16
   resume
   alter vsearchp dc = $&half_level
   alter vsearchn dc = -$&half_level
+  let trial_start = stop_time
   let stop_time = stop_time + 20n
   delete all
   stop when time > $&stop_time
   resume
   let last = length(time) - 1
   let high = v(outp)[last] gt v(half)[last]
+
+  * the pins as the latch evaluates, 0.3 ns before its clock falls
+  * An alter is a step that the integrator does not know of, so the floating inputs ring from one
+  * large time step to the next until the rising clock edge forces small ones. Read before that
+  * edge they can be tenths of a millivolt off; in the evaluation phase they have settled.
+  let clock_level = v(half)[last]
+  meas tran clock_fall when v(xdut.clk_core)=$&clock_level fall=1 td=$&trial_start
+  let sample_at = clock_fall - 0.3n
+  meas tran pin_p find v(inp) at=$&sample_at
+  meas tran pin_n find v(inn) at=$&sample_at
+  let pins = pin_p - pin_n
+
   if direction = 0
     if high
       let up_high = level
+      let up_high_pins = pins
     else
       let up_low = level
+      let up_low_pins = pins
     end
   else
     if high
       let down_high = level
+      let down_high_pins = pins
     else
       let down_low = level
+      let down_low_pins = pins
     end
   end
   let trial = trial + 1
@@ -145,17 +171,20 @@ meas tran d15 find v(outp) at=2319n
 let errors = (d0 lt h) + (d1 gt h) + (d2 gt h) + (d3 lt h) + (d4 lt h) + (d5 gt h) + (d6 gt h) + (d7 lt h)
 let errors = errors + (d8 lt h) + (d9 gt h) + (d10 gt h) + (d11 lt h) + (d12 lt h) + (d13 gt h) + (d14 gt h) + (d15 lt h)
 
-* thresholds where the output turns high, from below and from above
-let up_mv = 1000 * (up_low + up_high) / 2
-let down_mv = 1000 * (down_low + down_high) / 2
+* thresholds at the pins where the output turns high, from below and from above
+let up_mv = 1000 * (up_low_pins + up_high_pins) / 2
+let down_mv = 1000 * (down_low_pins + down_high_pins) / 2
 let threshold_mv = (up_mv + down_mv) / 2
 let residual_offset_mv = abs(threshold_mv)
 let hysteresis_mv = up_mv - down_mv
+
+* the same at the column dac's sources, through the plates and what the switches left on them
+let dac_threshold_mv = 1000 * (up_low + up_high + down_low + down_high) / 4
 
 * supply current of the calibrated macro
 meas tran idd avg i(vidd) from=2000n to=2980n
 let idd_ua = idd * 1e6
 
-print code cal_time_ns errors residual_offset_mv threshold_mv hysteresis_mv up_mv down_mv idd_ua
+print code cal_time_ns errors residual_offset_mv threshold_mv hysteresis_mv up_mv down_mv dac_threshold_mv idd_ua
 .endc
 .end

@@ -195,7 +195,7 @@ class Population:
 
         self.codes = codes
         self.before_mv = threshold(np.full(count, MID_CODE, dtype=np.int64), False)
-        self.after_mv = on_plates(codes, False) / self.nominal.plate_gain
+        self.after_mv = threshold(codes, False)
         return self
 
     def percentile_mv(self, share):
