@@ -15,14 +15,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.comparator import (BITS, MID_CODE, Comparator, DecisionTime, residual_mv, search,  # noqa: E402
-                              trial_level_mv, worst_residual_mv)
+                              worst_residual_mv)
 from model.transistors import CLOCK_START_NS, Program, SimulationError, deck, require, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OVERDRIVES_MV = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0)
 SUPPLY_STEP_V = 0.05
 GAIN_STEP_MV = 2.0
-PLATE_STEP_MV = 2.0
 # a trial whose predicted threshold lies this close to zero takes the transistors' decision
 TIE_BAND_MV = 0.1
 UNIT_DRAIN = re.compile(r"^xdac_cell(\d|r)$", re.IGNORECASE)
@@ -120,17 +119,6 @@ def parameters(program):
     program.set_code(MID_CODE, rounding=False)
     measure(program, "th32_released", "th32_up + w0 / 2", 1.0, 7)
 
-    # charge left on the floating inputs where calibration's search starts, the plates' share of a
-    # step at the column dac, and the share of the 16-unit cell's shift that the floating inputs follow
-    program.release(MID_CODE)
-    program.read_input("release_input")
-    program.apply(f"{PLATE_STEP_MV * 1e-3}")
-    program.advance()
-    program.read_input("plate_input")
-    program.set_code(MID_CODE + (1 << (BITS - 2)))
-    program.read_input("follow_input")
-    program.drive()
-
 
 def parameter_checks():
     return ["th32_coarse", "th32", "th31", "th32_released"] + [f"th{MID_CODE + (1 << bit)}" for bit in range(BITS - 1)]
@@ -160,10 +148,9 @@ def model_program(vdd):
     parameters(program)
     decision_times(program)
 
-    # calibration's own sequence on the transistors, then the threshold through the plates
+    # calibration's own sequence on the transistors, then the threshold at the pins
     program.calibrate()
-    program.plate_threshold("final_mv")
-    program.drive()
+    program.pins_threshold("final_mv")
 
     unit_currents(program)
     program.finish()
@@ -192,16 +179,8 @@ def comparator_from(figures, noise_mv=0.0, supply_mv_per_v=0.0):
     for bit in range(BITS - 1):
         weights.append(require(figures, [f"th{MID_CODE + (1 << bit)}"])[0] - th32)
     weights.append(th32 - th31 + sum(weights))
-    released, stored, stepped, followed = require(figures, ["th32_released", "release_input", "plate_input",
-                                                            "follow_input"])
-    plate_gain = (stepped - stored) / PLATE_STEP_MV
-    if not 0.5 < plate_gain <= 1.0:
-        raise SimulationError(f"the plates pass {plate_gain:.4g} of a step, outside 0.5 to 1")
-    plate_follow = (followed - stepped) / weights[BITS - 2]
-    if not 0.0 <= plate_follow < 0.1:
-        raise SimulationError(f"the plates follow {plate_follow:.4g} of the dac's shift, outside 0 to 0.1")
-    return Comparator(th32, tuple(weights), released - th32, noise_mv, supply_mv_per_v,
-                      release_mv=-stored, plate_gain=plate_gain, plate_follow=plate_follow)
+    released, = require(figures, ["th32_released"])
+    return Comparator(th32, tuple(weights), released - th32, noise_mv, supply_mv_per_v)
 
 
 def check_edges(figures, names):
@@ -212,7 +191,7 @@ def check_edges(figures, names):
 
 def transistor_search(figures):
     """Each trial code of calibration on the transistors with its majority decision, the final
-    code and the threshold through the plates."""
+    code and the threshold at the pins."""
     trials = {}
     for trial in range(BITS):
         code, votes, high = require(figures, [f"search{trial}_code", f"search{trial}_votes", f"search{trial}_high"])
@@ -235,7 +214,7 @@ def agreement(comparator, trials):
     ties = []
 
     def decide(code):
-        level = trial_level_mv(comparator, code)
+        level = comparator.threshold(code)
         if abs(level) < TIE_BAND_MV and code in trials:
             ties.append(code)
             return trials[code]
@@ -259,9 +238,6 @@ def report_parameters(comparator, figures):
     for bit, weight in enumerate(comparator.weights_mv):
         report(f"weight{bit}_mv", weight)
     report("round_mv", comparator.round_mv)
-    report("release_mv", comparator.release_mv)
-    report("plate_gain", comparator.plate_gain)
-    report("plate_follow", comparator.plate_follow)
     report("hysteresis_mv", require(figures, ["hysteresis_mv"])[0])
     report("step_mv", comparator.step_mv())
     report("largest_step_mv", comparator.largest_step_mv())

@@ -24,14 +24,6 @@ class Comparator:
     noise_mv: float = 0.0
     supply_mv_per_v: float = 0.0
     decision: "DecisionTime" = None
-    # charge that the input switches leave on the floating inputs, as a threshold shift, and the
-    # share of a step at the column dac that reaches the inputs through the 1 pF plates
-    release_mv: float = 0.0
-    plate_gain: float = 1.0
-    # share of a threshold shift of the trim dac that the floating inputs follow, through the input
-    # pair's gate-drain capacitance and the preamplifier's output lines, from the preamplifier's
-    # outputs back onto the 1 pF plates
-    plate_follow: float = 0.0
 
     def threshold(self, code, rounding=True, supply_step_v=0.0):
         # the offset is taken at code 32 with the rounding unit on, so the
@@ -57,24 +49,24 @@ class Comparator:
 def search(comparator, decide=None, noise_mv=None):
     """Successive approximation over the trim code, as kaytrim_cal runs it.
 
-    The input switches open as the search starts, so every trial sees the
-    charge that they leave on the floating inputs (release_mv) on top of the
-    threshold. decide(code) returns True for a high decision of the noiseless
-    comparator; by default it is the model's own level against zero.
-    noise_mv, an array of BITS rows (msb trial first) of VOTES draws, adds
-    noise to each of the eight decisions of a bit, which then keep the bit
-    when five or more are high.
+    The input switches hold both inputs on the common mode through the
+    search, so every trial decides on the comparator's own threshold with
+    the rounding unit on. decide(code) returns True for a high decision of
+    the noiseless comparator; by default it is the model's own level against
+    zero. noise_mv, an array of BITS rows (msb trial first) of VOTES draws,
+    adds noise to each of the eight decisions of a bit, which then keep the
+    bit when five or more are high.
     """
     if decide is None:
         def decide(code):
-            return trial_level_mv(comparator, code) < 0.0
+            return comparator.threshold(code) < 0.0
 
     code = MID_CODE
     for trial, bit in enumerate(reversed(range(BITS))):
         if noise_mv is None:
             keep = decide(code)
         else:
-            level = trial_level_mv(comparator, code)
+            level = comparator.threshold(code)
             keep = np.count_nonzero(np.asarray(noise_mv[trial]) > level) >= MAJORITY
         if not keep:
             code &= ~(1 << bit)
@@ -83,22 +75,9 @@ def search(comparator, decide=None, noise_mv=None):
     return code
 
 
-def on_plates_mv(comparator, code, rounding=True):
-    # threshold against the floating inputs: the release stays on them, and they follow a share of
-    # the dac's shift from code 32, where the release was taken, which takes that share off the shift
-    level = comparator.threshold(code, rounding)
-    follow = comparator.plate_follow * (level - comparator.threshold(MID_CODE))
-    return level + comparator.release_mv - follow
-
-
-def trial_level_mv(comparator, code):
-    # threshold of a search trial on the floating inputs, rounding unit on
-    return on_plates_mv(comparator, code)
-
-
 def residual_mv(comparator, code):
-    # read at the column dac, through the plates, once the rounding unit is released
-    return on_plates_mv(comparator, code, rounding=False) / comparator.plate_gain
+    # the threshold at the comparator's inputs once the rounding unit is released
+    return comparator.threshold(code, rounding=False)
 
 
 def worst_residual_mv(comparator, points=4001):
@@ -111,9 +90,7 @@ def worst_residual_mv(comparator, points=4001):
     high = comparator.weights_mv[BITS - 1] - comparator.round_mv
     residuals = []
     for offset in np.linspace(-low, high, points):
-        die = Comparator(offset, comparator.weights_mv, comparator.round_mv,
-                         release_mv=comparator.release_mv, plate_gain=comparator.plate_gain,
-                         plate_follow=comparator.plate_follow)
+        die = Comparator(offset, comparator.weights_mv, comparator.round_mv)
         residuals.append(residual_mv(die, search(die)))
     return abs(worst(residuals))
 
@@ -151,7 +128,6 @@ class Population:
     unit_sigma: float
     draws: int = 100000
     seed: int = 1
-    release_sigma_mv: float = 0.0
     codes: np.ndarray = field(init=False, default=None)
     before_mv: np.ndarray = field(init=False, default=None)
     after_mv: np.ndarray = field(init=False, default=None)
@@ -173,20 +149,10 @@ class Population:
             level -= weights[:, BITS - 1] * (1 - bits[:, BITS - 1])
             return level if with_round else level + rounding
 
-        # each die's release, drawn ahead of the search, which sees it from the first trial
-        release = self.nominal.release_mv + rng.normal(0.0, self.release_sigma_mv, count)
-
-        # against the floating inputs, which follow a share of the dac's shift from code 32
-        start = threshold(np.full(count, MID_CODE, dtype=np.int64), True)
-
-        def on_plates(codes, with_round):
-            level = threshold(codes, with_round)
-            return level + release - self.nominal.plate_follow * (level - start)
-
         # search, eight noisy decisions a bit
         codes = np.full(count, MID_CODE, dtype=np.int64)
         for bit in reversed(range(BITS)):
-            level = on_plates(codes, True)
+            level = threshold(codes, True)
             noise = rng.normal(0.0, self.nominal.noise_mv, (count, VOTES))
             keep = np.count_nonzero(noise > level[:, None], axis=1) >= MAJORITY
             codes = np.where(keep, codes, codes & ~(1 << bit))

@@ -42,8 +42,6 @@ def offset_program(vdd):
     program = Program(vdd)
     program.start()
     program.bisect("th32", "0", 40.0, 10)
-    program.release(MID_CODE)
-    program.read_input("release_input")
     unit_currents(program)
     program.finish()
     return program
@@ -79,8 +77,8 @@ def main():
     shifted, = require(figures, ["th32_supply"])
     comparator.supply_mv_per_v = (shifted - comparator.offset_mv) / SUPPLY_STEP_V
 
-    # offset, unit and release spreads from further draws of the core
-    offsets, sigmas, releases = [], [], []
+    # offset and unit spreads from further draws of the core
+    offsets, sigmas = [], []
     for seed in SEEDS:
         sample = folder / f"seed{seed}"
         sample.mkdir(exist_ok=True)
@@ -90,12 +88,10 @@ def main():
         check_edges(seed_figures, ["th32"])
         offsets.append(require(seed_figures, ["th32"])[0])
         sigmas.append(unit_sigma(seed_figures))
-        releases.append(-require(seed_figures, ["release_input"])[0])
     offset_sigma = float(np.std(offsets, ddof=1))
     unit = float(np.sqrt(np.mean(np.square(sigmas))))
-    release_sigma = float(np.std(releases, ddof=1))
 
-    result = Population(comparator, offset_sigma, unit, DRAWS, release_sigma_mv=release_sigma).run()
+    result = Population(comparator, offset_sigma, unit, DRAWS).run()
     np.savez(folder / "population.npz", before_mv=result.before_mv, after_mv=result.after_mv, codes=result.codes)
 
     report_parameters(comparator, figures)
@@ -103,7 +99,6 @@ def main():
     report("supply_mv_per_v", comparator.supply_mv_per_v)
     report("population_offset_sigma_mv", offset_sigma)
     report("population_unit_sigma_pct", 100 * unit)
-    report("population_release_sigma_mv", release_sigma)
     report("population_p50_mv", result.percentile_mv(50))
     report("population_p99_mv", result.percentile_mv(99))
     report("population_max_mv", result.largest_mv())

@@ -29,9 +29,11 @@ LARGE_CELLS = 0b110000
 LOGIC_UPDATE_NS = 10.6
 # a trial preceded by a decision this far on the other side, as in the loop bench
 LEAD_MV = 20.0
-# the loop bench's threshold search through the plates: 8 halvings each way from 6.4 mV
-PLATE_WINDOW_MV = 6.4
-PLATE_HALVINGS = 8
+# the loop bench's threshold search: 8 halvings each way from 6.4 mV, read at the pins this long
+# before the core's clock falls, as in the loop bench
+PINS_WINDOW_MV = 6.4
+PINS_HALVINGS = 8
+PINS_LEAD_NS = 0.3
 SPICEINIT = """set ng_nomodcheck
 set norefvalue
 set numdgt=10
@@ -58,8 +60,8 @@ vcmsrc cm_src 0 pwl(0 0 10n 0 210n {{vcm}})
 rcm cm_src vcm 1k
 
 * differential input through 1 kohm and the column dac's 1 pF top plates, moved by alter between trials
-* rplate shorts each plate while parameters are measured and is opened to let the inputs float
-* after a release of the input switches, as they do after calibration.
+* rplate shorts each plate while parameters are measured and is opened for calibration, so that
+* the inputs float once the input switches release them, as they do after calibration.
 vdiffp inp_src cm_src 0
 vdiffn cm_src inn_src 0
 rinp inp_src inp_dac 1k
@@ -176,35 +178,22 @@ class Program:
         self.apply("0")
         self.emit("alter rplatep = 1e12", "alter rplaten = 1e12", f"alter vcal dc = {self.vdd}")
 
-    def open_switches(self):
-        # at a logic update, the rounding unit left on, as where calibration's search starts
+    def release(self):
+        # the rounding unit and the input switches together, one cycle after the last code change,
+        # as the logic releases them with done
         self.advance(1, LOGIC_UPDATE_NS)
-        self.emit("alter vcal dc = 0")
-
-    def release_rounding(self):
-        # one cycle after the last code change, as the logic does
-        self.advance(1, LOGIC_UPDATE_NS)
-        self.emit("alter vround dc = 0")
+        self.emit("alter vround dc = 0", "alter vcal dc = 0")
         self.advance(SETTLE_EDGES)
 
-    def release(self, code):
-        """The input switches opened at a fixed code with the rounding unit on, leaving the plates
-        floating, as calibration opens them where its search starts."""
-        self.short_inputs()
-        self.set_code(code)
-        self.open_switches()
-        self.advance(SETTLE_EDGES)
-
-    def read_input(self, name):
-        # differential input in mV, in the reset phase
-        self.emit("let last = length(time) - 1",
-                  f"let {name} = 1000 * (v(inp)[last] - v(inn)[last])")
-        self.printed.append(name)
-
-    def drive(self):
-        # plates shorted again, the inputs driven through 1 kohm
-        self.emit("alter rplatep = 1", "alter rplaten = 1")
-        self.advance()
+    def read_pins(self, name):
+        # Differential input in V at the core's pins, in the evaluation phase of the decision just
+        # read. Before the rising edge the floating inputs still ring from the alter's step.
+        self.emit(f"let trial_start = stop_time - {PERIOD_NS}n",
+                  f"meas tran clock_fall when v(clk)={self.vdd / 2} fall=1 td=$&trial_start",
+                  f"let sample_at = clock_fall - {PINS_LEAD_NS}n",
+                  "meas tran pin_p find v(inp) at=$&sample_at",
+                  "meas tran pin_n find v(inn) at=$&sample_at",
+                  f"let {name} = pin_p - pin_n")
 
     def bisect(self, name, center, half_window_mv, halvings, lead=None):
         """Threshold in mV into name, with name_edge set when it hits the window's edge.
@@ -242,14 +231,14 @@ class Program:
     def calibrate(self):
         """Calibration as the logic runs it, from code 32 with the input switches closed.
 
-        The switches open at the logic update where the search starts, so every decision is taken
-        on the floating plates. Each bit is set, one decision is discarded and eight are counted,
-        and five or more high keep it. The code changes LOGIC_UPDATE_NS after a rising edge, and
-        one cycle after the last change the rounding unit is released. The code ends in the
-        control variable code, each trial in search<k>_code, search<k>_votes and search<k>_high."""
+        The switches hold both inputs on the common mode through the search, with the plates
+        floating. Each bit is set, one decision is discarded and eight are counted, and five or
+        more high keep it. The code changes LOGIC_UPDATE_NS after a rising edge, and one cycle
+        after the last change the rounding unit and the switches are released. The code ends in
+        the control variable code, each trial in search<k>_code, search<k>_votes and
+        search<k>_high."""
         self.short_inputs()
         self.set_code(1 << (BITS - 1))
-        self.open_switches()
         self.emit(f"let code = {1 << (BITS - 1)}")
         for trial, bit in enumerate(reversed(range(BITS))):
             self.emit(f"let search{trial}_code = code", "let votes = 0")
@@ -269,19 +258,24 @@ class Program:
             self.printed += [f"search{trial}_code", f"search{trial}_votes", f"search{trial}_high"]
         self.emit("let final_code = code")
         self.printed.append("final_code")
-        self.release_rounding()
+        self.release()
 
-    def plate_threshold(self, name):
-        """Threshold through the floating plates as the loop bench finds it, in mV into name.
+    def pins_threshold(self, name):
+        """Threshold at the core's pins on the floating plates as the loop bench finds it, in mV
+        into name.
 
-        Two bisections take turns, one whose trials follow a level LEAD_MV below zero and one
-        whose trials follow a level LEAD_MV above, and the threshold is their mean. name_up and
-        name_down hold the two, name_edge is set when either hits its window's edge."""
-        window = PLATE_WINDOW_MV * 1e-3
+        Two bisections of the level at the column dac take turns, one whose trials follow a level
+        LEAD_MV below zero and one whose trials follow a level LEAD_MV above. Each trial's bound
+        is kept as the differential input at the pins as the latch samples it, and the threshold
+        is the mean of the two. name_up and name_down hold the two, name_edge is set when either
+        hits its window's edge."""
+        window = PINS_WINDOW_MV * 1e-3
         self.emit(f"let up_low = {-window}", f"let up_high = {window}",
                   f"let down_low = {-window}", f"let down_high = {window}",
+                  "let up_low_pins = up_low", "let up_high_pins = up_high",
+                  "let down_low_pins = down_low", "let down_high_pins = down_high",
                   "let trial = 0",
-                  f"repeat {2 * PLATE_HALVINGS}",
+                  f"repeat {2 * PINS_HALVINGS}",
                   "let direction = trial - 2 * floor(trial / 2)",
                   "if direction = 0",
                   "let level = (up_low + up_high) / 2",
@@ -294,17 +288,20 @@ class Program:
         self.advance()
         self.apply("level")
         self.advance()
-        self.edges += 2 * (2 * PLATE_HALVINGS - 1)
+        self.edges += 2 * (2 * PINS_HALVINGS - 1)
         self.read("above")
+        self.read_pins("pins")
         self.emit("if direction = 0",
-                  "if above", "let up_high = level", "else", "let up_low = level", "end",
+                  "if above", "let up_high = level", "let up_high_pins = pins",
+                  "else", "let up_low = level", "let up_low_pins = pins", "end",
                   "else",
-                  "if above", "let down_high = level", "else", "let down_low = level", "end",
+                  "if above", "let down_high = level", "let down_high_pins = pins",
+                  "else", "let down_low = level", "let down_low_pins = pins", "end",
                   "end",
                   "let trial = trial + 1",
                   "end",
-                  f"let {name}_up = 500 * (up_low + up_high)",
-                  f"let {name}_down = 500 * (down_low + down_high)",
+                  f"let {name}_up = 500 * (up_low_pins + up_high_pins)",
+                  f"let {name}_down = 500 * (down_low_pins + down_high_pins)",
                   f"let {name} = ({name}_up + {name}_down) / 2",
                   f"let {name}_edge = (up_high gt {window * 0.999}) + (up_low lt {-window * 0.999})"
                   f" + (down_high gt {window * 0.999}) + (down_low lt {-window * 0.999})")

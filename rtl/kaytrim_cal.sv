@@ -62,10 +62,10 @@ module kaytrim_cal (
         end
     end
 
-    // The input switches open as the search starts, so the charge that they leave on the floating
-    // inputs is trimmed out with the offset. Opened after bit 0 they would leave it in the residual,
-    // with the kickback of a decision that is always high there.
+    // The input switches hold both inputs on vcm through the whole search, so that the search trims
+    // the comparator's own threshold. They open with done, and the charge that they leave on the
+    // floating inputs is cleared by the column dac's next sampling.
     assign round = ~done;
-    assign cal   = ~settled;
+    assign cal   = ~done;
 
 endmodule

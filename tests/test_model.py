@@ -4,8 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from model import bench, population
-from model.comparator import (Comparator, DecisionTime, Population, residual_mv, search, trial_level_mv, worst,
-                              worst_residual_mv)
+from model.comparator import Comparator, DecisionTime, Population, residual_mv, search, worst, worst_residual_mv
 from model.transistors import (BITS, LOGIC_UPDATE_NS, LONG_SETTLE_EDGES, SETTLE_EDGES, VOTES, Program, SimulationError,
                                read_figures, require)
 
@@ -43,15 +42,6 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(search(die), 29)
         self.assertAlmostEqual(residual_mv(die, 29), 0.3, places=9)
 
-    # the plates' release moves the residual after the search, never the search itself
-    def test_release_after_the_search(self):
-        die = Comparator(5.3, BINARY, 0.5, release_mv=0.15)
-        self.assertEqual(search(die), 26)
-        self.assertAlmostEqual(residual_mv(die, 26), -0.2 + 0.15, places=9)
-        self.assertAlmostEqual(residual_mv(Comparator(5.3, BINARY, 0.5, release_mv=-0.4), 26), -0.6, places=9)
-        # read at the column dac through plates that pass 0.8 of a step
-        self.assertAlmostEqual(residual_mv(Comparator(5.3, BINARY, 0.5, release_mv=0.6, plate_gain=0.8), 26), 0.5, places=9)
-
     def test_saturation(self):
         self.assertEqual(search(Comparator(40.0, BINARY, 0.5)), 0)
         self.assertEqual(search(Comparator(-40.0, BINARY, 0.5)), 63)
@@ -66,28 +56,7 @@ class KnownAnswer(unittest.TestCase):
 
     def test_gap_at_mid_scale(self):
         self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5)), 0.5, delta=0.02)
-        # the search runs on the floating inputs, so it trims a release out with the offset
-        self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, BINARY, 0.5, release_mv=0.2)), 0.5, delta=0.02)
         self.assertAlmostEqual(worst_residual_mv(Comparator(0.0, (1.0, 2.0, 4.0, 8.0, 15.0, 32.0), 0.5)), 1.5, delta=0.02)
-
-    def test_plates_follow_a_share_of_the_shift(self):
-        # the floating inputs follow 2 % of the dac's shift from code 32, so a trial at code 48 sits
-        # 0.98 of the 16-unit weight above the one at code 32, and code 32 itself is unmoved
-        die = Comparator(1.0, BINARY, 0.5, release_mv=0.2, plate_follow=0.02)
-        self.assertAlmostEqual(trial_level_mv(die, 48) - trial_level_mv(die, 32), 0.98 * 16.0, places=9)
-        self.assertAlmostEqual(trial_level_mv(die, 32), 1.2, places=9)
-        self.assertAlmostEqual(residual_mv(die, 32), 1.2 + 0.98 * 0.5, places=9)
-
-    def test_release_acts_as_offset_in_the_search(self):
-        # a release of +0.3 mV on a die of -6.2 mV searches as a die of -5.9 mV, in both signs
-        for offset, release in ((-6.2, 0.3), (4.1, -0.3)):
-            released = Comparator(offset, BINARY, 0.5, release_mv=release)
-            shifted = Comparator(offset + release, BINARY, 0.5)
-            self.assertEqual(search(released), search(shifted))
-            self.assertAlmostEqual(residual_mv(released, search(released)),
-                                   residual_mv(shifted, search(shifted)), places=9)
-        self.assertNotEqual(search(Comparator(-6.2, BINARY, 0.5, release_mv=0.3)),
-                            search(Comparator(-6.2, BINARY, 0.5, release_mv=-0.3)))
 
     def test_decision_fit(self):
         truth = DecisionTime(0.4, 0.07, 8.0, 0.9)
@@ -105,14 +74,6 @@ class Agreement(unittest.TestCase):
         code, residual, ties = bench.agreement(die, trials)
         self.assertEqual(ties, [26])
         self.assertEqual(code, 25)
-        self.assertAlmostEqual(residual, 5.95 - 7 + 0.5, places=9)
-
-    def test_tie_band_holds_the_release(self):
-        # the same die as above with 0.3 mV of its offset left by the switches instead
-        die = Comparator(5.65, BINARY, 0.5, release_mv=0.3)
-        trials = {32: False, 16: True, 24: True, 28: False, 26: False, 25: True}
-        code, residual, ties = bench.agreement(die, trials)
-        self.assertEqual((code, ties), (25, [26]))
         self.assertAlmostEqual(residual, 5.95 - 7 + 0.5, places=9)
 
     def test_outside_the_band_the_model_decides(self):
@@ -166,26 +127,27 @@ class Sequence(unittest.TestCase):
         self.assertIn("let half = (middle + 0.02) / 2", high.lines)
 
     def test_calibration_cycles(self):
-        # settling at code 32, one cycle to the switches, a discarded decision and eight votes a
-        # bit, one cycle to the rounding unit's release
+        # settling at code 32, a discarded decision and eight votes a bit, one cycle to the release
         program = Program(1.8)
         program.set_code(32)
         start = program.edges
         program.calibrate()
-        self.assertEqual(program.edges - start, SETTLE_EDGES + 1 + BITS * (1 + VOTES) + 1 + SETTLE_EDGES)
+        self.assertEqual(program.edges - start, SETTLE_EDGES + BITS * (1 + VOTES) + 1 + SETTLE_EDGES)
         self.assertEqual(program.lines.count(f"repeat {VOTES}"), BITS)
 
-    def test_switches_open_before_the_search(self):
+    def test_switches_closed_through_the_search(self):
+        # closed before the first vote, opened after the last together with the rounding unit
         program = Program(1.8)
         program.calibrate()
+        closed = program.lines.index("alter vcal dc = 1.8")
         switches = program.lines.index("alter vcal dc = 0")
         rounding = program.lines.index("alter vround dc = 0")
         votes = [index for index, line in enumerate(program.lines) if line == f"repeat {VOTES}"]
-        self.assertLess(switches, votes[0])
-        self.assertGreater(rounding, votes[-1])
-        for released in (switches, rounding):
-            stop = [line for line in program.lines[:released] if line.startswith("let stop_time")][-1]
-            self.assertIn(f"{1000.0 + LOGIC_UPDATE_NS}n", stop)
+        self.assertLess(closed, votes[0])
+        self.assertGreater(switches, votes[-1])
+        self.assertEqual(switches, rounding + 1)
+        stop = [line for line in program.lines[:switches] if line.startswith("let stop_time")][-1]
+        self.assertIn(f"{1000.0 + LOGIC_UPDATE_NS}n", stop)
 
     def test_long_settle_after_the_large_cells(self):
         # 40 to 48 and 48 to 31 switch the 16- and 32-unit cells, 32 to 33 does not
@@ -205,11 +167,15 @@ class Sequence(unittest.TestCase):
         with self.assertRaises(ValueError):
             program.advance(0, LOGIC_UPDATE_NS)
 
-    def test_plate_search_both_ways(self):
+    def test_pins_search_both_ways(self):
+        # the bounds are kept as read at the pins, 0.3 ns before the clock of each trial falls
         program = Program(1.8)
-        program.plate_threshold("final_mv")
+        program.pins_threshold("final_mv")
         self.assertEqual(program.edges, 32)
         self.assertIn("let final_mv = (final_mv_up + final_mv_down) / 2", program.lines)
+        self.assertIn("let final_mv_up = 500 * (up_low_pins + up_high_pins)", program.lines)
+        self.assertIn("let sample_at = clock_fall - 0.3n", program.lines)
+        self.assertIn("meas tran clock_fall when v(clk)=0.9 fall=1 td=$&trial_start", program.lines)
 
 
 class Population_(unittest.TestCase):
@@ -222,17 +188,6 @@ class Population_(unittest.TestCase):
     def test_noiseless_population_is_within_half_a_step(self):
         result = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=2000).run()
         self.assertLessEqual(result.largest_mv(), 0.5 + 1e-9)
-
-    def test_release_is_trimmed_out(self):
-        quiet = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=2000).run()
-        moved = Population(Comparator(0.0, BINARY, 0.5, release_mv=0.2), 3.0, 0.0, draws=2000).run()
-        self.assertFalse(np.array_equal(quiet.codes, moved.codes))
-        self.assertLessEqual(moved.largest_mv(), 0.5 + 1e-9)
-
-    def test_release_spread_is_trimmed_out(self):
-        spread = Population(Comparator(0.0, BINARY, 0.5), 3.0, 0.0, draws=4000, release_sigma_mv=0.2).run()
-        self.assertLessEqual(spread.largest_mv(), 0.5 + 1e-9)
-        self.assertGreater(spread.largest_mv(), 0.45)
 
     def test_fixed_seed(self):
         first = Population(Comparator(0.0, BINARY, 0.5, noise_mv=0.25), 3.0, 0.01, draws=1000, seed=7).run()
@@ -261,21 +216,6 @@ class SimulationOutput(unittest.TestCase):
         self.assertAlmostEqual(die.weights_mv[0], 0.9280078125 + 0.02197265625, places=9)
         self.assertAlmostEqual(die.weights_mv[5], -0.02197265625 + 0.9549609375 + sum(die.weights_mv[:5]), places=9)
         self.assertAlmostEqual(die.round_mv, 0.45262695312 + 0.02197265625, places=9)
-        self.assertAlmostEqual(die.release_mv, 0.06, places=9)
-        self.assertAlmostEqual(die.plate_gain, 0.92, places=9)
-        self.assertAlmostEqual(die.plate_follow, 0.02, places=9)
-
-    def test_plates_following_too_much_fail(self):
-        figures = read_figures((CASES / "parameters_good.txt").read_text())
-        figures["follow_input"] = figures["plate_input"] + 2.0
-        with self.assertRaises(SimulationError):
-            bench.comparator_from(figures)
-
-    def test_plates_passing_too_little_fail(self):
-        figures = read_figures((CASES / "parameters_good.txt").read_text())
-        figures["plate_input"] = 0.5
-        with self.assertRaises(SimulationError):
-            bench.comparator_from(figures)
 
     def test_missing_figure_fails(self):
         figures = read_figures((CASES / "parameters_missing.txt").read_text())

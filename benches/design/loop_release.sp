@@ -1,7 +1,8 @@
 loop bench with the differential input left by the switch release and the threshold with the inputs driven
-* The calibration and the floating threshold are the loop bench's. The plates are then shorted
-* to the column dac side, shifted by vcm, and the threshold is found again with the inputs driven
-* through 1 kohm. The floating threshold times the plates' share is the driven one less release_mv.
+* The calibration is the loop bench's, and the floating threshold is found at the column dac's
+* sources, as the loop bench's dac_threshold_mv. The plates are then shorted to the column dac
+* side, shifted by vcm, and the threshold is found again with the inputs driven through 1 kohm.
+* The floating threshold times the plates' share is the driven one less release_mv.
 
 .include $ROOT/spice/kaytrim.spice
 

@@ -243,9 +243,9 @@ module logic_bench;
             fail($sformatf("code %0d, model %0d", trim, model_code));
         if (round !== 1'b0 || cal !== 1'b0)
             fail($sformatf("round %b cal %b after the search", round, cal));
-        if (cal_edge != SYNC_EDGES + SETTLE_EDGES)
-            fail($sformatf("input switches opened at edge %0d, not %0d where the search starts",
-                           cal_edge, SYNC_EDGES + SETTLE_EDGES));
+        if (cal_edge != done_edge)
+            fail($sformatf("input switches opened at edge %0d, not with done at edge %0d",
+                           cal_edge, done_edge));
         if (gated_edges > 0)
             fail($sformatf("%0d edges of the gated clock after done", gated_edges));
         if (unknown_seen)
