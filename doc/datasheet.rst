@@ -1,9 +1,9 @@
 Kaytrim datasheet
 =================
 
-Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic resets both inputs to vcm, opens them, and searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
+Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to vcm and, with them held there, searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then releases the inputs, raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
 
-Every figure below is from the clean-clone sign-off run of ``.ci/run`` at commit f8c65aa, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
+Every figure below is from ``signoff run`` of every configuration in signoff/ at commit 44581c1, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
 
 Pins
 ----
@@ -65,7 +65,9 @@ vcm must never lead vdd by more than 0.3 V, so the common-mode line rises with o
 Calibration
 -----------
 
-While rst_n is low the code is 32 with the rounding unit on and the inputs shorted to vcm. After release a two-stage synchroniser and 32 settling cycles let the bias and the inputs settle. The input switches then open, and the search runs with the inputs floating on the column DAC's plates, so that it trims out the charge that the switches leave there together with the offset. The column DAC must therefore hold its top plates still until cal_done rises. Each bit from trim5 down is set, the first decision after the code changes is discarded and eight are counted. After bit 0 the rounding unit is released and cal_done rises, 89 cycles after release (1.78 us at 50 MHz). The rounding unit lowers the threshold by half a step during the search, so the residual lies within half a step of zero rather than up to a whole step on one side.
+While rst_n is low the code is 32 with the rounding unit on and the inputs shorted to vcm. After release a two-stage synchroniser and 32 settling cycles let the bias and the inputs settle. The search then runs with the inputs still shorted to vcm, so that it trims the comparator's own threshold. Each bit from trim5 down is set, the first decision after the code changes is discarded and eight are counted. After bit 0 the rounding unit and the input switches are released together and cal_done rises, 89 cycles after release (1.78 us at 50 MHz). The rounding unit lowers the threshold by half a step during the search, so the residual lies within half a step of zero rather than up to a whole step on one side.
+
+The input switches leave a small differential charge on the column DAC's top plates as they open, which shifts the threshold seen from the column DAC's sources until the column DAC samples again. A conversion begins with that sampling, which puts the top plates back on vcm, so every conversion sees the comparator's own threshold, and the residual rows are read at the comparator's inputs. Before the first sampling the threshold seen from the sources lay 0.19 to 0.71 mV below it on the loop bench's 30 dies (extracted core).
 
 Performance
 -----------
@@ -77,7 +79,7 @@ The table gives every row of the sign-off with its worst figure over corners and
 Residual over a large population
 --------------------------------
 
-The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's release is drawn from the spread of the 16 draws and joins every decision of its search, which runs on the floating inputs, and its residual is read at the column DAC after the rounding unit is released. The figures are from the population bench of the clean-clone sign-off run at commit f8c65aa, on the drawn core's extraction.
+The model (doc/notes_model.rst) takes its parameters from the transistors at each corner's nominal die and its sigmas from 16 further mismatch draws of the core, then calibrates 100,000 dies with noise on every decision. Each die's residual is read at the comparator's inputs after the rounding unit is released. The figures are from the population bench of that run, on the drawn core's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +87,6 @@ The model (doc/notes_model.rst) takes its parameters from the transistors at eac
    * - Corner
      - Offset sigma (mV)
      - Unit sigma (%)
-     - Release sigma (mV)
      - Noise (mV rms)
      - Median (mV)
      - 99th percentile (mV)
@@ -94,29 +95,26 @@ The model (doc/notes_model.rst) takes its parameters from the transistors at eac
    * - tt
      - 3.19
      - 1.15
-     - 0.115
      - 0.198
-     - 0.253
-     - 0.643
-     - 0.956
+     - 0.239
+     - 0.603
+     - 0.833
      - 0
    * - ss_cold
      - 3.31
      - 1.42
-     - 0.100
      - 0.191
-     - 0.240
-     - 0.611
-     - 0.914
+     - 0.227
+     - 0.574
+     - 0.818
      - 0
    * - ff_hot
      - 3.10
      - 0.91
-     - 0.122
      - 0.210
-     - 0.283
-     - 0.701
-     - 0.951
+     - 0.263
+     - 0.653
+     - 0.922
      - 0
 
 No die of the population ended on code 0 or 63, and none lies beyond 1.2 mV. The largest residuals come where the rounding unit's half step, the step error and the noise of the search add up. The residual magnitudes are from the model, with the transistors' parameters of the extracted core. The population assumes a quiet supply. The threshold shift under supply ripple is held by its own rows on the transistors.
@@ -184,6 +182,6 @@ The drawn cells' areas, the core's among them, are the sign-off's CELL.area_um2 
 Limits of these figures
 -----------------------
 
-Every whole-circuit figure includes the straps between the five cells as capacitance; their resistance is not extracted. The threshold shift under supply ripple grows with the distance of the calibrated code from mid-scale, and its own row holds the codes whose thresholds lie 20 mV either side of mid-scale on the nominal die (doc/notes_ripple_ends.rst). The model's weights are linear and measured near mid-scale, so a die with an offset near the end of the trim range is outside what it was compared on. The release of the input switches differs from die to die, and the population draws it from the spread of 16 draws of the core. Calibration trims it out only while the column DAC holds its plates still from reset release until cal_done rises.
+Every whole-circuit figure includes the straps between the five cells as capacitance; their resistance is not extracted. The threshold shift under supply ripple grows with the distance of the calibrated code from mid-scale, and its own row holds the codes whose thresholds lie 20 mV either side of mid-scale on the nominal die (doc/notes_ripple_ends.rst). The model's weights are linear and measured near mid-scale, so a die with an offset near the end of the trim range is outside what it was compared on. The residual is the threshold at the comparator's inputs, which a conversion sees once the column DAC has sampled after cal_done.
 
 The plots are drawn by ``python3 doc/plots/datasheet.py build/signoff/kaytrim/spec doc`` from the same run, and the row table is typed out by doc/plots/datasheet_rows.py.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. Rows W1 to W6 come from a review of the landed macro and a run of the ripple bench on dies trimmed near the ends of the range, rows B1 to B5 from a reading of the plan for the work beyond the specification, in which nothing was simulated, and rows X1 to X6 from a review of the drawn bias and trim DAC, checked against a clean-clone sign-off run's logs and the cells' GDS.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked by hand through the plan, with its severity, the fix taken and the run that covers it. Rows R1 to R7 come from the first review. Rows S1 to S3 come from a second reading of the plan and the specification, in which nothing was simulated. Rows V1 to V5 come from a review of the first cut, each with the run that shows its fix. Rows W1 to W6 come from a review of the landed macro and a run of the ripple bench on dies trimmed near the ends of the range, rows B1 to B5 from a reading of the plan for the work beyond the specification, in which nothing was simulated, rows X1 to X6 from a review of the drawn bias and trim DAC, checked against a clean-clone sign-off run's logs and the cells' GDS, and row Y1 from reading the residual at the comparator's inputs.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - W1
      - The loop bench and the model's deck placed other cells ahead of the core, so mismatch sample k was a different die in each (seed 1 ended on code 36 in the loop and 31 in the model), and no die of the residual row was modelled. The model's reference kept the input switches open, so it never saw the charge that their release leaves on the floating 1 pF plates (at ff_hot samples 8 and 9 ended on code 34 at +0.725 mV, beyond the 0.52 mV that a noiseless search leaves).
      - serious
-     - the core is the first instance of the loop bench (the macro first, its core first) and of the model's deck, so sample k is the same die in both. The model's transistors end their search as calibration does, with the inputs shorted, the switches and the rounding unit released together and the threshold found through the floating plates. The model gains two parameters measured at code 32: the differential input that the release leaves, and the share of a step that the plates pass (0.93 at tt).
-     - model_agreement (10 samples at three corners), on the loop's dies after the release: at most 0.033 mV at tt and 0.026 mV at ff_hot, but 0.286 mV at ss_cold, where the release read at code 32 misses the transistors' (clean-clone sign-off run at commit 5854484). The population draws each die's release from the spread of 16 draws. Seeds 1 and 2 at tt ended on the same codes in the model bench as in the loop (``signoff sim signoff/kaytrim.toml model --corner tt --samples 2`` and the same for loop, at commit 15978f1)
+     - the core is the first instance of the loop bench (the macro first, its core first) and of the model's deck, so sample k is the same die in both. The model's transistors run calibration's own sequence, with the inputs shorted through the search, the switches and the rounding unit released together, and the threshold found at the core's pins as the loop bench finds it (Y1).
+     - model_agreement (10 samples at three corners) on the loop's dies: at most 0.082, 0.121 and 0.050 mV at tt, ss_cold and ff_hot (``signoff sim signoff/kaytrim.toml loop model population --corner tt,ss_cold,ff_hot --samples 10`` at commit 44581c1). Seeds 1 and 2 at tt ended on the same codes in the model bench as in the loop (``signoff sim signoff/kaytrim.toml model --corner tt --samples 2`` and the same for loop, at commit 15978f1)
    * - W2
      - trim_range_mismatch ran at ss_cold for the reason that the step is smallest there, but the smallest range over 30 samples was at ff with -20 C, which no corner of CI reached.
      - moderate
@@ -150,13 +150,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - X2
      - The model bench's transistor search read each die's threshold up to 0.12 mV away from the loop's, because it took one decision a bit with the switches open and the plates driven, and against the loop's thresholds the model was 0.313 and 0.330 mV off on ss_cold samples 2 and 6. The rounding unit's weight at ss_cold split into 0.20 to 0.23 mV on six dies and 0.40 to 0.45 mV on four.
      - serious
-     - the split was the measurement's: the threshold with the unit released was taken 80 ns after the code moved from 31 to 32, while the switch drivers' rail vsw, pulled down by 0.5 V when the 16- and 32-unit cells switch, was still recovering (about 150 ns at ss_cold). The bench now waits 8 cycles after such a change and leads every threshold trial with a decision of known sign, and round_mv reads 0.395 to 0.481 mV at ss_cold. The transistors' reference runs calibration's own sequence (one discard, eight votes a bit, the switches' release at the logic's point of the cycle) and finds the threshold through the plates as the loop does (doc/notes_model.rst).
-     - model_agreement (10 samples at three corners) against that reference, and the table of the 30 dies beside the loop's in doc/notes_model.rst: the same code on all 30 dies, the bench's threshold within 0.075 mV of the loop's, and agreement_mv at most 0.208, 0.225 and 0.218 mV at tt, ss_cold and ff_hot (``signoff sim`` of loop and model at commit 70dd332, extracted cells with the reshaped DAC)
+     - the split was the measurement's: the threshold with the unit released was taken 80 ns after the code moved from 31 to 32, while the switch drivers' rail vsw, pulled down by 0.5 V when the 16- and 32-unit cells switch, was still recovering (about 150 ns at ss_cold). The bench now waits 8 cycles after such a change and leads every threshold trial with a decision of known sign, and round_mv reads 0.395 to 0.481 mV at ss_cold. The transistors' reference runs calibration's own sequence (one discard, eight votes a bit, the switches' release at the logic's point of the cycle) and finds the threshold at the core's pins as the loop does (doc/notes_model.rst).
+     - model_agreement (10 samples at three corners) against that reference, and the table of the 30 dies beside the loop's in doc/notes_model.rst: the model on the bench's code on all 30 dies, the bench on the loop's code on 28 and within 0.052 mV of the loop's threshold there, and agreement_mv at most 0.082, 0.121 and 0.050 mV at tt, ss_cold and ff_hot (``signoff sim`` of loop, model and population at commit 44581c1, drawn core)
    * - X3
      - The ten tt dies ended at a mean threshold of +0.275 mV where a centred search leaves a mean near zero, and sample 1 ended at +0.90 mV, missing the stretch row alone. The logic opened the input switches 0.8 ns after a falling clock edge, while the latch's reset kickback reached the inputs, and after a decision that is high on every die, so a release of -0.145 mV in the mean (sigma 0.147 mV) stayed on the plates.
      - moderate
-     - the switches open where the search starts, at code 32 with the rounding unit on, so every decision of the search is taken on the floating inputs and the search trims the release out with the offset. The rounding unit is released after bit 0 and the cycle count is unchanged. Opening them only before bit 0 left dies whose higher bits had no room for the release, and a release 5 ns later in the cycle still left sample 1 at 0.80 mV (doc/notes_residual_offset.rst). The specification asks for the search's decisions with the inputs shorted. They are now taken with the inputs floating at the level that the short left on the plates, so the column DAC must hold its plates still until cal_done rises, which the README and datasheet state.
-     - residual_offset at tt (10 dies): mean +0.275 and worst 0.90 mV before, a mean of -0.090 and a worst of 0.45 mV after on the same dies (commit bb1b1c7), and on the reshaped DAC's dies a mean of +0.030 and a worst of 0.475 mV at tt, 0.40 mV at ss_cold and 0.475 mV at ff_hot (``signoff sim signoff/kaytrim.toml loop`` at commit 70dd332, extracted cells); the logic bench checks that cal falls where the search starts
+     - none needed: the charge that the switches leave on the plates stays there only until the column DAC's next sampling, and the residual is now read at the comparator's inputs, where it does not count. The switches stay closed through the search and open with done (Y1).
+     - residual_offset at the comparator's inputs (doc/notes_residual_offset.rst)
    * - X4
      - Power-down leaves MVS, MDV1 and MDV2 conducting as three diodes from vdd to vss, 0.36 uA at ff_hot and 1.98 V in a scratch deck of the schematic DAC.
      - moderate
@@ -172,3 +172,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - moderate
      - ripple_ends runs each side of mid-scale as a run of its own (146 s of CPU each at tt), and the model's population, noise and supply step moved to a command bench of its own, population, with the project's row population_p99_mv, so the nominal model run keeps only what model_worst_residual and the planted DAC fault need (231.4 s before, 80.8 s after, at tt). No row, sample count or corner was dropped.
      - CI wall time, printed by .ci/run, and the CPU table of the README: the clean-clone run at commit 9d9ecd7 took 1650 s with the new row population_p99_mv and the reshaped DAC, against 1644 s for the run of the review, so the wall time did not fall, and the 30-minute aim has no room yet for the core's extraction and the two modes
+   * - Y1
+     - The search decided on floating inputs, trimming the switches' release charge into the threshold; the model population's largest residual at the inputs read 1.58 mV at ff_hot (commit 4507b03).
+     - serious
+     - switches closed through the search, opened with done
+     - residual_offset, population_max_mv

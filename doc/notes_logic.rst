@@ -74,8 +74,8 @@ Every case is checked for the following, and each miss is counted in failures:
 - the reset values (trim 32, round and cal high, done low) right after each reset and while
   it is held,
 - the final code against the model's,
-- cal falling at edge 34, where the search starts, so that the input switches open before
-  the first trial,
+- cal falling together with done, so that the input switches hold the inputs on vcm
+  through every trial of the search,
 - done within 100 clock cycles of the last release, and round and cal low after it,
 - no edge of dut.gated_clk after done has risen,
 - no unknown trim or round at a decision,
@@ -98,9 +98,10 @@ The bench also counted failures on other edits of scratch copies of the RTL: 136
 with a settle phase one cycle short, and 240 with the clock gate removed or its latch open on
 the wrong clock phase.
 
-With the input switches opened where the search starts, the same script gave failures = 0
-and unknown_outputs = 0 at commit bb1b1c7. The logic of commit 66b9e69, which opened them
-with done, gives failures = 240 there, one for every case.
+With the input switches opened together with done, ``signoff run signoff/kaytrim.toml`` at
+commit 44581c1 gave failures = 0 and unknown_outputs = 0 on this bench. The logic of commit
+0cb4374, which opened them where the search starts, gives failures = 240, one for every case
+(a copy of that commit with the present logic_bench.sv, run by ``python3 benches/logic/run.py``).
 
 Note that ``$isunknown`` of a concatenation returns 1 for known bits in Icarus 13, so the
 testbenches test unknown values by the parity of the bits instead.

@@ -12,11 +12,11 @@ With b_k the bits of the trim code c and r = 1 while the rounding unit is on, th
 
 V_32 is the threshold at code 32 with the rounding unit on, w_k the threshold shift of bit k's cell, w_r that of the rounding unit and s the threshold shift per volt of supply. Each cell has its own weight, so the unit mismatch and the mid-code step are in the model. A decision is high when the differential input, plus noise, lies above V_th.
 
-The search is the logic's. The input switches open at code 32 with the rounding unit on, where the search starts, and leave a differential charge V_rel on the floating inputs. From code 32 each bit is then tried from trim5 down, eight decisions are taken on the floating inputs, five or more high keep the bit, and the next lower bit is set. A trial at code c is high when V_th(c, 1) - V_rel lies below zero, so the search trims V_rel out with the offset. After bit 0 the rounding unit is released. A step at the column DAC reaches the inputs through the 1 pF plates divided by the inputs' own capacitance, so the residual at the column DAC is
+The search is the logic's. The input switches hold both inputs on vcm through the search. From code 32 each bit is tried from trim5 down, eight decisions are taken, five or more high keep the bit, and the next lower bit is set. A trial at code c is high when V_th(c, 1) lies below zero. After bit 0 the rounding unit and the input switches are released together, and the residual, read at the comparator's inputs, is
 
-   V_res = (V_th(c, 0) - V_rel) / g_p
+   V_res = V_th(c, 0)
 
-with g_p the share of a step that the plates pass. The floating inputs also follow a share f of each shift of the threshold that the trim DAC makes from code 32, where V_rel was left on them: the DAC's step moves the preamplifier's outputs, and they reach back onto the 1 pF plates through the input pair's gate-drain capacitance and the wiring beside the input lines. A trial at code c then sees V_th(c, 1) - V_rel - f (V_th(c, 1) - V_32), and the residual is read the same way with r = 0, divided by g_p. Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
+The charge that the switches leave on the floating inputs when they open does not enter it, because the column DAC's next sampling clears it (doc/notes_residual_offset.rst). Noise is a Gaussian of the .noise estimate added to each decision. The decision time against overdrive is
 
    t = t_0 + tau ln(dV / (A V_od))
 
@@ -46,12 +46,6 @@ Parameters
      - the noise bench's .noise estimate, run by the population bench at the nominal die
    * - s
      - V_32 after a 50 mV supply step, at the nominal die, in the population bench
-   * - V_rel
-     - differential input two cycles after the switches open at code 32 with the rounding unit on, the plates floating, read in the reset phase
-   * - g_p
-     - change of the differential input for a 2 mV step at the column DAC, right after V_rel is read
-   * - f
-     - change of the differential input on the floating plates when the code then moves from 32 to 48, 8 cycles later, over w_4
    * - unit sigma
      - spread of the drain currents of the 64 units of one die
 
@@ -64,15 +58,15 @@ Calibration on the transistors
 
 Mismatch draws follow the order of instances, so the core is the first instance of this deck, and the loop bench places the macro first and the macro places its core first. Sample k of the model bench is then die k of the residual row.
 
-At the end of the transient the core is calibrated as the logic does it. The plates are left floating, the input switches are closed (cal high) and the code is set to 32 with the rounding unit on. The switches then open, and for each bit from trim5 down one decision is discarded and eight are counted on the floating inputs, five or more high keep the bit, and the code is changed for the next trial. The switches open, decisions are read and the code is changed at LOGIC_UPDATE_NS (10.6 ns) after the clock source's rising edge, where the logic's outputs change after its falling clock edge, d_cosim's 300 ps and the output bridge. One cycle after the last change the rounding unit is released at the same point of the cycle. LOGIC_UPDATE_NS in model/transistors.py is the one setting that places the switches' release in the cycle.
+At the end of the transient the core is calibrated as the logic does it. The plates are left floating, the input switches are closed (cal high) and the code is set to 32 with the rounding unit on. For each bit from trim5 down one decision is discarded and eight are counted with the inputs on vcm, five or more high keep the bit, and the code is changed for the next trial. Decisions are read and the code is changed at LOGIC_UPDATE_NS (10.6 ns) after the clock source's rising edge, where the logic's outputs change after its falling clock edge, d_cosim's 300 ps and the output bridge. One cycle after the last change the rounding unit and the input switches are released together at the same point of the cycle. LOGIC_UPDATE_NS in model/transistors.py is the one setting that places the release in the cycle.
 
-The threshold is then found through the floating 1 pF plates as the loop bench finds it. Two bisections of 8 halvings from 6.4 mV take turns, each trial preceded by a cycle at a level 20 mV of the opposite sign, one after a low and one after a high decision, and the threshold is their mean (resolution 0.05 mV). This threshold is the transistors' residual.
+The threshold is then found at the core's pins, on the floating plates, as the loop bench finds it. Two bisections of 8 halvings from 6.4 mV at the column DAC take turns, each trial preceded by a cycle at a level 20 mV of the opposite sign, one after a low and one after a high decision. Each trial's bound is the differential input at the pins 0.3 ns before the core's clock falls, and the threshold is the mean of the two (resolution about 0.05 mV). This threshold is the transistors' residual.
 
 The model runs its search without noise on the measured parameters. At a trial where the model's threshold lies within 0.1 mV of zero, it takes the transistors' decision at that code (the majority of eight), so that a tie inside the model's resolution does not move the two searches apart. agreement_mv is the magnitude of the signed difference of the two residuals, so a model with the wrong sign or a fixed half step fails it. The bench fails when a trial's decision does not follow from its count of votes, or when the trials do not lead to the final code.
 
 The logic discards one decision after each code change. After a change of the 16-unit or the 32-unit cell the eight votes are therefore taken while vsw recovers, with the threshold up to 0.25 mV off at ss_cold, and neither the model nor its population includes that. It can move a die's code only where the threshold at that trial code lies within about 0.25 mV of zero.
 
-The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The table gives the 30 dies, with the loop bench's code and threshold (threshold_mv), the model bench's transistor code and threshold (transistor_code, transistor_residual_mv), the model's residual (model_residual_mv) and agreement_mv. All figures come from the extracted leaf cells, composed without the wiring between them, with the trim DAC reshaped for the core and calibration searching on the floating inputs. They were made at commit 70dd332 by ``signoff sim signoff/kaytrim.toml loop --corner tt --samples 10 -j 2``, the same with ``--corner ss_cold,ff_hot``, and ``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot --samples 10 -j 6``. The reshaped DAC's extraction lists its devices in another order, so die k is not the die k of earlier runs. The drawn core's extraction orders them again differently. On its dies (clean-clone run at commit f8c65aa) the model ended on the code of the bench's own calibration on all 30, and that calibration ended on the loop's code on 28: on ss_cold samples 3 and 8 the loop ended one code lower, at -0.45 mV, where the bench's calibration read +0.50 and +0.45 mV. Both are trials within a fraction of a step of zero, which the loop resolved the other way; whether its reltol of 1e-3 or its supply feeds and neighbouring logic turn them was not run (signoff/pending, loop_reltol).
+The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt, ss_cold and ff_hot. The table gives the 30 dies, with the loop bench's code and threshold at the pins (threshold_mv), the model bench's transistor code and threshold (transistor_code, transistor_residual_mv), the model's residual (model_residual_mv) and agreement_mv. All figures come from the drawn core's flat extraction, made at commit 44581c1 by ``signoff sim signoff/kaytrim.toml loop model population --corner tt,ss_cold,ff_hot --samples 10 -j 8``. The model ended on the code of the bench's own calibration on all 30 dies, and that calibration ended on the loop's code on 28: on ss_cold samples 2 and 5 the loop ended one code lower, at -0.450 and -0.423 mV, where the bench's calibration read +0.456 and +0.412 mV. Both are trials within a fraction of a step of zero, which the loop resolved the other way; whether its reltol of 1e-3 or its supply feeds and neighbouring logic turn them was not run (signoff/pending, loop_reltol).
 
 .. list-table::
    :header-rows: 1
@@ -87,250 +81,248 @@ The row model_agreement (at most 0.3 mV) runs 10 mismatch samples at each of tt,
      - Agreement (mV)
    * - tt
      - 1
-     - 32
-     - 0.475
-     - 32
-     - 0.500
-     - 0.526
-     - 0.026
-   * - tt
-     - 2
-     - 34
-     - 0.100
-     - 34
-     - 0.125
-     - 0.228
-     - 0.103
-   * - tt
-     - 3
      - 28
-     - -0.375
+     - -0.021
      - 28
-     - -0.375
-     - -0.494
-     - 0.119
-   * - tt
-     - 4
-     - 27
-     - -0.225
-     - 27
-     - -0.225
-     - -0.394
-     - 0.169
-   * - tt
-     - 5
-     - 28
-     - 0.425
-     - 28
-     - 0.450
-     - 0.335
-     - 0.115
-   * - tt
-     - 6
-     - 37
-     - 0.400
-     - 37
-     - 0.425
-     - 0.585
-     - 0.160
-   * - tt
-     - 7
-     - 31
-     - 0.125
-     - 31
-     - 0.150
-     - 0.147
      - 0.003
-   * - tt
-     - 8
-     - 36
-     - -0.450
-     - 36
-     - -0.425
-     - -0.258
-     - 0.167
-   * - tt
-     - 9
-     - 32
-     - 0.050
-     - 32
-     - 0.075
-     - 0.086
-     - 0.011
-   * - tt
-     - 10
-     - 26
-     - -0.225
-     - 26
-     - -0.225
-     - -0.433
-     - 0.208
-   * - ss_cold
-     - 1
-     - 32
-     - 0.100
-     - 32
-     - 0.050
-     - 0.042
-     - 0.008
-   * - ss_cold
-     - 2
-     - 34
-     - -0.025
-     - 34
-     - -0.100
-     - -0.056
-     - 0.044
-   * - ss_cold
-     - 3
-     - 28
-     - -0.325
-     - 28
-     - -0.300
-     - -0.404
-     - 0.104
-   * - ss_cold
-     - 4
-     - 27
-     - -0.075
-     - 27
-     - -0.025
-     - -0.133
-     - 0.108
-   * - ss_cold
-     - 5
-     - 27
-     - -0.325
-     - 27
-     - -0.325
-     - -0.486
-     - 0.161
-   * - ss_cold
-     - 6
-     - 37
-     - -0.225
-     - 37
-     - -0.250
-     - -0.138
-     - 0.112
-   * - ss_cold
-     - 7
-     - 31
-     - 0.075
-     - 31
-     - 0.075
-     - 0.075
-     - 0.000
-   * - ss_cold
-     - 8
-     - 37
-     - 0.400
-     - 37
-     - 0.325
-     - 0.438
-     - 0.113
-   * - ss_cold
-     - 9
-     - 32
-     - -0.050
-     - 32
-     - -0.125
-     - -0.108
-     - 0.017
-   * - ss_cold
-     - 10
-     - 26
-     - 0.225
-     - 26
-     - 0.200
-     - -0.025
-     - 0.225
-   * - ff_hot
-     - 1
-     - 31
-     - -0.350
-     - 31
-     - -0.325
-     - -0.371
-     - 0.046
-   * - ff_hot
-     - 2
-     - 34
-     - 0.400
-     - 34
-     - 0.400
-     - 0.494
-     - 0.094
-   * - ff_hot
-     - 3
-     - 29
-     - 0.375
-     - 29
-     - 0.400
-     - 0.277
-     - 0.123
-   * - ff_hot
-     - 4
-     - 28
-     - 0.475
-     - 28
-     - 0.475
-     - 0.351
-     - 0.124
-   * - ff_hot
-     - 5
-     - 28
-     - 0.225
-     - 28
-     - 0.225
-     - 0.078
-     - 0.147
-   * - ff_hot
-     - 6
-     - 36
-     - 0.100
-     - 36
-     - 0.100
-     - 0.269
-     - 0.169
-   * - ff_hot
-     - 7
-     - 31
-     - 0.175
-     - 31
-     - 0.175
-     - 0.148
-     - 0.027
-   * - ff_hot
-     - 8
-     - 36
-     - 0.025
-     - 36
-     - 0.000
-     - 0.218
-     - 0.218
-   * - ff_hot
-     - 9
-     - 32
-     - 0.175
-     - 32
-     - 0.175
-     - 0.219
-     - 0.044
-   * - ff_hot
-     - 10
-     - 27
-     - 0.150
-     - 27
-     - 0.175
      - -0.029
-     - 0.204
+     - 0.032
+   * - tt
+     - 2
+     - 32
+     - -0.248
+     - 32
+     - -0.203
+     - -0.205
+     - 0.002
+   * - tt
+     - 3
+     - 33
+     - -0.432
+     - 33
+     - -0.431
+     - -0.450
+     - 0.019
+   * - tt
+     - 4
+     - 30
+     - -0.427
+     - 30
+     - -0.382
+     - -0.421
+     - 0.039
+   * - tt
+     - 5
+     - 38
+     - 0.413
+     - 38
+     - 0.368
+     - 0.450
+     - 0.082
+   * - tt
+     - 6
+     - 29
+     - -0.362
+     - 29
+     - -0.343
+     - -0.408
+     - 0.065
+   * - tt
+     - 7
+     - 31
+     - 0.172
+     - 31
+     - 0.196
+     - 0.165
+     - 0.030
+   * - tt
+     - 8
+     - 32
+     - 0.200
+     - 32
+     - 0.224
+     - 0.203
+     - 0.021
+   * - tt
+     - 9
+     - 29
+     - -0.395
+     - 29
+     - -0.352
+     - -0.411
+     - 0.059
+   * - tt
+     - 10
+     - 31
+     - 0.339
+     - 31
+     - 0.312
+     - 0.335
+     - 0.023
+   * - ss_cold
+     - 1
+     - 28
+     - 0.146
+     - 28
+     - 0.125
+     - 0.099
+     - 0.026
+   * - ss_cold
+     - 2
+     - 32
+     - -0.450
+     - 33
+     - 0.456
+     - 0.440
+     - 0.015
+   * - ss_cold
+     - 3
+     - 34
+     - 0.005
+     - 34
+     - -0.012
+     - 0.032
+     - 0.044
+   * - ss_cold
+     - 4
+     - 30
+     - -0.369
+     - 30
+     - -0.383
+     - -0.341
+     - 0.042
+   * - ss_cold
+     - 5
+     - 38
+     - -0.423
+     - 39
+     - 0.412
+     - 0.343
+     - 0.069
+   * - ss_cold
+     - 6
+     - 29
+     - -0.323
+     - 29
+     - -0.295
+     - -0.323
+     - 0.028
+   * - ss_cold
+     - 7
+     - 31
+     - 0.033
+     - 31
+     - 0.035
+     - 0.063
+     - 0.028
+   * - ss_cold
+     - 8
+     - 32
+     - 0.142
+     - 32
+     - 0.103
+     - 0.115
+     - 0.013
+   * - ss_cold
+     - 9
+     - 29
+     - -0.447
+     - 29
+     - -0.395
+     - -0.395
+     - 0.000
+   * - ss_cold
+     - 10
+     - 31
+     - 0.343
+     - 31
+     - 0.389
+     - 0.268
+     - 0.121
+   * - ff_hot
+     - 1
+     - 28
+     - -0.354
+     - 28
+     - -0.357
+     - -0.395
+     - 0.038
+   * - ff_hot
+     - 2
+     - 32
+     - 0.033
+     - 32
+     - 0.055
+     - 0.033
+     - 0.023
+   * - ff_hot
+     - 3
+     - 33
+     - 0.007
+     - 33
+     - 0.007
+     - 0.021
+     - 0.015
+   * - ff_hot
+     - 4
+     - 31
+     - 0.497
+     - 31
+     - 0.496
+     - 0.495
+     - 0.001
+   * - ff_hot
+     - 5
+     - 37
+     - 0.412
+     - 37
+     - 0.413
+     - 0.462
+     - 0.050
+   * - ff_hot
+     - 6
+     - 30
+     - 0.517
+     - 30
+     - 0.516
+     - 0.492
+     - 0.025
+   * - ff_hot
+     - 7
+     - 31
+     - 0.303
+     - 31
+     - 0.326
+     - 0.310
+     - 0.015
+   * - ff_hot
+     - 8
+     - 32
+     - 0.285
+     - 32
+     - 0.282
+     - 0.303
+     - 0.021
+   * - ff_hot
+     - 9
+     - 30
+     - 0.377
+     - 30
+     - 0.374
+     - 0.376
+     - 0.002
+   * - ff_hot
+     - 10
+     - 31
+     - 0.178
+     - 31
+     - 0.199
+     - 0.185
+     - 0.013
 
-The model bench's calibration ended on the loop's code on all 30 dies. Its threshold lies 0 to 0.025 mV above the loop's at tt, within 0.025 mV of it at ff_hot, and 0.075 mV below to 0.05 mV above it at ss_cold. agreement_mv is at most 0.208 mV at tt (sample 10), 0.225 mV at ss_cold (sample 10) and 0.218 mV at ff_hot (sample 8), and the model's residual lies within 0.25 mV of the loop's own threshold on every die. Eight samples had one trial decided as a tie. The mean threshold of the ten dies in the loop is +0.030 mV at tt, -0.023 mV at ss_cold and +0.175 mV at ff_hot.
+On the 28 dies where the two calibrations ended on the same code, the bench's threshold lies within 0.046 mV of the loop's at tt, 0.052 mV at ss_cold and 0.023 mV at ff_hot. agreement_mv is at most 0.082 mV at tt (sample 5), 0.121 mV at ss_cold (sample 10) and 0.050 mV at ff_hot (sample 5). Eleven samples had one trial decided as a tie. The mean threshold of the ten dies in the loop is -0.076 mV at tt, -0.134 mV at ss_cold and +0.225 mV at ff_hot.
 
-With calibration searching on the floating inputs, the model's residual agrees less closely than it did while the switches opened after bit 0. There, on the dies of the DAC before its reshape, agreement_mv was at most 0.102, 0.092 and 0.063 mV at tt, ss_cold and ff_hot (model bench at commit b16941b against the loop at commit 66b9e69). The model took the release as a constant V_rel read at code 32. On the drawn core the difference was located: the floating inputs follow a share of the DAC's shift (section Design failures).
-
-At ss_cold the threshold through the floating plates moves with the simulator's tolerance by more than the loop's resolution. The calibration sequence and the plate search alone, written by model/transistors.py at commit b16941b into scratch decks on the model runs' headers and cells, gave these thresholds on two ss_cold dies of the DAC before its reshape:
+At ss_cold the threshold moves with the simulator's tolerance by more than the loop's resolution. With the search on floating inputs and the threshold read through the plates, the calibration sequence and the plate search alone, written by model/transistors.py at commit b16941b into scratch decks on the model runs' headers and cells, gave these thresholds on two ss_cold dies of the DAC before its reshape. The present sequence and reading were not run at other tolerances.
 
 .. list-table::
    :header-rows: 1
@@ -351,18 +343,18 @@ At ss_cold the threshold through the floating plates moves with the simulator's 
      - -0.150
      - -0.175
 
-The loop's ss_cold thresholds thus carry some 0.05 to 0.1 mV of its own tolerance, and the model bench, at 3e-4, can't be held closer to them than that. Adding the loop's own cycles between the release and the search (an idle cycle, its 16-level test sequence and a cycle at zero) moved sample 3 by 0.025 mV and sample 8 not at all, so the bench goes straight from the release to the search after two cycles.
+The loop's ss_cold thresholds thus carried some 0.05 to 0.1 mV of its own tolerance, and the model bench, at 3e-4, can't be held closer to them than that.
 
 The weights are linear and measured near mid-scale, where calibration ends. Far from it the input pair compresses, and the trim bench's thresholds at codes 0 and 63 lie 0.77 to 0.88 mV beyond the model's (sign-off run at commit 5854484), so the model is not meant for a die whose offset lies near the end of the trim range.
 
 Population
 ----------
 
-The command bench population runs at the nominal die of each corner. It measures the model's parameters as the model bench does, the supply step and the noise bench, and 16 further mismatch draws of its own (seeds 1001 to 1016) that measure only V_32, the units' currents and V_rel. Their spread gives the offset sigma, the unit sigma and the release sigma of the population. The model then draws 100,000 dies at fixed seed, each with its offset, cell weights, rounding unit and release, runs the noisy search, and prints the median, the 99th percentile and the largest residual magnitude at the column DAC, and the count of dies that end on code 0 or 63. The release is centred on the nominal die's V_rel and read through its g_p. The supply term is in the model but not in the population, which assumes a quiet supply. The bench writes population.npz, the datasheet's histogram of the dies.
+The command bench population runs at the nominal die of each corner. It measures the model's parameters as the model bench does, the supply step and the noise bench, and 16 further mismatch draws of its own (seeds 1001 to 1016) that measure only V_32 and the units' currents. Their spread gives the offset sigma and the unit sigma of the population. The model then draws 100,000 dies at fixed seed, each with its offset, cell weights and rounding unit, runs the noisy search, and prints the median, the 99th percentile and the largest residual magnitude at the comparator's inputs, and the count of dies that end on code 0 or 63. The supply term is in the model but not in the population, which assumes a quiet supply. The bench writes population.npz, the datasheet's histogram of the dies.
 
-The project's own row population_p99_mv holds the 99th percentile to the specification's 1.2 mV at tt, ss_cold and ff_hot. The row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the same 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it. On a copy of commit 70dd332 with the fault's patch applied, ``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1`` read 1.426 to 1.663 mV (worst at ff_hot), its bisection windows holding the gap, against 0.521 to 0.606 mV without it. The nominal model run keeps what that row needs, and the population runs side by side with the other benches.
+The project's own rows population_p99_mv and population_max_mv hold the 99th percentile and the largest residual to the specification's 1.2 mV at tt, ss_cold and ff_hot. The largest is held too because a term that reaches only a few dies in a thousand, such as a charge on the inputs that the search trims into the threshold, moves it and leaves the 99th percentile within the limit. The row model_worst_residual holds the largest noiseless residual that the model gives for any offset within the trim range, on the nominal die's weights, to the same 1.2 mV at the three corners. A gap in the DAC's transfer shows there, and the planted fault trimdac_missing_unit (one unit deleted from the 16-unit cell, a gap of two steps at mid-scale) must fail it. On a copy of commit 70dd332 with the fault's patch applied, ``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1`` read 1.426 to 1.663 mV (worst at ff_hot), its bisection windows holding the gap, against 0.521 to 0.606 mV without it. The nominal model run keeps what that row needs, and the population runs side by side with the other benches.
 
-The table gives the population's figures from the population bench of the clean-clone sign-off run at commit f8c65aa (model, parameters from the drawn core's extraction, calibration searching on the floating inputs, so that each die's release is trimmed out by its search, and the plates following the DAC by the share f). No die ended on code 0 or 63. The supply step's threshold is read in steps of 2.3 uV, 0.047 mV/V of coupling. On the drawn core the supply coupling at the nominal die is 0.73 to 0.96 mV/V, against 0.117 mV/V at tt on the cells composed without their wiring (commit 9599134). The extraction is capacitance only, so the rise comes from the straps' capacitance; the metal5 vdd spur and plate that cross the preamplifier and the pair are the likely path, not checked by a run. The population assumes a quiet supply, and the ripple rows hold the coupling on the transistors.
+The table gives the population's figures from the population bench of ``signoff sim signoff/kaytrim.toml loop model population --corner tt,ss_cold,ff_hot --samples 10 -j 8`` at commit 44581c1 (model, parameters from the drawn core's extraction). No die ended on code 0 or 63. The supply step's threshold is read in steps of 2.3 uV, 0.047 mV/V of coupling. On the drawn core the supply coupling at the nominal die is 0.73 to 0.96 mV/V, against 0.117 mV/V at tt on the cells composed without their wiring (commit 9599134). The extraction is capacitance only, so the rise comes from the straps' capacitance; the metal5 vdd spur and plate that cross the preamplifier and the pair are the likely path, not checked by a run. The population assumes a quiet supply, and the ripple rows hold the coupling on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +362,6 @@ The table gives the population's figures from the population bench of the clean-
    * - Corner
      - Offset sigma (mV)
      - Unit sigma (%)
-     - Release sigma (mV)
      - Noise (mV rms)
      - Supply (mV/V)
      - Median (mV)
@@ -380,32 +371,29 @@ The table gives the population's figures from the population bench of the clean-
    * - tt
      - 3.188
      - 1.15
-     - 0.115
      - 0.198
-     - 0.914
-     - 0.253
-     - 0.643
-     - 0.956
+     - 0.961
+     - 0.239
+     - 0.603
+     - 0.833
      - 0
    * - ss_cold
      - 3.311
      - 1.42
-     - 0.100
      - 0.191
      - 0.727
-     - 0.240
-     - 0.611
-     - 0.914
+     - 0.227
+     - 0.574
+     - 0.818
      - 0
    * - ff_hot
      - 3.102
      - 0.91
-     - 0.122
      - 0.210
-     - 0.961
-     - 0.283
-     - 0.701
-     - 0.951
+     - 0.867
+     - 0.263
+     - 0.653
+     - 0.922
      - 0
 
 CPU time
@@ -431,19 +419,13 @@ One sample run of the model bench must stay within 90 s of CPU at tt. The table 
 
 The sample runs of ``signoff sim signoff/kaytrim.toml model --corner CORNER --samples 10`` at commit b16941b took 84.8 s each at tt and 83.8 s at ff_hot with two runs side by side, and 93.6 s at ss_cold alone, each averaged with the nominal die's run over the eleven.
 
+With the search on shorted inputs the bench no longer measures the release, the plates' share and the share that they follow. Run side by side on one machine with ``signoff sim signoff/kaytrim.toml BENCH --corner tt --samples 0 -j 1`` under /usr/bin/time, six runs at once, commit 0cb4374 and commit 44581c1 took 114.6 and 108.8 s of user time for the model bench's nominal die and 310.0 and 267.5 s for the population bench.
+
 Design failures
 ---------------
 
-The floating inputs follow the trim DAC on the drawn core
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Once the benches simulated the drawn core's flat extraction, model_agreement missed at tt sample 1 (0.877 mV, the transistors ending on code 28 and the model on 29) and at ss_cold sample 4 (0.546 mV), and on every die the model's residual at the transistors' code was off in proportion to the code's distance from 32: -0.145 mV at code 28, +0.234 to +0.250 mV at codes 37 and 38 (``signoff sim signoff/kaytrim.toml model --corner tt,ss_cold,ff_hot`` at the commits that drew the core). A scratch copy of the bench's deck for ss_cold sample 8, printing the plates' difference 0.5 ns before each decision of the transistors' search, showed the floating inputs moving with the code: 0.569 mV at code 32, 0.868 at 48, 0.719 at 40, 0.644 at 36, 0.606 at 34 and 0.588 at 33, 1.9 to 2 % of each threshold shift. The model kept V_rel constant through the search.
-
-A first attempt took the latch's memory into the search instead, each decision moving the next threshold by half the hysteresis measured at code 32. It brought tt sample 1 and ss_cold sample 4 into agreement and took ss_cold sample 8 out of it (0.962 mV): there a trial 0.04 mV from zero turned high right after a low decision, where a memory of 0.26 mV would have held it low. The hysteresis is measured with a cycle 20 mV away before each trial, and the search moves its input by far less between decisions, so the figure does not describe the search, and the term was taken out again.
-
-Fix: the bench measures the share f that the plates follow, from the step of the 16-unit cell, and the model, its worst residual and its population take it off every shift from code 32 (section Equations). f reads 0.020 to 0.032 over the 30 dies and the nominal ones. With it, agreement_mv is at most 0.067 mV at tt, 0.152 mV at ss_cold and 0.058 mV at ff_hot, with the same code on all 30 dies (the same command at commit 5b223f9, and the same figures in the clean-clone sign-off run at commit f8c65aa).
-
-The drawn core also raised the latch's hysteresis at code 32: 0.26 to 0.39 mV at tt, 0.51 to 0.58 mV at ss_cold and 0.11 to 0.13 mV at ff_hot on the 30 dies, against 0.06 to 0.09, 0.13 to 0.19 and 0.02 to 0.04 mV on the cells composed without their wiring. The pair's shields and straps add about 15 fF to vss on each of prep and pren (doc/floorplan_core.rst); that they slow the preamplifier's outputs in settling from the latch's kickback is the likely cause, not checked by a run. No row misses by it: the loop bench's test sequence, whose decisions at 1 mV follow decisions 10 mV the other way, had no wrong decision on the drawn core in any of its 30 runs at tt, ss_cold and ff_hot (clean-clone run at commit f8c65aa).
+Latch hysteresis raised on the drawn core
+   The drawn core raised the latch's hysteresis at code 32: 0.26 to 0.39 mV at tt, 0.51 to 0.58 mV at ss_cold and 0.11 to 0.13 mV at ff_hot on the 30 dies, against 0.06 to 0.09, 0.13 to 0.19 and 0.02 to 0.04 mV on the cells composed without their wiring. The pair's shields and straps add about 15 fF to vss on each of prep and pren (doc/floorplan_core.rst); that they slow the preamplifier's outputs in settling from the latch's kickback is the likely cause, not checked by a run. No row misses by it: the loop bench's test sequence, whose decisions at 1 mV follow decisions 10 mV the other way, had no wrong decision on the drawn core in any of its 30 runs at tt, ss_cold and ff_hot (clean-clone run at commit f8c65aa).
 
 Rounding unit's weight in two groups at ss_cold
    The model bench took the threshold with the rounding unit released (th32_released) 80 ns after the code moved from 31 to 32, a change that switches every cell's driver. The switch drivers' supply vsw then falls from 1.53 V to 0.97 V and takes about 150 ns to recover at ss_cold, and the threshold lies about 0.25 mV low meanwhile. A bisection whose first trials fell inside that drift ended low, so round_mv was 0.20 to 0.23 mV on six dies and 0.40 to 0.45 mV on four. The latch's memory of the last decision, the first suspect, is 0.13 to 0.19 mV at ss_cold and did not cause the split. With 40 more cycles at code 32 before the same bisection, its trials still following one another, round_mv read 0.488 and 0.490 mV on samples 2 and 6 and 0.457 mV on sample 1. The bench now waits 8 cycles after a change of the 16-unit or the 32-unit cell, and leads every trial with a decision of known sign. The former parameter sequence, written by the model/transistors.py of commit 66b9e69 into scratch decks on the ss_cold runs' headers and cells, gives the split again, and the bench now gives none:
@@ -495,9 +477,6 @@ Sample k was another die than the loop's
 
 Sample run over its CPU budget
    With the bias and the trim DAC drawn and extracted, one sample run at tt took 115.9 s of CPU against 80.0 s for the deck before this change, run side by side, and against the 90 s budget. The extraction's small wiring capacitors held the time step down at reltol 1e-4. On the same draw (seed 1 at tt), reltol 3e-4 moved the thresholds by at most 0.01 mV and the decision time at 1 mV by 0.01 ns, and took 82.8 s. reltol 1e-3 took 64.4 s but moved the thresholds by up to 0.04 mV and that decision time by 0.036 ns, so the deck runs at 3e-4.
-
-Release measured as a threshold at code 32
-   The release was first taken as the threshold at code 32 through the floating plates less the driven one. The plates pass only about 0.93 of a step, so the figure held 7 % of the die's offset at code 32 as well: -0.41 mV on seed 1 at tt, whose offset is -3.86 mV, against -0.13 mV at its final code. The model now reads the charge and the plates' share separately, and the same seed agrees within 0.013 mV.
 
 Superposition from code 0
    The first bench took w_5 as V_32 less the threshold at code 0. On one mismatch draw at tt (the sign-off header with mismatch on and seed 1, run by hand with model/bench.py), the model then ended on the same code as the transistors but 0.53 mV from their residual, because the threshold at code 0 lies 31 mV from zero, where the input pair compresses (the trim current over the tail current is about tanh of V_in over 2 n U_T, about 6 % below linear at 31 mV). w_5 is now taken from code 31, and the same draw agreed within 1 uV.

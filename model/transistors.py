@@ -29,8 +29,8 @@ LARGE_CELLS = 0b110000
 LOGIC_UPDATE_NS = 10.6
 # a trial preceded by a decision this far on the other side, as in the loop bench
 LEAD_MV = 20.0
-# the loop bench's threshold search: 8 halvings each way from 6.4 mV, read at the pins this long
-# before the core's clock falls, as in the loop bench
+# the loop bench's threshold search: 8 halvings each way from 6.4 mV, each trial read at the pins
+# this long before the core's clock falls
 PINS_WINDOW_MV = 6.4
 PINS_HALVINGS = 8
 PINS_LEAD_NS = 0.3
@@ -266,7 +266,7 @@ class Program:
 
         Two bisections of the level at the column dac take turns, one whose trials follow a level
         LEAD_MV below zero and one whose trials follow a level LEAD_MV above. Each trial's bound
-        is kept as the differential input at the pins as the latch samples it, and the threshold
+        is kept as the differential input at the pins in its evaluation phase, and the threshold
         is the mean of the two. name_up and name_down hold the two, name_edge is set when either
         hits its window's edge."""
         window = PINS_WINDOW_MV * 1e-3

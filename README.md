@@ -1,6 +1,6 @@
 # Kaytrim
 
-Kaytrim is the self-calibrating comparator macro of a 10-bit column SAR ADC for a CMOS image sensor, built on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary-weighted current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to the common mode, opens them once the bias has settled, and runs a successive-approximation search over the trim code on the floating inputs, keeping a bit when five or more of eight decisions are high, so that the search trims out the charge that the input switches leave on the column DAC's plates together with the offset. It then releases the rounding unit and stops its own clock. The column DAC must hold its top plates still from reset release until cal_done rises. The macro runs from 1.62 to 1.98 V over -20 to 85 C with a 50 MHz clock, and takes inputs at a common mode of 0.95 to 1.05 V from the column DAC's top plates.
+Kaytrim is the self-calibrating comparator macro of a 10-bit column SAR ADC for a CMOS image sensor, built on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary-weighted current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to the common mode and, once the bias has settled, runs a successive-approximation search over the trim code with the inputs held there, keeping a bit when five or more of eight decisions are high. It then releases the rounding unit and the input switches together and stops its own clock. The charge that the switches leave on the column DAC's top plates as they open is cleared by the column DAC's next sampling, so the residual is read at the comparator's own inputs. The macro runs from 1.62 to 1.98 V over -20 to 85 C with a 50 MHz clock, and takes inputs at a common mode of 0.95 to 1.05 V from the column DAC's top plates.
 
 The input pair and the trim DAC are sized by Pelgrom area budgeting, as doc/sizing.rst sets out.
 
@@ -48,14 +48,14 @@ The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kay
 
 ## Results
 
-Every figure below is from the whole sign-off run of `.ci/run` on a clean clone at commit f8c65aa, which runs signoff/kaytrim.toml, the core's configuration and the five cells' own. The benches simulate the drawn core's flat C-only extraction, the five cells with the straps between them, and the kit's standard cells from the kit's own extracted layout. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma and the mid-code step. The core's extraction lists its devices in its own order, so die k of these runs is not die k of runs before the core was drawn. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
+Every figure below is from `signoff run` of every configuration in signoff/ at commit 44581c1 (signoff/kaytrim.toml, the core's configuration and the five cells' own), run one after another on one machine of 8 cores. The benches simulate the drawn core's flat C-only extraction, the five cells with the straps between them, and the kit's standard cells from the kit's own extracted layout. Mismatch samples are fixed-seed draws of the kit's statistical models: 10 at each of tt, ss_cold and ff_hot for the loop and model rows, 4 for ripple, 30 for the offset sigma and the mid-code step. The core's extraction lists its devices in its own order, so die k of these runs is not die k of runs before the core was drawn. The corners ff_rhigh and ss_rlow are the crossings of fast devices with high resistors and slow devices with low ones (doc/crossings.rst). doc/datasheet.rst gives every row with its worst figure, and the model's population.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| residual offset after calibration | at most 1.2 mV (stretch 0.8 mV) | 0.40 mV at tt, 0.45 mV at ss_cold, 0.50 mV at ff_hot (worst of 10 samples each); the stretch aim is met at every corner | extracted core |
+| residual offset after calibration, at the comparator's inputs | at most 1.2 mV (stretch 0.8 mV) | 0.43 mV at tt, 0.45 mV at ss_cold, 0.52 mV at ff_hot (worst of 10 samples each); the stretch aim is met at every corner | extracted core |
 | wrong decisions on the test sequence | 0 | 0 in all 30 runs | extracted core |
 | calibration time | at most 2000 ns | 1770.6 to 1770.8 ns in all 30 runs | extracted core |
-| supply current at tt | at most 120 uA | 82.1 to 95.0 uA over 10 samples | extracted core |
+| supply current at tt | at most 120 uA | 82.3 to 94.9 uA over 10 samples | extracted core |
 | trim range | at least 25 mV | 30.65 (tt), 29.12 (ss_cold), 33.93 (ff_hot), 32.67 (ff_rhigh), 29.88 (ss_rlow) mV | extracted core |
 | trim range over mismatch (the project's own row) | at least 25 mV | 28.33 mV at ss_cold and 27.37 mV at ff_hot with -20 C, worst of 10 samples each | extracted core |
 | offset sigma before trim | at most 6 mV | 2.91 mV over 30 samples at tt | extracted core |
@@ -66,13 +66,14 @@ Every figure below is from the whole sign-off run of `.ci/run` on a clean clone 
 | input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.198 (tt), 0.191 (ss_cold), 0.210 (ff_hot), 0.213 (ff_rhigh), 0.192 (ss_rlow) mV | extracted core |
 | preamplifier gain with its own bias (the project's own row) | at least 6 | 7.62 (tt), 6.36 (ss_cold), 8.65 (ff_hot), 7.79 (ff_rhigh), 6.70 (ss_rlow) | extracted core |
 | bias start-up, 1 % settling into the designed state with the precharge follower cut off | at most 500 ns | 257 to 446 ns, worst at ss_cold, -20 C, 1.98 V (20 points) | extracted core |
-| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.067 (tt), 0.152 (ss_cold), 0.058 (ff_hot) mV, worst of 10 samples each, against calibration's own sequence on the loop's dies, with the same final code in all 30 | model on parameters of the extracted core, against it |
-| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.527 (tt), 0.493 (ss_cold), 0.691 (ff_hot) mV at the nominal die | model on parameters of the extracted core |
-| the model population's 99th percentile residual with noise (the project's own row) | at most 1.2 mV | 0.643 (tt), 0.611 (ss_cold), 0.701 (ff_hot) mV over 100,000 dies | model on parameters of the extracted core |
+| model against transistors, magnitude of the difference of the signed residuals | at most 0.3 mV | 0.082 (tt), 0.121 (ss_cold), 0.050 (ff_hot) mV, worst of 10 samples each, against calibration's own sequence on the loop's dies, with the same final code in all 30 | model on parameters of the extracted core, against it |
+| the model's largest residual over the trim range, no noise (the project's own row) | at most 1.2 mV | 0.497 (tt), 0.465 (ss_cold), 0.543 (ff_hot) mV at the nominal die | model on parameters of the extracted core |
+| the model population's 99th percentile residual with noise (the project's own row) | at most 1.2 mV | 0.603 (tt), 0.574 (ss_cold), 0.653 (ff_hot) mV over 100,000 dies | model on parameters of the extracted core |
+| the model population's largest residual with noise (the project's own row) | at most 1.2 mV | 0.833 (tt), 0.818 (ss_cold), 0.922 (ff_hot) mV over 100,000 dies | model on parameters of the extracted core |
 | the logic's self-checking testbench around the model | 0 failures | 0 of 240 cases | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | RTL in Icarus |
 | routing violations of the calibration logic | 0 | 0 | stock OpenROAD flow, sky130hd |
-| setup and hold slack, 5 % derate | at least 0 ns | setup 2.255 and hold 0.572 ns at the slow corner, setup 4.180 and hold 0.186 ns at the fast corner | stock OpenROAD flow, routed |
+| setup and hold slack, 5 % derate | at least 0 ns | setup 2.132 and hold 0.562 ns at the slow corner, setup 4.167 and hold 0.184 ns at the fast corner | stock OpenROAD flow, routed |
 | input switches settling 1 pF (own row) | at most 20 ns | 16.7 (tt), 18.5 (ss_cold), 15.8 (ff_hot) ns | extracted cell, `signoff run signoff/kaytrim_inswitch.toml` |
 | preamplifier gain under a fixed 40 uA tail (own row) | at least 6 | 7.76 (tt), 9.00 (ss_cold), 6.38 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_preamp.toml` |
 | latch decision time at 8 mV (own row) | at most 2 ns | 0.70 to 1.53 ns, worst at ss_cold | extracted cell, `signoff run signoff/kaytrim_latch.toml` |
@@ -80,9 +81,9 @@ Every figure below is from the whole sign-off run of `.ci/run` on a clean clone 
 | sigma of the trim DAC's mid-code current step over 30 samples (own row) | at most 0.12 of a step | 0.077 (tt), 0.092 (ss_cold), 0.064 (ff_hot) | extracted cell, `signoff run signoff/kaytrim_trimdac.toml` |
 | the core's decision time at 1 mV through its straps (own row) | at most 3 ns | 1.11 (tt), 1.77 (ss_cold), 0.85 (ff_hot) ns | extracted core, `signoff run signoff/kaytrim_core.toml` |
 
-The run ended in SIGNOFF PASS for signoff/kaytrim.toml (25 of 25 rows), for the core's configuration and for the five cells' own, with zero DRC errors and an LVS match each, and the core's LEF passing the lef check. All four planted faults were caught; trimdac_missing_unit read 1.456 to 1.634 mV on model_worst_residual. It took 1592 s of wall time on 8 cores. signoff/pending holds the power-down and blanking modes, which are not built, and two findings of the model bench that no row misses by. The core's extraction holds 1,842.6 fF of wiring capacitance (kaytrim_core.wiring_fF), the cells' own wiring included.
+The runs ended in SIGNOFF PASS for signoff/kaytrim.toml (26 of 26 rows), for the core's configuration and for the five cells' own, with zero DRC errors and an LVS match each, and the core's LEF passing the lef check. All four planted faults were caught; trimdac_missing_unit read 1.364 to 1.549 mV on model_worst_residual. signoff/kaytrim.toml took 2014 s of wall time on 8 cores and the six other configurations 59 s together. signoff/pending holds the power-down and blanking modes, which are not built, and two findings of the model bench that no row misses by. The core's extraction holds 1,842.6 fF of wiring capacitance (kaytrim_core.wiring_fF), the cells' own wiring included.
 
-The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. Calibration searches on the floating inputs, so the model's search carries the release of the input switches in every trial, and on the drawn core the floating inputs follow 2.0 to 3.2 % of each shift that the trim DAC makes from code 32, which the model now measures and carries too (doc/notes_model.rst, section Design failures).
+The noise figure is an estimate from .noise of the preamplifier loaded by the latch input, because ngspice has no periodic noise analysis and its devices are silent in transient. Calibration searches with the inputs shorted to the common mode, so the model's search and its residual are the comparator's own thresholds at the trim codes (doc/notes_model.rst). The loop and model benches find the threshold at the comparator's pins, inp less inn in each trial's evaluation phase, and the loop bench also prints it at the column DAC's sources (dac_threshold_mv), where it carries the switches' release until the next sampling (doc/notes_residual_offset.rst).
 
 ### CPU time of one run at tt
 
@@ -106,7 +107,7 @@ Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corne
 
 Three benches are over their budgets as measured here. noise and startup run within theirs in ngspice (3.4 s and 7.1 s, each deck of the clean-clone run at commit f8c65aa run alone), and the extraction in the whole command puts them over. One model sample took 93.2 s against 84.6 s on the composed cells at commit 70dd332, figures of different batches. Run side by side on one machine, two at a time, commit 1dc7742 (the cells composed without their wiring) and commit 40de74e (the drawn core) took 12.70 and 13.30 s for one startup point (tt devices at 1.62 V and -20 C), and 104.3 and 101.4 s for the model bench's nominal die at tt, so the drawn core moved neither by more than 5 %. The same way, commits 1dc7742 and b55f820 took 161.4 and 163.9 s for one side of ripple_ends, and 7.46 and 7.45 s for noise, which stands over its 5 s budget on the composed cells as well. The whole core's extraction did not slow the loop bench, which took 74.4 s against 87.5 s on the composed cells at commit 477310f (those two figures come from different batches of runs, not side by side). ripple_ends runs each side of mid-scale as a run of its own, and the two run side by side. The model's population, noise bench and supply step run in the command bench population, apart from the nominal model run that model_worst_residual and the planted DAC fault need. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
 
-The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
+The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Reading each trial at the comparator's pins adds three measures a trial. Run side by side at tt on one machine, six runs at once, commit 0cb4374 (threshold at the sources, search on floating inputs) and commit 44581c1 (threshold at the pins, search on shorted inputs) took 112.1 and 108.6 s of user time for loop, 114.6 and 108.8 s for the model bench's nominal die and 310.0 and 267.5 s for population, so none grew; they come from another batch than the table's and compare only with each other. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
 ## Sign-off
 
