@@ -1,7 +1,7 @@
 Kaytrim datasheet
 =================
 
-Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to vcm and, with them held there, searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then releases the inputs, raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero.
+Kaytrim is the self-calibrating comparator of a 10-bit column SAR ADC for a CMOS image sensor, on SKY130 (sky130A) with 1.8 V devices only. A resistively loaded NMOS preamplifier drives a StrongARM latch, whose NAND SR stage holds each decision for the SAR logic. A 6-bit binary current trim DAC at the preamplifier outputs cancels the offset. At start-up the calibration logic shorts both inputs to vcm and, with them held there, searches the trim code by successive approximation, keeping a bit when five or more of eight decisions are high. It then releases the inputs, raises cal_done and stops its own clock, and the threshold stays within 1.2 mV of zero at the supply and temperature at which it calibrated. It moves when the die's temperature changes afterwards, most on dies far from mid-scale.
 
 Every figure below is from ``signoff run`` of every configuration in signoff/ at commit 44581c1, unless another run is named. Each says whether it comes from the model, the schematic or an extracted layout.
 
