@@ -44,7 +44,7 @@ Every block is drawn in Magic by the scripts under layout/, which place the kit'
 | kaytrim_trimdac | 5878.4 | 6,000 | 5 by 24 places of units, the 63 binary units, the rounding unit and two spare dummies in the inner 3 by 22 with a ring of dummies, each unit mirrored through the centre and the 32-unit cell on both diagonals, one ntrim line and one source line; the ring's left column holds dummies of L=2 to keep the cell within its budget at the bias's width |
 | kaytrim_core | 15,900 | 16,000 | the five cells as drawn, bias at the top, trim DAC below it, preamplifier, latch and input switches in the bottom row; prep and pren as one pair of metal4 lines with a vss line on each side, turned so that neither crosses the other and each with an arm of the same length at the latch; nbias and ntrim shielded on each side; clk from below into the latch, away from the preamplifier, nbias and ntrim |
 
-The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`, in the clean-clone run named under Results; the core's is its bounding box, 94.66 by 167.965 um (15,899.6 um2). The bias is above its budget by its reference array (2,822 um2) and RV (about 1,017 um2): a reference of fewer units let the trim current settle too slowly at start-up (doc/notes_bias.rst, doc/notes_layout_bias.rst). Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain under a fixed 40 uA tail, the latch's decision time at 8 mV, the bias's start-up into kit loads, the sigma of the trim DAC's mid-code step over 30 samples), and so has the core (DRC, LVS, its LEF, and the decision time at 1 mV through every strap). signoff/kaytrim.toml simulates the core's flat extraction, with wiring capacitance only, in every bench of a row; one bench's run folder (decision, cells.spice) holds the core as one flat subcircuit with the DAC's nets prefixed xdac_, which is how it was checked that the core simulated is the extracted one. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
+The areas are the sign-off's CELL.area_um2 figures from `signoff run signoff/kaytrim_CELL.toml`, in the sign-off runs named under Results; the core's is its bounding box, 94.66 by 167.965 um (15,899.6 um2). The bias is above its budget by its reference array (2,822 um2) and RV (about 1,017 um2): a reference of fewer units let the trim current settle too slowly at start-up (doc/notes_bias.rst, doc/notes_layout_bias.rst). Each drawn cell has its own configuration of kind analog with its DRC, LVS and one row on the extracted cell (the input switches' settling of 1 pF, the preamplifier's gain under a fixed 40 uA tail, the latch's decision time at 8 mV, the bias's start-up into kit loads, the sigma of the trim DAC's mid-code step over 30 samples), and so has the core (DRC, LVS, its LEF, and the decision time at 1 mV through every strap). signoff/kaytrim.toml simulates the core's flat extraction, with wiring capacitance only, in every bench of a row; one bench's run folder (decision, cells.spice) holds the core as one flat subcircuit with the DAC's nets prefixed xdac_, which is how it was checked that the core simulated is the extracted one. The plots doc/layout_kaytrim_*.png are written from the GDS by doc/plots/layout_png.py.
 
 ## Results
 
