@@ -107,7 +107,7 @@ Measured with `/usr/bin/time` on `signoff sim signoff/kaytrim.toml BENCH --corne
 
 Three benches are over their budgets as measured here. noise and startup run within theirs in ngspice (3.4 s and 7.1 s, each deck of the clean-clone run at commit f8c65aa run alone), and the extraction in the whole command puts them over. One model sample took 93.2 s against 84.6 s on the composed cells at commit 70dd332, figures of different batches. Run side by side on one machine, two at a time, commit 1dc7742 (the cells composed without their wiring) and commit 40de74e (the drawn core) took 12.70 and 13.30 s for one startup point (tt devices at 1.62 V and -20 C), and 104.3 and 101.4 s for the model bench's nominal die at tt, so the drawn core moved neither by more than 5 %. The same way, commits 1dc7742 and b55f820 took 161.4 and 163.9 s for one side of ripple_ends, and 7.46 and 7.45 s for noise, which stands over its 5 s budget on the composed cells as well. The whole core's extraction did not slow the loop bench, which took 74.4 s against 87.5 s on the composed cells at commit 477310f (those two figures come from different batches of runs, not side by side). ripple_ends runs each side of mid-scale as a run of its own, and the two run side by side. The model's population, noise bench and supply step run in the command bench population, apart from the nominal model run that model_worst_residual and the planted DAC fault need. The model bench runs its deck at reltol 3e-4 instead of 1e-4, because the extracted DAC and bias held the time step down and one sample took 115.9 s against 80.0 s for the former deck, run side by side (doc/notes_model.rst).
 
-The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Reading each trial at the comparator's pins adds three measures a trial. Run side by side at tt on one machine, six runs at once, commit 0cb4374 (threshold at the sources, search on floating inputs) and commit 44581c1 (threshold at the pins, search on shorted inputs) took 112.1 and 108.6 s of user time for loop, 114.6 and 108.8 s for the model bench's nominal die and 310.0 and 267.5 s for population, so none grew; they come from another batch than the table's and compare only with each other. Run side by side on one machine at tt, the former bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
+The loop bench finds the threshold by two interleaved bisections in one paused and resumed transient instead of two 1 us ramps, and runs with reltol 1e-3. Run side by side on one machine at tt, the ramp bench took 265.2 s of CPU and the present one 72.7 s, with the same code, errors and calibration time (the design as of commit b116fc2, with the kit cells as schematic). Reading each trial at the comparator's pins adds three measures a trial. Run side by side at tt on one machine, six runs at once, commit 0cb4374 (threshold at the sources, search on floating inputs) and commit 44581c1 (threshold at the pins, search on shorted inputs) took 112.1 and 108.6 s of user time for loop, 114.6 and 108.8 s for the model bench's nominal die and 310.0 and 267.5 s for population, so none grew; they come from another batch than the table's and compare only with each other. The trim bench ramps its input in one transient, because DC sweeps of the preamplifier and trim DAC fall back to gmin stepping (doc/notes_integration.rst), and took 48.9 s before. The ripple bench, with its new phases and the vcm ramp, took 112.9 s beside 112.4 s for its former deck, run side by side at tt.
 
 ## Sign-off
 
